@@ -1,0 +1,123 @@
+=====================================
+RAPTIL slice design review findings
+=====================================
+
+The RAPTIL slice converts with a differential 8-bit capacitor DAC of 128 units a
+side, a StrongARM comparator and a two-stage reference buffer, and its unit size,
+parasitic budget, compensation, clocking and bench set were shaped by the
+findings below. The tables keep the findings of the first review of the plan and
+of a second review, each with its failing case, severity, the fix (or the reason
+there is none) and the test or run that covers it. The status column names the
+project part that brings the covering test.
+
+1. First review of the plan
+===========================
+
+The eight findings of the first review of the plan are listed in the table below.
+Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
+
+.. list-table:: Findings of the first review of the plan
+   :header-rows: 1
+   :widths: 5 14 7 26 24 16 12
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR1
+     - Top-plate parasitics shrink the DAC range
+     - high
+     - Top-plate sampling scales every DAC step by a = Cs/(Cs + Cp) while the input keeps its size. The planned 0.72 pF side with 60 to 130 fF of comparator input and about 1 fF of shield a unit gave a of 0.75 to 0.87, so a -0.5 dBFS tone of 2.0 Vpp (which needs a of at least 0.944) clipped to an SNDR of 23 to 35 dB.
+     - The locked file defines full scale as 2 a (VREFP - VREFN). Cp is held to 6.5% of Cs (a at least 0.94), the unit grows to 2.5 um, shields stay on the trunk and at crossings, the weights are taken on ``sar_slice`` with the comparator input present, the tone is -0.5 dBFS of that span, and INL is taken against the endpoint line.
+     - ``linearity`` prints a at every corner, ``sar_loop`` uses weights in volts, ``major_carry`` converts codes 1, 223 to 225 and 254 and ramps to codes 0 and 255, and a unit test checks a on a netlist with known Cs and Cp.
+     - Comes with Release 2. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
+   * - DR2
+     - Plain Miller compensation cannot reach 40 dB PSRR at 1 MHz
+     - high
+     - Above the dominant pole a plain Miller capacitor holds the output PMOS gate at the quiet VREFP, so AVDD ripple appears across its gate and source and the rejection falls to about fu / f. Nodal models gave 24.6 to 25.6 dB at 1 MHz for fu = 20 MHz, and still only 39.5 dB at 78 MHz.
+     - Indirect compensation returns the Miller capacitor to the source of an NMOS cascode in the first stage, so the output gate follows AVDD (51 to 56 dB in the same models). The phase-margin target at tt is 65 to 72 deg, because a loop at 88 deg keeps 73 deg with half its capacitor and would hide the halved-capacitor fault.
+     - ``buffer_psrr`` and ``buffer_loop`` at three corners, with the plain-form hand figure 20 log(fu / 1 MHz) printed beside the measured PSRR, and the halved-capacitor fault on the final compensation.
+     - Comes with Release 2.
+   * - DR3
+     - MIM mismatch differs by 6x between the kit's model sets
+     - high
+     - With the reference library's 2.8% / sqrt(area in um2) a 1.5 um unit has a sigma of 1.9%, and the planned array fails the 40-sample DNL row with a probability of 64 to 98%. Sign-off simulates the combined library (0.47% / sqrt(area), ``sw_mm_cmim`` = 4.7e-3), where this case does not arise.
+     - The design must not depend on which model set is right, so the unit grows to 2.5 um (0.18% in the combined model, 1.1% in the older one) and holds the DNL row under either. The linearity report gives the worst DNL of 40 draws at the older coefficient as a sensitivity figure.
+     - ``linearity`` at three corners with 40 samples each, and the MIM tile's stretch row ``unit_mismatch`` compared with the hand value 0.47% / sqrt(area in um2) of the combined library.
+     - The unit mismatch row comes with ``mim_tile`` in Release 1 part 1. The DNL part comes with Release 2.
+   * - DR4
+     - CI time over budget on 2 cores
+     - high
+     - An ngspice process that loads SKY130's combined library through ``.lib`` costs about 9 s (25 to 34 s under load), so the 380 or so processes of ``sky130_slice`` would take about 95 CPU minutes, or 48 minutes on 2 cores before DRC and extraction. Signoff's header includes the model files directly and runs a MIM unit in about 0.4 s, so the load floor returns only if a bench loads models itself.
+     - No bench loads models itself. Each point is one ngspice process with all its work in one deck, and transients are sized by the decision count that the row's resolution needs. CI prints the wall time of every configuration, an overrun becomes the pending row ``raptil:ci_time`` with its measured figures, and sample counts are never cut.
+     - The time of each configuration printed by every CI run, and a measurement of ``sky130_slice`` on 2 cores.
+     - The CI time of each configuration is printed from Release 1 part 1 on. The 2-core measurement of the slice comes with Release 2.
+   * - DR5
+     - VREFP droop larger than planned and unseen by static benches
+     - medium
+     - At the start of tracking up to 81 units a side return to VREFP (0.46 pC at 5.6 fF units), and a conversion draws another 0.13 to 0.30 pC. On the planned 30 pF this is a droop of 4 to 15 mV against a 2 mV target, and with larger units a static model gave DNL 0.63 and INL 1.29 LSB, which the static weights of ``linearity`` and ``sar_loop`` cannot show.
+     - The decoupling is at least 100 pF and is sized with a VREFP node in the behavioural loop (decoupling, charge per switching event, the buffer's measured recovery) so that the reference adds at most 0.3 LSB of INL.
+     - ``major_carry`` at tt with VREFP printed at each comparison and codes ordered to alternate far codes, compared code by code with the behavioural loop.
+     - Comes with Release 2.
+   * - DR6
+     - Bridge defaults and the half-cycle budget make decisions late
+     - medium
+     - The default ``adc_bridge`` and ``dac_bridge`` models have a 1 ns delay and 1 ns edges (1.5 ns to mid-swing), so at a 480 MHz bit clock the state machine read the previous decision. Even with short bridges only 0.14 ns remained at slow_hot.
+     - Bridge delays and edges are set to 20 ps explicitly, the bit clock drops to 300 MHz (25 MS/s, 1.67 ns half-cycles), and the plan budgets each half-cycle at slow_hot (1.2 ns to evaluate, 1.4 ns to reset and settle).
+     - A slow_hot run that times the latch edge, the read edge and settling to 0.1 LSB against the clock, and ``major_carry`` at slow_hot.
+     - Comes with Release 2. The switch on-resistance that sets the settling is measured by the ``switch`` bench in Release 1 part 2.
+   * - DR7
+     - Wrong expected SNDR for the ideal quantizer
+     - medium
+     - An ideal 8-bit quantizer reads 49.49 dB at -0.5 dBFS with 4096 points and 1901 cycles, so a check of 49.9 dB within 0.3 dB fails a correct FFT. No case covered clipping, which is how DR1 shows itself.
+     - The check expects 49.4 dB within 0.3 dB at -0.5 dBFS, and a +0.5 dBFS case must read below 44 dB.
+     - Unit tests of the behavioural loop and FFT with an ideal quantizer at -0.5 dBFS and +0.5 dBFS.
+     - Comes with Release 2.
+   * - DR8
+     - No valid bias for the comparator noise analysis
+     - medium
+     - With the clock low the StrongARM tail is off (about 1 pA in the input pair), and with the clock high the latch has already decided. Trnoise sources sized from either state come out near zero, so the bench passes any design.
+     - Each device is sized at its integration-phase current, read from a noiseless transient at mid-integration, and a device near zero current stops the bench with an error.
+     - Trnoise sizing cases for one resistor, a MOSFET at 25 uA (4kT gamma gm within 20%) and a near-zero device that must fail, followed by ``comparator_noise``.
+     - Comes with Release 2.
+
+The code formula and weights (all 256 codes 1 LSB wide), the redundancy row, the
+common-mode drift with its 72.4% reduction, the comparator and buffer headroom at
+1.62 V and 1.08 V, and the spacing-cut, output-short and guard-ring faults were
+examined in the same review and found right. Release 3 applies the same rows and
+benches to SG13G2.
+
+2. Second review
+================
+
+The second review found the two cases below. The parts that they concern are not
+built, so nothing of this review has been simulated yet.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 5 14 7 26 24 16 12
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - S1
+     - ``major_carry`` codes miss the real decision thresholds
+     - high
+     - With step weights 60, 32, 16, 8, 5, 3, 2 and 1 after the sign decision, the second decision switches at codes 67/68 and 187/188, not at 63/64 and 191/192. If step 1 settles 6 LSB short at slow_hot, code 182 (54.5 LSB above mid-scale) shows +0.5 LSB instead of -5.5 LSB at the second comparison, the later steps take back only 35 LSB and 184 comes out, while every listed code still converts correctly and neither ``linearity`` nor ``sar_loop`` models switch settling.
+     - The bench derives its test codes from the weights. For each early decision threshold it converts the two adjoining codes and the codes just beyond the redundancy on both sides (for example 181, 182, 187, 188 and 193).
+     - ``major_carry`` with the derived code list at three corners, slow_hot included.
+     - not built yet; listed in signoff/pending as raptil:major_carry_codes
+   * - S2
+     - Phase margin read at the first unity-gain crossing only
+     - high
+     - With indirect compensation the loop gain can cross unity again. For gm of 0.3 mS in the input device and the cascode, Cc of 4.8 pF, 0.5 pF at the output gate, an output gm of 16 mS and a 100 pF load, the first crossing near 13 MHz has about 119 deg, a resonance through Cc and the cascode near 50 MHz lifts the loop gain back to about 2.6, and the last crossing near 60 MHz has about 10 deg, which a bench reading the first crossing passes and the broken-loop comparison does not catch because it reads the same crossing.
+     - ``buffer_loop`` reports the smallest phase margin over all unity-gain crossings and fails below 10 dB of gain margin. A load-step transient on VREFP confirms the damping.
+     - ``buffer_loop`` at three corners with every crossing listed, and the VREFP load-step transient.
+     - not built yet; listed in signoff/pending as raptil:buffer_loop_crossings

@@ -1,0 +1,236 @@
+# ------------------------------------------------------------------------------
+# mim_tile.py   MIM unit-capacitor tile with dummy ring
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from raptil.layout import Drawing, snap_up
+
+
+@dataclass(frozen=True)
+class TileGeometry:
+    unit: float
+    plate_enclosure: float
+    tab: float
+    pitch_x: float
+    pitch_y: float
+    track_pitch: float
+    pad: float
+    bridge: float
+    trunk: float
+    flank_gap: float
+    flank: float
+    trunk_length: float
+
+
+def tile_geometry(kit, unit):
+    """Pitches and widths of a tile, derived from the kit's rules."""
+    rule = kit.RULES
+    grid = kit.GRID
+    enclosure = rule["met3_enclosure_capm"]
+
+    # The tab below each plate lands a via2 (active unit) or a via3 (dummy)
+    # clear of the capm.
+    via2_tab = rule["capm_spacing_via2"] + rule["via2_size"] + rule["met3_enclosure_via2"]
+    via3_tab = rule["capm_spacing_via3"] + rule["via3_size"] + rule["met3_enclosure_via3_end"]
+    tab = snap_up(max(via2_tab, via3_tab, enclosure), grid)
+
+    # Magic holds unrelated metal 3 1.34 um from a capm, which exceeds the
+    # plate-to-plate rule once the enclosure is counted.
+    capm_gap_x = max(rule["capm_bottom_spacing"] + 2 * enclosure, rule["capm_spacing_met3"] + enclosure)
+    capm_gap_y = max(rule["capm_bottom_spacing"] + enclosure + tab, rule["capm_spacing_met3"] + tab)
+
+    pad = rule["via2_size"] + 2 * rule["met2_enclosure_via2_end"]
+    # Two grid steps, so that half-pitch offsets stay on the grid
+    track_pitch = snap_up(pad / 2 + rule["met2_spacing"] + rule["met2_width"] / 2, 2 * grid)
+
+    flank = snap_up(rule["via4_size"] + 2 * rule["met4_enclosure_via4"], grid)
+    return TileGeometry(
+        unit=unit,
+        plate_enclosure=enclosure,
+        tab=tab,
+        pitch_x=snap_up(unit + capm_gap_x, grid),
+        pitch_y=snap_up(unit + capm_gap_y, grid),
+        track_pitch=track_pitch,
+        pad=pad,
+        bridge=0.4,
+        trunk=0.4,
+        flank_gap=1.0,
+        flank=flank,
+        trunk_length=snap_up(rule["met5_width"] + 2 * rule["met5_enclosure_via4"], grid) + 1.0,
+    )
+
+
+def unit_names(rows, columns):
+    """Bottom-plate port of each active unit, row by row from the switch side."""
+    return [f"B{row * columns + column}" for row in range(rows) for column in range(columns)]
+
+
+def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring=True, shield=False):
+    rule = kit.RULES
+    geometry = tile_geometry(kit, unit)
+    if unit < rule["capm_width"]:
+        raise ValueError(f"{cell}: unit {unit} um is below the capm width rule")
+    if columns % 2:
+        raise ValueError(f"{cell}: the trunk runs between the middle columns, so columns must be even")
+    drawing = Drawing(layout, kit, cell)
+
+    ring = 1 if dummy_ring else 0
+    total_rows = rows + 2 * ring
+    total_columns = columns + 2 * ring
+    half = unit / 2
+    enclosure = geometry.plate_enclosure
+
+    def centre(column, row):
+        return column * geometry.pitch_x, row * geometry.pitch_y
+
+    def is_dummy(column, row):
+        return ring and (column in (0, total_columns - 1) or row in (0, total_rows - 1))
+
+    # --------------------------------------------------------------------------
+    # Units
+    # --------------------------------------------------------------------------
+
+    tracks_span = (rows - 1) * geometry.track_pitch + geometry.pad
+    if tracks_span > unit + 2 * enclosure:
+        raise ValueError(f"{cell}: {rows} bottom-plate wires do not fit under a {unit} um unit")
+
+    strap_drop = (rule["capm_spacing_via3"] + rule["via3_size"] + rule["met4_enclosure_via3"])
+    for row in range(total_rows):
+        for column in range(total_columns):
+            x, y = centre(column, row)
+            drawing.box("met3", x - half - enclosure, y - half - geometry.tab,
+                        x + half + enclosure, y + half + enclosure)
+            drawing.box("capm", x - half, y - half, x + half, y + half)
+            inset = rule["capm_enclosure_via3"]
+            drawing.cut_array("via3", x - half, y - half, x + half, y + half,
+                              rule["via3_size"], rule["via3_spacing"], inset)
+            # Every strap also covers the tab, where a dummy lands its
+            # bottom-plate via3, so that active and dummy straps match.
+            drawing.box("met4", x - half, y - half - strap_drop, x + half, y + half)
+            if is_dummy(column, row):
+                via_y = y - half - rule["capm_spacing_via3"] - rule["via3_size"] / 2
+                drawing.centred_box("via3", x, via_y, rule["via3_size"], rule["via3_size"])
+
+    # --------------------------------------------------------------------------
+    # Bottom-plate wires
+    # --------------------------------------------------------------------------
+
+    bottom_edge = centre(0, 0)[1] - half - geometry.tab
+    names = unit_names(rows, columns)
+    for row in range(rows):
+        for column in range(columns):
+            x, y = centre(column + ring, row + ring)
+            track_x = x + (row - (rows - 1) / 2) * geometry.track_pitch
+            via_y = y - half - rule["capm_spacing_via2"] - rule["via2_size"] / 2
+            drawing.centred_box("via2", track_x, via_y, rule["via2_size"], rule["via2_size"])
+            drawing.centred_box("met2", track_x, via_y, geometry.pad, geometry.pad)
+            wire = rule["met2_width"]
+            drawing.box("met2", track_x - wire / 2, bottom_edge, track_x + wire / 2, via_y)
+            name = names[row * columns + column]
+            drawing.label("met2", name, track_x - wire / 2, bottom_edge, track_x + wire / 2, bottom_edge + wire)
+
+    # --------------------------------------------------------------------------
+    # Top-plate ladder and trunk
+    # --------------------------------------------------------------------------
+    # A top-plate rail runs in every row gap of the active array and a rail in
+    # every active column joins them, so that each unit sees the same top-plate
+    # metal beside its plate. Column gaps between active units stay empty.
+
+    first_x, _ = centre(ring, 0)
+    last_x, _ = centre(ring + columns - 1, 0)
+    trunk_x = (centre(ring + columns // 2 - 1, 0)[0] + centre(ring + columns // 2, 0)[0]) / 2
+    bridge = geometry.bridge
+    strap_gap = geometry.pitch_y - unit - strap_drop
+    rail_ys = [centre(0, row + ring)[1] - half - strap_drop - strap_gap / 2 for row in range(rows + 1)]
+    for rail_y in rail_ys:
+        drawing.box("met4", first_x - geometry.pitch_x / 2, rail_y - bridge / 2,
+                    last_x + geometry.pitch_x / 2, rail_y + bridge / 2)
+    for column in range(columns):
+        x, _ = centre(column + ring, 0)
+        drawing.box("met4", x - bridge / 2, rail_ys[0] - bridge / 2, x + bridge / 2, rail_ys[-1] + bridge / 2)
+
+    _, top_unit_y = centre(0, total_rows - 1)
+    array_top = top_unit_y + half + enclosure
+    tile_top = array_top + geometry.trunk_length
+    trunk = geometry.trunk
+    drawing.box("met4", trunk_x - trunk / 2, rail_ys[-1] - bridge / 2, trunk_x + trunk / 2, tile_top)
+    drawing.label("met4", "TOP", trunk_x - trunk / 2, tile_top - trunk, trunk_x + trunk / 2, tile_top)
+
+    # --------------------------------------------------------------------------
+    # Dummy ring ties and trunk flanks
+    # --------------------------------------------------------------------------
+
+    if ring:
+        for row in range(total_rows):
+            for column in range(total_columns):
+                if not is_dummy(column, row):
+                    continue
+                x, y = centre(column, row)
+                right = column + 1
+                if right < total_columns and is_dummy(right, row):
+                    x_next, _ = centre(right, row)
+                    crosses_trunk = row == total_rows - 1 and x < trunk_x < x_next
+                    if not crosses_trunk:
+                        drawing.box("met4", x, y - bridge / 2, x_next, y + bridge / 2)
+                up = row + 1
+                if up < total_rows and is_dummy(column, up):
+                    _, y_next = centre(column, up)
+                    drawing.box("met4", x - bridge / 2, y, x + bridge / 2, y_next)
+
+        flank_inner = trunk / 2 + geometry.flank_gap
+        flank_outer = flank_inner + geometry.flank
+        flank_bottom = top_unit_y
+        for sign in (-1, 1):
+            drawing.box("met4", trunk_x + sign * flank_inner, flank_bottom,
+                        trunk_x + sign * flank_outer, tile_top)
+        drawing.label("met4", "AVSS", trunk_x + flank_inner, tile_top - trunk,
+                      trunk_x + flank_outer, tile_top)
+
+        if shield:
+            via = rule["via4_size"]
+            patch_half = flank_outer + rule["met5_enclosure_via4"]
+            patch_bottom = array_top + 0.5
+            drawing.box("met5", trunk_x - patch_half, patch_bottom, trunk_x + patch_half, tile_top)
+            via_y = (patch_bottom + tile_top) / 2
+            for sign in (-1, 1):
+                drawing.centred_box("via4", trunk_x + sign * (flank_inner + flank_outer) / 2,
+                                    via_y, via, via)
+    elif shield:
+        raise ValueError(f"{cell}: the shield is tied through the dummy ring, which is off")
+
+    drawing.boundary()
+    return drawing.cell
+
+
+# ------------------------------------------------------------------------------
+# Schematic of one size
+# ------------------------------------------------------------------------------
+
+XSCHEM_CELLS = ("mim_unit",)
+
+
+def size_ports(size):
+    ports = ["TOP"] + unit_names(size["rows"], size["columns"])
+    if size["dummy_ring"]:
+        ports.append("AVSS")
+    return ports
+
+
+def size_netlist(kit, size):
+    """Subcircuit of one size, built from the xschem cell mim_unit."""
+    rows, columns, unit = size["rows"], size["columns"], size["unit"]
+    lines = [f".subckt {size['cell']} {' '.join(size_ports(size))}"]
+    for index, name in enumerate(unit_names(rows, columns)):
+        lines.append(f"XU{index} TOP {name} mim_unit W={unit:g} L={unit:g}")
+    if size["dummy_ring"]:
+        dummies = (rows + 2) * (columns + 2) - rows * columns
+        for index in range(dummies):
+            lines.append(f"XD{index} AVSS AVSS mim_unit W={unit:g} L={unit:g}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def draw(layout, kit, size):
+    return draw_mim_tile(layout, kit, size["cell"], size["unit"], size["rows"], size["columns"],
+                         size["dummy_ring"], size["shield"])

@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------------
+# sizes.py   Size tables of the primitives
+# ------------------------------------------------------------------------------
+
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES_DIR = ROOT / "sizes"
+
+# Each key: (type, required)
+SCHEMAS = {
+    "mim_tile": {
+        "cell":       (str, True),
+        "unit":       (float, True),
+        "rows":       (int, True),
+        "columns":    (int, True),
+        "dummy_ring": (bool, True),
+        "shield":     (bool, True),
+    },
+    "guard_ring": {
+        "cell":        (str, True),
+        "tap":         (str, True),
+        "inner_width": (float, True),
+        "inner_height": (float, True),
+        "ring_width":  (float, True),
+        "device_w":    (float, False),
+        "device_l":    (float, False),
+        "inner_cell":  (str, False),
+    },
+}
+
+CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+class SizeTableError(ValueError):
+    pass
+
+
+def table_path(kit_name, primitive):
+    return SIZES_DIR / kit_name / f"{primitive}.toml"
+
+
+def load_sizes(kit_name, primitive, path=None):
+    """Sizes of one primitive as a list of dicts, checked against its schema."""
+    if primitive not in SCHEMAS:
+        raise SizeTableError(f"no schema for primitive '{primitive}'")
+    path = Path(path) if path else table_path(kit_name, primitive)
+    if not path.is_file():
+        raise SizeTableError(f"{path}: size table not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeTableError(f"{path}: not valid TOML ({error})") from error
+
+    sizes = data.get("size")
+    if not isinstance(sizes, list) or not sizes:
+        raise SizeTableError(f"{path}: no [[size]] entries")
+    unknown = set(data) - {"size"}
+    if unknown:
+        raise SizeTableError(f"{path}: unknown top-level keys {sorted(unknown)}")
+
+    schema = SCHEMAS[primitive]
+    seen = set()
+    checked = []
+    for index, size in enumerate(sizes):
+        where = f"{path}: size {index + 1}"
+        extra = set(size) - set(schema)
+        if extra:
+            raise SizeTableError(f"{where}: unknown keys {sorted(extra)}")
+        entry = {}
+        for key, (kind, required) in schema.items():
+            if key not in size:
+                if required:
+                    raise SizeTableError(f"{where}: missing key '{key}'")
+                continue
+            entry[key] = _typed(size[key], kind, f"{where}, key '{key}'")
+        if not CELL_NAME.match(entry["cell"]):
+            raise SizeTableError(f"{where}: cell name '{entry['cell']}' is not a plain lower-case name")
+        if entry["cell"] in seen:
+            raise SizeTableError(f"{where}: cell '{entry['cell']}' appears twice")
+        seen.add(entry["cell"])
+        for key, value in entry.items():
+            if isinstance(value, (int, float)) and not isinstance(value, bool) and value <= 0:
+                raise SizeTableError(f"{where}: key '{key}' must be positive, not {value}")
+        checked.append(entry)
+    return checked
+
+
+def _typed(value, kind, where):
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizeTableError(f"{where}: expected a number, not {value!r}")
+        return float(value)
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizeTableError(f"{where}: expected a whole number, not {value!r}")
+        return value
+    if not isinstance(value, kind):
+        raise SizeTableError(f"{where}: expected {kind.__name__}, not {value!r}")
+    return value
