@@ -111,13 +111,13 @@ built, so nothing of this review has been simulated yet.
      - ``major_carry`` codes miss the real decision thresholds
      - high
      - With step weights 60, 32, 16, 8, 5, 3, 2 and 1 after the sign decision, the second decision switches at codes 67/68 and 187/188, not at 63/64 and 191/192. If step 1 settles 6 LSB short at slow_hot, code 182 (54.5 LSB above mid-scale) shows +0.5 LSB instead of -5.5 LSB at the second comparison, the later steps take back only 35 LSB and 184 comes out, while every listed code still converts correctly and neither ``linearity`` nor ``sar_loop`` models switch settling.
-     - The bench derives its test codes from the weights. For each early decision threshold it converts the two adjoining codes and the codes just beyond the redundancy on both sides (for example 181, 182, 187, 188 and 193).
+     - The bench derives its test codes from the weights. For each early decision threshold it converts the two adjoining codes and the codes just beyond that step's redundancy on both sides. For the 187/188 threshold, whose step has a redundancy of 4 units, these are 187, 188, 183 and 192.
      - ``major_carry`` with the derived code list at three corners, slow_hot included.
-     - not built yet; listed in signoff/pending as raptil:major_carry_codes
+     - Not built yet, and listed in ``signoff/pending`` as ``raptil:major_carry_codes``.
    * - S2
      - Phase margin read at the first unity-gain crossing only
      - high
      - With indirect compensation the loop gain can cross unity again. For gm of 0.3 mS in the input device and the cascode, Cc of 4.8 pF, 0.5 pF at the output gate, an output gm of 16 mS and a 100 pF load, the first crossing near 13 MHz has about 119 deg, a resonance through Cc and the cascode near 50 MHz lifts the loop gain back to about 2.6, and the last crossing near 60 MHz has about 10 deg, which a bench reading the first crossing passes and the broken-loop comparison does not catch because it reads the same crossing.
      - ``buffer_loop`` reports the smallest phase margin over all unity-gain crossings and fails below 10 dB of gain margin. A load-step transient on VREFP confirms the damping.
      - ``buffer_loop`` at three corners with every crossing listed, and the VREFP load-step transient.
-     - not built yet; listed in signoff/pending as raptil:buffer_loop_crossings
+     - Not built yet, and listed in ``signoff/pending`` as ``raptil:buffer_loop_crossings``.

@@ -99,7 +99,7 @@ def figures_by_cell(text, cells):
     return result
 
 
-def report(text, cells):
+def report(text, cells, mismatch_cell=MISMATCH_CELL, mismatch_unit=MISMATCH_UNIT):
     lines = []
     results = figures_by_cell(text, cells)
     for cell, figures in results.items():
@@ -109,9 +109,9 @@ def report(text, cells):
             f"spread_pct = {figures.spread_pct:.5g}",
             f"top_parasitic_pct = {figures.top_parasitic_pct:.5g}",
         ]
-    if MISMATCH_CELL not in results:
-        raise MeasurementError(f"the mismatch unit's cell {MISMATCH_CELL} is not in the record")
-    lines.append(f"unit_error_pct = {results[MISMATCH_CELL].unit_error_pct[MISMATCH_UNIT]:.5g}")
+    if mismatch_cell not in results:
+        raise MeasurementError(f"the mismatch unit's cell {mismatch_cell} is not in the record")
+    lines.append(f"unit_error_pct = {results[mismatch_cell].unit_error_pct[mismatch_unit]:.5g}")
     return "\n".join(lines)
 
 

@@ -65,6 +65,8 @@ RULES = {
     "nwell_spacing_ptap":       0.13,   # difftap.11
     "implant_width":            0.38,   # nsd.1, psd.1
     "implant_enclosure_diff":   0.125,  # nsd.5a, psd.5a
+    "implant_enclosure_tap":    0.125,  # nsd.5b, psd.5b
+    "diff_tap_distance":        15.0,   # LU.2, LU.3
 
     # poly
     "poly_width":               0.15,   # poly.1a
@@ -84,6 +86,8 @@ RULES = {
     "poly_enclosure_licon_end": 0.08,   # licon.8a
     "licon_spacing_gate":       0.055,  # licon.11
     "poly_licon_spacing_diff":  0.19,   # licon.14
+    "poly_licon_spacing_ptap":  0.235,  # licon.9 with psd.5a, as Magic applies it
+    "npc_spacing_diff_licon":   0.09,   # licon.4
     "npc_enclosure_licon":      0.1,    # licon.15
     "npc_width":                0.27,   # npc.1
     "li_width":                 0.17,   # li.1
