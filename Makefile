@@ -7,7 +7,7 @@ KITS    := sky130
 CONFIGS := signoff/sky130_primitives.toml
 SETUP   := build/.setup
 
-.PHONY: all build test signoff figures setup clean
+.PHONY: all build test signoff figures datasheet setup clean
 
 all: build
 
@@ -44,6 +44,10 @@ signoff: build
 
 figures:
 	$(PYTHON) -m raptil.analysis.mismatch build/signoff/sky130_primitives/spec/values.csv
+
+# Tables for doc/, from the last full sign-off run of the configuration
+datasheet:
+	$(PYTHON) -m raptil.datasheet sky130_primitives > doc/generated/sky130_primitives_figures.rst
 
 clean:
 	rm -rf build

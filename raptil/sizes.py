@@ -18,6 +18,10 @@ SCHEMAS = {
         "columns":    (int, True),
         "dummy_ring": (bool, True),
         "shield":     (bool, True),
+        "rail_width": (float, True),
+        "trunk_width": (float, True),
+        "flank_gap":  (float, True),
+        "trunk_length": (float, True),
     },
     "guard_ring": {
         "cell":        (str, True),
@@ -57,15 +61,19 @@ def load_sizes(kit_name, primitive, path=None):
     sizes = data.get("size")
     if not isinstance(sizes, list) or not sizes:
         raise SizeTableError(f"{path}: no [[size]] entries")
-    unknown = set(data) - {"size"}
+    unknown = set(data) - {"size", "defaults"}
     if unknown:
         raise SizeTableError(f"{path}: unknown top-level keys {sorted(unknown)}")
+    defaults = data.get("defaults", {})
+    if not isinstance(defaults, dict):
+        raise SizeTableError(f"{path}: [defaults] must be a table")
 
     schema = SCHEMAS[primitive]
     seen = set()
     checked = []
     for index, size in enumerate(sizes):
         where = f"{path}: size {index + 1}"
+        size = {**defaults, **size}
         extra = set(size) - set(schema)
         if extra:
             raise SizeTableError(f"{where}: unknown keys {sorted(extra)}")

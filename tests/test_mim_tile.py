@@ -12,7 +12,8 @@ from raptil.sizes import load_sizes
 def draw(kit, **size):
     layout = kdb.Layout()
     layout.dbu = kit.DBU
-    base = {"cell": "tile", "unit": 2.5, "rows": 4, "columns": 4, "dummy_ring": True, "shield": True}
+    base = {"cell": "tile", "unit": 2.5, "rows": 4, "columns": 4, "dummy_ring": True, "shield": True,
+            "rail_width": 0.4, "trunk_width": 0.4, "flank_gap": 1.0, "trunk_length": 3.2}
     base.update(size)
     return layout, mim_tile.draw(layout, kit, base)
 
@@ -84,6 +85,7 @@ def test_netlist_ports_follow_the_size(sky130):
     ({"unit": 0.5}, "below the capm width"),
     ({"unit": 1.0, "rows": 6}, "do not fit"),
     ({"dummy_ring": False, "shield": True}, "shield"),
+    ({"trunk_length": 2.0}, "no room for the shield"),
 ])
 def test_bad_sizes_fail(sky130, size, message):
     with pytest.raises(ValueError, match=message):

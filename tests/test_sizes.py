@@ -7,7 +7,15 @@ import pytest
 from raptil.kits import KitError, get_kit
 from raptil.sizes import SizeTableError, load_sizes
 
-GOOD = """
+DEFAULTS = """
+[defaults]
+rail_width   = 0.4
+trunk_width  = 0.4
+flank_gap    = 1.0
+trunk_length = 3.2
+"""
+
+SIZE = """
 [[size]]
 cell       = "tile_a"
 unit       = 2.5
@@ -16,6 +24,8 @@ columns    = 4
 dummy_ring = true
 shield     = false
 """
+
+GOOD = DEFAULTS + SIZE
 
 
 def write(tmp_path, text):
@@ -32,7 +42,14 @@ def test_project_tables_load():
 def test_good_table(tmp_path):
     (size,) = load_sizes("sky130", "mim_tile", write(tmp_path, GOOD))
     assert size == {"cell": "tile_a", "unit": 2.5, "rows": 4, "columns": 4,
-                    "dummy_ring": True, "shield": False}
+                    "dummy_ring": True, "shield": False, "rail_width": 0.4, "trunk_width": 0.4,
+                    "flank_gap": 1.0, "trunk_length": 3.2}
+
+
+def test_size_overrides_default(tmp_path):
+    text = GOOD.replace("shield     = false", "shield     = false\nflank_gap  = 2.0")
+    (size,) = load_sizes("sky130", "mim_tile", write(tmp_path, text))
+    assert size["flank_gap"] == 2.0
 
 
 def test_missing_table(tmp_path):
@@ -52,9 +69,11 @@ def test_garbled_table(tmp_path):
     (GOOD.replace('shield     = false', 'shield = 0'), "expected bool"),
     (GOOD.replace('unit       = 2.5', 'unit = -1.0'), "must be positive"),
     (GOOD + "colour = 1\n", "unknown keys"),
-    (GOOD + GOOD, "appears twice"),
+    (GOOD + SIZE, "appears twice"),
     (GOOD.replace('"tile_a"', '"Tile A"'), "plain lower-case"),
     ("title = 1\n", "no \\[\\[size\\]\\]"),
+    ("defaults = 3\n" + SIZE, "must be a table"),
+    (SIZE, "missing key 'rail_width'"),
 ])
 def test_bad_tables(tmp_path, text, message):
     with pytest.raises(SizeTableError, match=message):

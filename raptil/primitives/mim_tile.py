@@ -16,11 +16,7 @@ class TileGeometry:
     pitch_y: float
     track_pitch: float
     pad: float
-    bridge: float
-    trunk: float
-    flank_gap: float
     flank: float
-    trunk_length: float
 
 
 def tile_geometry(kit, unit):
@@ -53,11 +49,7 @@ def tile_geometry(kit, unit):
         pitch_y=snap_up(unit + capm_gap_y, grid),
         track_pitch=track_pitch,
         pad=pad,
-        bridge=0.4,
-        trunk=0.4,
-        flank_gap=1.0,
         flank=flank,
-        trunk_length=snap_up(rule["met5_width"] + 2 * rule["met5_enclosure_via4"], grid) + 1.0,
     )
 
 
@@ -66,9 +58,12 @@ def unit_names(rows, columns):
     return [f"B{row * columns + column}" for row in range(rows) for column in range(columns)]
 
 
-def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring=True, shield=False):
+def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring, shield,
+                  rail_width, trunk_width, flank_gap, trunk_length):
     rule = kit.RULES
     geometry = tile_geometry(kit, unit)
+    if shield and trunk_length < rule["met5_width"] + 2 * rule["met5_enclosure_via4"]:
+        raise ValueError(f"{cell}: a trunk of {trunk_length} um leaves no room for the shield's via4")
     if unit < rule["capm_width"]:
         raise ValueError(f"{cell}: unit {unit} um is below the capm width rule")
     if columns % 2:
@@ -140,7 +135,7 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring=True, shiel
     first_x, _ = centre(ring, 0)
     last_x, _ = centre(ring + columns - 1, 0)
     trunk_x = (centre(ring + columns // 2 - 1, 0)[0] + centre(ring + columns // 2, 0)[0]) / 2
-    bridge = geometry.bridge
+    bridge = rail_width
     strap_gap = geometry.pitch_y - unit - strap_drop
     rail_ys = [centre(0, row + ring)[1] - half - strap_drop - strap_gap / 2 for row in range(rows + 1)]
     for rail_y in rail_ys:
@@ -152,8 +147,8 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring=True, shiel
 
     _, top_unit_y = centre(0, total_rows - 1)
     array_top = top_unit_y + half + enclosure
-    tile_top = array_top + geometry.trunk_length
-    trunk = geometry.trunk
+    tile_top = array_top + trunk_length
+    trunk = trunk_width
     drawing.box("met4", trunk_x - trunk / 2, rail_ys[-1] - bridge / 2, trunk_x + trunk / 2, tile_top)
     drawing.label("met4", "TOP", trunk_x - trunk / 2, tile_top - trunk, trunk_x + trunk / 2, tile_top)
 
@@ -178,7 +173,7 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring=True, shiel
                     _, y_next = centre(column, up)
                     drawing.box("met4", x - bridge / 2, y, x + bridge / 2, y_next)
 
-        flank_inner = trunk / 2 + geometry.flank_gap
+        flank_inner = trunk / 2 + flank_gap
         flank_outer = flank_inner + geometry.flank
         flank_bottom = top_unit_y
         for sign in (-1, 1):
@@ -190,7 +185,7 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring=True, shiel
         if shield:
             via = rule["via4_size"]
             patch_half = flank_outer + rule["met5_enclosure_via4"]
-            patch_bottom = array_top + 0.5
+            patch_bottom = array_top
             drawing.box("met5", trunk_x - patch_half, patch_bottom, trunk_x + patch_half, tile_top)
             via_y = (patch_bottom + tile_top) / 2
             for sign in (-1, 1):
@@ -233,4 +228,5 @@ def size_netlist(kit, size):
 
 def draw(layout, kit, size):
     return draw_mim_tile(layout, kit, size["cell"], size["unit"], size["rows"], size["columns"],
-                         size["dummy_ring"], size["shield"])
+                         size["dummy_ring"], size["shield"], size["rail_width"], size["trunk_width"],
+                         size["flank_gap"], size["trunk_length"])

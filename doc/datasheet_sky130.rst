@@ -1,0 +1,114 @@
+=========================================
+RAPTIL primitives on SKY130, datasheet
+=========================================
+
+The Release 1 primitives are drawn by klayout.db generators from one TOML size
+table each, and every size is its own cell in ``signoff/sky130_primitives.toml``.
+Each cell is held to the kit's KLayout deck and Magic's full rules, to LVS in
+Netgen against a schematic netlisted from xschem, and to the rows of
+``signoff/sky130_primitives.limits.toml`` on its extracted netlist.
+
+1. MIM capacitor tile
+=====================
+
+1.1 Design
+----------
+
+The tile is an array of ``sky130_fd_pr__cap_mim_m3_1`` units surrounded by one
+ring of dummy units. Each unit's bottom plate is its own metal-3 island, and a
+metal-2 wire leaves it from a tab on its lower edge toward the switch row. The
+wires run under the plates of the same column, so the bottom plates screen them
+from the top plate. The top plate is reached through via 3 on a metal-4 strap
+that lies wholly over its own bottom plate.
+
+The straps are joined by a metal-4 ladder. A rail runs in every row gap of the
+active array and one rail runs down every active column, so each active unit
+sees the same top-plate metal on all four sides and the column gaps between
+active units stay empty. An earlier form with row bridges and a trunk between
+the middle columns coupled the trunk to the inner columns' plates and gave a
+unit spread of 1.16 % at tt on the 1.5 um tile. The ladder brought that to
+0.44 %.
+
+The trunk leaves the array between the two middle dummies of the top row. Past
+the dummy ring it is flanked by grounded metal-4 lines 1 um away, and with
+``shield = true`` a grounded metal-5 patch covers the trunk and both flanks
+where a foreign wire would cross. The dummies have both plates on AVSS through
+a via 3 in their tab, and their straps are joined into a ring that also carries
+the flanks.
+
+The unit pitch follows from the rules. Separate bottom plates are 1.2 um apart
+(capm.2b), and Magic holds metal 3 of another plate 1.34 um from a capm, which
+sets the vertical pitch together with the 0.465 um tab.
+
+The tile's ports are listed below.
+
+.. list-table:: MIM tile ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - ``TOP``
+     - metal 4
+     - common top plate, at the trunk's end
+   * - ``B0`` to ``Bn``
+     - metal 2
+     - bottom plate of each active unit, numbered by row from the wire side
+   * - ``AVSS``
+     - metal 4
+     - dummy plates, flanks and shield
+
+1.2 Sizes
+---------
+
+The three sizes come from ``sizes/sky130/mim_tile.toml``. The unit is the capm
+side, and the pitch is derived by ``tile_geometry`` from the kit table.
+
+.. list-table:: MIM tile sizes
+   :header-rows: 1
+
+   * - Cell
+     - Unit (um)
+     - Active units
+     - Pitch x by y (um)
+     - Shield
+   * - ``mim_tile_2p5_4x4``
+     - 2.5
+     - 4 x 4
+     - 3.98 x 4.305
+     - yes
+   * - ``mim_tile_1p5_4x4``
+     - 1.5
+     - 4 x 4
+     - 2.98 x 3.305
+     - no
+   * - ``mim_tile_4p0_2x2``
+     - 4.0
+     - 2 x 2
+     - 5.48 x 5.805
+     - no
+
+1.3 Measured figures
+--------------------
+
+The ``mim_tile`` bench drives each tile's top plate at 1 MHz and holds every
+other port at AC ground, so the current in each bottom-plate source gives that
+unit's capacitance. The spread is the largest deviation of one unit from its
+tile's mean, and the top-plate parasitic is the rest of the top plate's
+capacitance per unit, as a share of the mean unit. The measurement chain is
+checked in ``tests/test_mim_bench.py`` against a tile of ideal capacitors with
+known values.
+
+.. include:: generated/sky130_primitives_figures.rst
+
+The combined library gives a unit of 2 fF/um2 on (w + 0.15) x (l + 0.15), which
+is 14.05 fF for the 2.5 um unit at tt. The extracted tile reads 14.9 fF. The
+rest is the strap's coupling to its own plate outside the capm and the ladder's
+fringe, which every unit shares. CI compares the mismatch sigma with the hand
+value through ``make figures`` and fails outside a ratio of 0.7 to 1.4.
+
+The cap corners of the combined library move the unit by about +18 % at
+slow_hot and -17 % at fast_cold. The top-plate parasitic is a stretch row.
+The slice budgets 3 % of Cs for straps, trunk and shields, and the 2.5 um tile
+reads about 3 % with its flanks and shield, most of it at the trunk's exit,
+which the full array shares among 128 units.
