@@ -52,19 +52,25 @@ class Drawing:
         self.box(layer, x1, y1, x1 + width, y2)
         self.box(layer, x2 - width, y1, x2, y2)
 
-    def cut_array(self, layer, x1, y1, x2, y2, size, spacing, enclosure):
-        """Largest centred array of square cuts inside a box, keeping an enclosure."""
-        columns = cut_count(x2 - x1 - 2 * enclosure, size, spacing)
-        rows = cut_count(y2 - y1 - 2 * enclosure, size, spacing)
+    def cut_array(self, layer, x1, y1, x2, y2, size, spacing, enclosure_x, enclosure_y=None):
+        """Largest centred array of square cuts inside a box, keeping an
+        enclosure on each axis. Returns the array's extent."""
+        enclosure_y = enclosure_x if enclosure_y is None else enclosure_y
+        columns = cut_count(x2 - x1 - 2 * enclosure_x, size, spacing)
+        rows = cut_count(y2 - y1 - 2 * enclosure_y, size, spacing)
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {layer} in {self.cell.name} box {x1} {y1} {x2} {y2}")
         pitch = size + spacing
-        x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
-        y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        span_x = columns * pitch - spacing
+        span_y = rows * pitch - spacing
+        left = snap((x1 + x2) / 2 - span_x / 2, self.kit.GRID)
+        bottom = snap((y1 + y2) / 2 - span_y / 2, self.kit.GRID)
         for column in range(columns):
             for row in range(rows):
-                self.centred_box(layer, x0 + column * pitch, y0 + row * pitch, size, size)
-        return columns * rows
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+        return left, bottom, left + span_x, bottom + span_y
 
     def label(self, metal, text, x1, y1, x2, y2):
         """Port: a pin shape and its text on the pin datatype of a metal."""
@@ -94,6 +100,9 @@ def snap_up(value, grid):
 
 
 def cut_count(span, size, spacing):
+    # Round first: a box exactly one cut wide can come out a hair short in
+    # floating point and lose its only cut.
+    span = round(span, 6)
     if span < size:
         return 0
     return int(math.floor((span - size) / (size + spacing) + 1e-9)) + 1

@@ -24,14 +24,14 @@ SCHEMAS = {
         "trunk_length": (float, True),
     },
     "guard_ring": {
-        "cell":        (str, True),
-        "tap":         (str, True),
-        "inner_width": (float, True),
+        "cell":         (str, True),
+        "tap":          (str, True),
+        "inner_width":  (float, True),
         "inner_height": (float, True),
-        "ring_width":  (float, True),
-        "device_w":    (float, False),
-        "device_l":    (float, False),
-        "inner_cell":  (str, False),
+        "ring_width":   (float, True),
+        "device_w":     (float, False),
+        "device_l":     (float, False),
+        "inner_cell":   (str, False),
     },
 }
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from raptil.layout import Drawing, snap, snap_up
-from raptil.primitives.mos import cut_grid, draw_mos
+from raptil.primitives.mos import draw_mos
 from raptil.sizes import SizeTableError, load_sizes
 
 TAP_IMPLANTS = {
@@ -71,15 +71,16 @@ def draw_tap_ring(drawing, tap, x1, y1, x2, y2, width):
          rule["met1_enclosure_mcon_end"], rule["met1_enclosure_mcon"]),
     )
     for layer, size, spacing, along, across in cuts:
-        _, _, _, bottom_top = cut_grid(drawing, layer, x1, y1, x2, y1 + width, size, spacing, along, across)
-        _, top_bottom, _, _ = cut_grid(drawing, layer, x1, y2 - width, x2, y2, size, spacing, along, across)
+        _, _, _, bottom_top = drawing.cut_array(layer, x1, y1, x2, y1 + width, size, spacing, along, across)
+        _, top_bottom, _, _ = drawing.cut_array(layer, x1, y2 - width, x2, y2, size, spacing, along, across)
         for left in (x1, x2 - width):
-            cut_grid(drawing, layer, left, bottom_top + spacing, left + width, top_bottom - spacing,
+            drawing.cut_array(layer, left, bottom_top + spacing, left + width, top_bottom - spacing,
                      size, spacing, across, 0)
 
 
-def layer_extent(drawing, layer):
-    box = drawing.cell.dbbox(drawing.layer(layer))
+def extent(drawing, layer=None):
+    """Extent of the cell, or of one layer in it, as (left, bottom, right, top)."""
+    box = drawing.cell.dbbox() if layer is None else drawing.cell.dbbox(drawing.layer(layer))
     if box.empty():
         return None
     return box.left, box.bottom, box.right, box.top
@@ -93,19 +94,19 @@ def check_clearance(drawing, opening, checks):
     """
     left, bottom, right, top = opening
     for layer, inset, spacing, rule_name in checks:
-        extent = layer_extent(drawing, layer)
-        if extent is None:
+        inner = extent(drawing, layer)
+        if inner is None:
             continue
-        gap = min(extent[0] - left, extent[1] - bottom, right - extent[2], top - extent[3]) - inset
+        gap = min(inner[0] - left, inner[1] - bottom, right - inner[2], top - inner[3]) - inset
         if gap < spacing - 1e-6:
             raise ValueError(f"{drawing.cell.name}: {layer} comes {gap:.3f} um from the ring, "
                              f"under the {spacing} um of {rule_name}; enlarge the inner size")
 
 
-def ring_box(extent, inner_width, inner_height, ring_width, grid):
-    """Outer edge of a ring whose opening is centred on an extent."""
-    centre_x = (extent[0] + extent[2]) / 2
-    centre_y = (extent[1] + extent[3]) / 2
+def ring_box(inside, inner_width, inner_height, ring_width, grid):
+    """Outer edge of a ring whose opening is centred on what it surrounds."""
+    centre_x = (inside[0] + inside[2]) / 2
+    centre_y = (inside[1] + inside[3]) / 2
     x1 = snap(centre_x - inner_width / 2 - ring_width, grid)
     y1 = snap(centre_y - inner_height / 2 - ring_width, grid)
     return x1, y1, x1 + inner_width + 2 * ring_width, y1 + inner_height + 2 * ring_width
@@ -134,9 +135,12 @@ def draw_p_ring(layout, kit, size):
     if min(inner_width, inner_height) / 2 > rule["diff_tap_distance"]:
         raise ValueError(f"{cell}: the middle of the ring is over {rule['diff_tap_distance']} um from the tap")
 
+    # guarded nfet
     drawing = Drawing(layout, kit, cell)
     ports = draw_mos(drawing, kit, "nfet", 0, 0, size["device_w"], size["device_l"])
-    box = ring_box(drawing.cell.dbbox(), inner_width, inner_height, width, kit.GRID)
+
+    # substrate tap ring
+    box = ring_box(extent(drawing), inner_width, inner_height, width, kit.GRID)
     opening = (box[0] + width, box[1] + width, box[2] - width, box[3] - width)
     check_clearance(drawing, opening, (
         ("diff",  0,                               rule["diff_spacing"],            "difftap.3"),
@@ -148,6 +152,7 @@ def draw_p_ring(layout, kit, size):
     ))
     draw_tap_ring(drawing, "p", *box, width)
 
+    # ports
     for name in DEVICE_PORTS:
         drawing.label("met1", name, *ports[name])
     ports["RING"] = label_ring(drawing, "RING", box, width)
@@ -163,10 +168,13 @@ def draw_n_ring(layout, kit, size, inner):
     if width < rule["tap_width"]:
         raise ValueError(f"{cell}: ring width {width} um is below the {rule['tap_width']} um tap width")
 
+    # inner p ring
     inner_cell, ports = draw_p_ring(layout, kit, inner)
     drawing = Drawing(layout, kit, cell)
     drawing.place(inner_cell, 0, 0)
-    box = ring_box(drawing.cell.dbbox(), size["inner_width"], size["inner_height"], width, kit.GRID)
+
+    # N-well and N+ tap ring
+    box = ring_box(extent(drawing), size["inner_width"], size["inner_height"], width, kit.GRID)
     opening = (box[0] + width, box[1] + width, box[2] - width, box[3] - width)
 
     # The well is annular, so the nfet stays on the substrate that the inner

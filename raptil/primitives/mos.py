@@ -2,34 +2,12 @@
 # mos.py   Single-finger MOS transistor with its contacts
 # ------------------------------------------------------------------------------
 
-from raptil.layout import cut_count, snap_up
+from raptil.layout import snap_up
 
 IMPLANTS = {
     "nfet": "nsdm",
     "pfet": "psdm",
 }
-
-
-def cut_grid(drawing, layer, x1, y1, x2, y2, size, spacing, enclosure_x, enclosure_y):
-    """Centred array of square cuts in a box, with its own enclosure on each axis.
-
-    Returns the extent of the array as (left, bottom, right, top).
-    """
-    columns = cut_count(x2 - x1 - 2 * enclosure_x, size, spacing)
-    rows = cut_count(y2 - y1 - 2 * enclosure_y, size, spacing)
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for {layer} in {drawing.cell.name} box {x1} {y1} {x2} {y2}")
-    pitch = size + spacing
-    span_x = columns * pitch - spacing
-    span_y = rows * pitch - spacing
-    left = (x1 + x2) / 2 - span_x / 2
-    bottom = (y1 + y2) / 2 - span_y / 2
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * pitch
-            y = bottom + row * pitch
-            drawing.box(layer, x, y, x + size, y + size)
-    return left, bottom, left + span_x, bottom + span_y
 
 
 def draw_mos(drawing, kit, kind, x, y, w, l):
@@ -54,7 +32,6 @@ def draw_mos(drawing, kit, kind, x, y, w, l):
     met1_end = rule["met1_enclosure_mcon_end"]
 
     # diffusion and implant
-
     contact_offset = l / 2 + rule["licon_spacing_gate"] + licon / 2
     overhang = max(rule["diff_extension_poly"],
                    rule["licon_spacing_gate"] + licon + rule["diff_enclosure_licon_end"])
@@ -64,13 +41,12 @@ def draw_mos(drawing, kit, kind, x, y, w, l):
     drawing.box(IMPLANTS[kind], x - half_diff - grow, y - w / 2 - grow, x + half_diff + grow, y + w / 2 + grow)
 
     # source and drain columns
-
     ports = {}
     tops = []
     for name, sign in (("S", -1), ("D", 1)):
         column_x = x + sign * contact_offset
-        _, cut_bottom, _, cut_top = cut_grid(
-            drawing, "licon", column_x - licon / 2, y - w / 2, column_x + licon / 2, y + w / 2,
+        _, cut_bottom, _, cut_top = drawing.cut_array(
+            "licon", column_x - licon / 2, y - w / 2, column_x + licon / 2, y + w / 2,
             licon, rule["licon_spacing"], 0, rule["diff_enclosure_licon"])
 
         li_length = max(cut_top - cut_bottom + 2 * li_end,
@@ -79,8 +55,8 @@ def draw_mos(drawing, kit, kind, x, y, w, l):
         li_top = y + li_length / 2
         drawing.box("li", column_x - licon / 2, li_bottom, column_x + licon / 2, li_top)
 
-        _, mcon_bottom, _, mcon_top = cut_grid(
-            drawing, "mcon", column_x - mcon / 2, li_bottom, column_x + mcon / 2, li_top,
+        _, mcon_bottom, _, mcon_top = drawing.cut_array(
+            "mcon", column_x - mcon / 2, li_bottom, column_x + mcon / 2, li_top,
             mcon, rule["mcon_spacing"], 0, 0)
         met1_width = mcon + 2 * rule["met1_enclosure_mcon"]
         met1_length = max(mcon_top - mcon_bottom + 2 * met1_end,

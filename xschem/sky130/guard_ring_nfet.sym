@@ -17,7 +17,7 @@ L 4 20 -30 20 -17.5 {}
 L 4 20 17.5 20 30 {}
 L 4 7.5 0 20 0 {}
 B 5 17.5 -32.5 22.5 -27.5 {name=D dir=inout}
-B 5 -22.5 -2.5 -17.5 2.5 {name=G dir=in}
+B 5 -22.5 -2.5 -17.5 2.5 {name=G dir=inout}
 B 5 17.5 27.5 22.5 32.5 {name=S dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=B dir=inout}
 T {@name} 25 -30 0 0 0.2 0.2 {}
