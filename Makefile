@@ -47,7 +47,8 @@ figures:
 
 # Tables for doc/, from the last full sign-off run of the configuration
 datasheet:
-	$(PYTHON) -m raptil.datasheet sky130_primitives > doc/generated/sky130_primitives_figures.rst
+	$(PYTHON) -m raptil.datasheet sky130_primitives mim_tile > doc/generated/sky130_mim_tile.rst
+	$(PYTHON) -m raptil.datasheet sky130_primitives guard_ring > doc/generated/sky130_guard_ring.rst
 
 clean:
 	rm -rf build

@@ -99,7 +99,7 @@ capacitance per unit, as a share of the mean unit. The measurement chain is
 checked in ``tests/test_mim_bench.py`` against a tile of ideal capacitors with
 known values.
 
-.. include:: generated/sky130_primitives_figures.rst
+.. include:: generated/sky130_mim_tile.rst
 
 The combined library gives a unit of 2 fF/um2 on (w + 0.15) x (l + 0.15), which
 is 14.05 fF for the 2.5 um unit at tt. The extracted tile reads 14.9 fF. The
@@ -108,7 +108,65 @@ fringe, which every unit shares. CI compares the mismatch sigma with the hand
 value through ``make figures`` and fails outside a ratio of 0.7 to 1.4.
 
 The cap corners of the combined library move the unit by about +18 % at
-slow_hot and -17 % at fast_cold. The top-plate parasitic is a stretch row.
+slow_hot and -16 % at fast_cold. The top-plate parasitic is a stretch row.
 The slice budgets 3 % of Cs for straps, trunk and shields, and the 2.5 um tile
-reads about 3 % with its flanks and shield, most of it at the trunk's exit,
-which the full array shares among 128 units.
+reads 2.6 to 3.7 % with its flanks and shield. Part of that is the coupling of
+the outer rails to the dummy ring and of the trunk's exit to its flanks, which a
+larger array is expected to share among more units. The ``sar_cdac`` cell of
+Release 2 measures it on the full array.
+
+2. Guard ring
+=============
+
+2.1 Design
+----------
+
+A P ring is a closed P+ substrate tap with local interconnect and metal 1 over
+it, contacted all round, around one ``sky130_fd_pr__nfet_01v8`` whose body it
+ties. An N ring is an annular N-well carrying a closed N+ tap ring, placed around
+one P ring size, which is the comparator's isolation arrangement (P+ ring on
+AVSS inside an N-well ring on AVDD). The well is a ring and not a filled well,
+so the nfet inside stays on the substrate that the P ring ties. Netgen will not
+compare a cell whose schematic holds no device, so every size is signed off
+around its guarded nfet, which the schematic ``guard_ring_nfet`` describes with
+its W and L.
+
+The generator refuses an opening that brings the device's diffusion, implant,
+poly, contacts, local interconnect or metal 1 inside the ring's spacing rules,
+and a P ring whose middle lies farther from the tap than the latch-up distance.
+
+The ring's ports are listed below. The N ring labels the inner cell's ports
+again in its own top cell, because signoff reads ports from the top cell only.
+
+.. list-table:: Guard-ring ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - ``D``, ``G``, ``S``
+     - metal 1
+     - drain, gate and source of the guarded nfet
+   * - ``RING``
+     - metal 1
+     - P+ substrate tap, the nfet's body
+   * - ``NRING``
+     - metal 1
+     - N+ tap of the N-well ring (N rings only)
+
+2.2 Sizes and checks
+--------------------
+
+The sizes come from ``sizes/sky130/guard_ring.toml``. The opening is the space
+inside the tap ring, and the ring width is the tap's width.
+
+.. include:: generated/sky130_guard_ring.rst
+
+3. Runs
+=======
+
+The figures above come from ``signoff run signoff/sky130_primitives.toml`` on
+the commit that carries them, and the generated tables are rewritten from that
+run by ``make datasheet``. The sign-off of this configuration is open until the
+matched pair, the cascode mirror and the bottom-plate switch are drawn, as
+``signoff/pending`` lists.

@@ -2,6 +2,8 @@
 # test_datasheet.py   Datasheet tables from a run
 # ------------------------------------------------------------------------------
 
+import json
+
 import pytest
 
 from raptil import datasheet
@@ -51,3 +53,45 @@ def test_rows_sorted_by_cell_then_corner(tmp_path):
         (folder / "post.log").write_text(LOG)
     rows = datasheet.mim_tile_table(tmp_path)
     assert [row[:2] for row in rows[:3]] == [("tile_a", "tt"), ("tile_a", "slow_hot"), ("tile_a", "fast_cold")]
+
+
+# ------------------------------------------------------------------------------
+# Cell checks from the report
+# ------------------------------------------------------------------------------
+
+def report(tmp_path, checks, figures):
+    data = {"checks": {name: {"items": items} for name, items in checks.items()}, "figures": figures}
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    return tmp_path
+
+
+def passing(*cells):
+    return [{"name": cell, "status": "pass"} for cell in cells]
+
+
+def test_cell_checks_keep_a_failure_in_either_order(tmp_path):
+    for drc in ([{"name": "a/li.1", "status": "fail"}, {"name": "a", "status": "pass"}],
+                [{"name": "a", "status": "pass"}, {"name": "a/li.1", "status": "fail"}]):
+        run = report(tmp_path, {"drc": drc, "lvs": passing("a"), "pex": passing("a")}, {"a.area_um2": 12.5})
+        cells = datasheet.cell_checks(run)
+        assert cells["a"] == {"drc": "fail", "lvs": "pass", "pex": "pass", "area_um2": 12.5}
+
+
+def test_cell_checks_need_every_check(tmp_path):
+    run = report(tmp_path, {"drc": passing("a"), "lvs": passing("a")}, {})
+    with pytest.raises(MeasurementError, match="no pex items"):
+        datasheet.cell_checks(run)
+
+
+def test_cell_checks_need_a_readable_report(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.cell_checks(tmp_path)
+    (tmp_path / "report.json").write_text("{not json")
+    with pytest.raises(MeasurementError, match="not JSON"):
+        datasheet.cell_checks(tmp_path)
+
+
+def test_guard_ring_missing_from_the_report_fails(tmp_path):
+    run = report(tmp_path, {"drc": passing("a"), "lvs": passing("a"), "pex": passing("a")}, {"a.area_um2": 1})
+    with pytest.raises(MeasurementError, match="guard_ring_p_3x3"):
+        datasheet.guard_ring_table(run)
