@@ -94,7 +94,12 @@ benches to SG13G2.
 ================
 
 The second review found the two cases below. The parts that they concern are not
-built, so nothing of this review has been simulated yet.
+built yet. S1 was checked with a short behavioural calculation of the plan's
+weights and code formula, in which step 1 reaches the second comparison 6 LSB
+short and settles fully afterwards. Codes 72, 73, 182 and 183 then convert
+wrong (182 becomes 184), and none of the 13 listed codes does, so the case
+holds. The calculation was run outside the repository and is not kept. S2 needs
+the buffer's transistor-level loop and has not been simulated.
 
 .. list-table:: Findings of the second review
    :header-rows: 1
