@@ -32,7 +32,9 @@ unit spread of 1.16 % at tt on the 1.5 um tile. The ladder brought that to
 The trunk leaves the array between the two middle dummies of the top row. Past
 the dummy ring it is flanked by grounded metal-4 lines 1 um away, and with
 ``shield = true`` a grounded metal-5 patch covers the trunk and both flanks
-where a foreign wire would cross. The dummies have both plates on AVSS through
+where a foreign wire would cross. Between the two top dummies the trunk passes
+their straps at 0.54 um, closer than the flank gap, because the dummy pitch is
+the unit pitch. That coupling goes to AVSS and counts in the top-plate parasitic. The dummies have both plates on AVSS through
 a via 3 in their tab, and their straps are joined into a ring that also carries
 the flanks.
 
