@@ -8,49 +8,24 @@ from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.mismatch import expected_pct, read_row
+from raptil.benches import mim_tile as mim_tile_bench
 from raptil.kits import get_kit
 from raptil.sizes import ROOT, load_sizes
 
 CORNERS = ("tt", "slow_hot", "fast_cold")
-TILE_FIGURES = ("unit_ff", "spread_pct", "top_parasitic_pct")
-
-
-def read_post_log(text):
-    """Figures by cell from the MIM bench's post log."""
-    cells, current = {}, None
-    for line in text.splitlines():
-        if line.startswith("* ") and ":" in line:
-            current = line[2:].split(":")[0]
-            cells[current] = {}
-            continue
-        if " = " not in line:
-            continue
-        name, value = (part.strip() for part in line.split(" = ", 1))
-        if name not in TILE_FIGURES:
-            continue
-        if current is None:
-            raise MeasurementError(f"figure {name} comes before any cell line")
-        try:
-            cells[current][name] = float(value)
-        except ValueError as error:
-            raise MeasurementError(f"{name} value {value!r} is not a number") from error
-    for cell, figures in cells.items():
-        missing = [name for name in TILE_FIGURES if name not in figures]
-        if missing:
-            raise MeasurementError(f"{cell}: no {', '.join(missing)} in the log")
-    if not cells:
-        raise MeasurementError("the log holds no cell")
-    return cells
 
 
 def mim_tile_table(run_dir):
+    """Figures of every tile at every corner, read again from the bench's own
+    record so that the datasheet and the sign-off share one calculation."""
+    cells = {size["cell"]: size["rows"] * size["columns"] for size in load_sizes("sky130", "mim_tile")}
     rows = []
     for corner in CORNERS:
-        log = Path(run_dir) / "spec" / "mim_tile" / corner / "post.log"
-        if not log.is_file():
-            raise MeasurementError(f"{log}: missing, so the bench did not run at {corner}")
-        for cell, figures in read_post_log(log.read_text()).items():
-            rows.append((cell, corner, figures["unit_ff"], figures["spread_pct"], figures["top_parasitic_pct"]))
+        record = Path(run_dir) / "spec" / "mim_tile" / corner / mim_tile_bench.RECORD
+        if not record.is_file():
+            raise MeasurementError(f"{record}: missing, so the bench did not run at {corner}")
+        for cell, figures in mim_tile_bench.figures_by_cell(record.read_text(), cells).items():
+            rows.append((cell, corner, figures.unit_ff, figures.spread_pct, figures.top_parasitic_pct))
     rows.sort(key=lambda row: (row[0], CORNERS.index(row[1])))
     return rows
 

@@ -8,51 +8,43 @@ import pytest
 
 from raptil import datasheet
 from raptil.analysis.capacitance import MeasurementError
+from raptil.sizes import load_sizes
 
-LOG = """* tile_a: worst unit B3
-unit_ff = 14.9
-spread_pct = 0.19
-top_parasitic_pct = 3.07
-* tile_b: worst unit B1
-unit_ff = 5.87
-spread_pct = 0.44
-top_parasitic_pct = 5.67
-unit_error_pct = -0.02
-"""
-
-
-def test_reads_each_cell():
-    cells = datasheet.read_post_log(LOG)
-    assert cells["tile_a"] == {"unit_ff": 14.9, "spread_pct": 0.19, "top_parasitic_pct": 3.07}
-    assert cells["tile_b"]["spread_pct"] == 0.44
+def record(scale=1.0):
+    lines = []
+    for size in load_sizes("sky130", "mim_tile"):
+        count = size["rows"] * size["columns"]
+        units = [10e-15 * scale] * (count - 1) + [10.1e-15 * scale]
+        lines.append(f"total {size['cell']} {sum(units) * 1.03:.6E}")
+        lines += [f"unit {size['cell']} {index} {value:.6E}" for index, value in enumerate(units)]
+    return "\n".join(lines + ["end"]) + "\n"
 
 
-@pytest.mark.parametrize("text, message", [
-    (LOG.replace("spread_pct = 0.44\n", ""), "no spread_pct"),
-    (LOG.replace("0.19", "lots"), "not a number"),
-    ("unit_ff = 1\n", "before any cell"),
-    ("", "no cell"),
-])
-def test_bad_logs_fail(text, message):
-    with pytest.raises(MeasurementError, match=message):
-        datasheet.read_post_log(text)
+def write_corners(tmp_path, corners, text):
+    for corner in corners:
+        folder = tmp_path / "spec" / "mim_tile" / corner
+        folder.mkdir(parents=True)
+        (folder / "mim_tile.txt").write_text(text)
 
 
 def test_missing_corner_fails(tmp_path):
-    folder = tmp_path / "spec" / "mim_tile" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text(LOG)
+    write_corners(tmp_path, ["tt"], record())
     with pytest.raises(MeasurementError, match="slow_hot"):
         datasheet.mim_tile_table(tmp_path)
 
 
+def test_broken_record_fails(tmp_path):
+    write_corners(tmp_path, datasheet.CORNERS, record().replace("end\n", ""))
+    with pytest.raises(MeasurementError, match="no end line"):
+        datasheet.mim_tile_table(tmp_path)
+
+
 def test_rows_sorted_by_cell_then_corner(tmp_path):
-    for corner in datasheet.CORNERS:
-        folder = tmp_path / "spec" / "mim_tile" / corner
-        folder.mkdir(parents=True)
-        (folder / "post.log").write_text(LOG)
+    write_corners(tmp_path, datasheet.CORNERS, record())
     rows = datasheet.mim_tile_table(tmp_path)
-    assert [row[:2] for row in rows[:3]] == [("tile_a", "tt"), ("tile_a", "slow_hot"), ("tile_a", "fast_cold")]
+    first = sorted(size["cell"] for size in load_sizes("sky130", "mim_tile"))[0]
+    assert [row[:2] for row in rows[:3]] == [(first, "tt"), (first, "slow_hot"), (first, "fast_cold")]
+    assert rows[0][2] == pytest.approx(10.1 / 16 + 10 * 15 / 16, rel=1e-5)
 
 
 # ------------------------------------------------------------------------------
