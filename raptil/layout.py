@@ -99,6 +99,10 @@ def snap_up(value, grid):
     return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
 
+def snap_down(value, grid):
+    return round(math.floor(round(value / grid, 6)) * grid, 6)
+
+
 def cut_count(span, size, spacing):
     # Round first: a box exactly one cut wide can come out a hair short in
     # floating point and lose its only cut.

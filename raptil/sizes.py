@@ -33,6 +33,14 @@ SCHEMAS = {
         "device_l":     (float, False),
         "inner_cell":   (str, False),
     },
+    "pair": {
+        "cell":       (str, True),
+        "kind":       (str, True),
+        "w":          (float, True),
+        "l":          (float, True),
+        "fingers":    (int, True),
+        "ring_width": (float, True),
+    },
 }
 
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")

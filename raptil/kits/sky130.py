@@ -87,6 +87,7 @@ RULES = {
     "licon_spacing_gate":       0.055,  # licon.11
     "poly_licon_spacing_diff":  0.19,   # licon.14
     "poly_licon_spacing_ptap":  0.235,  # licon.9 with psd.5a, as Magic applies it
+    "poly_licon_spacing_pdiff": 0.235,  # licon.9 with psdm.5a, as Magic applies it
     "npc_spacing_diff_licon":   0.09,   # licon.4
     "npc_enclosure_licon":      0.1,    # licon.15
     "npc_width":                0.27,   # npc.1

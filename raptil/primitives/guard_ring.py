@@ -2,7 +2,7 @@
 # guard_ring.py   P+ and N-well guard rings around an nfet
 # ------------------------------------------------------------------------------
 
-from raptil.layout import Drawing, snap, snap_up
+from raptil.layout import Drawing, snap, snap_down, snap_up
 from raptil.primitives.mos import draw_mos
 from raptil.sizes import SizeTableError, load_sizes
 
@@ -237,3 +237,65 @@ def draw(layout, kit, size, sizes=None):
         cell, _ = draw_p_ring(layout, kit, size)
         return cell
     return draw_n_ring(layout, kit, size, device)
+
+
+# ------------------------------------------------------------------------------
+# Ring around drawn devices
+# ------------------------------------------------------------------------------
+
+def ring_clearances(kit, tap):
+    """(layer, spacing to the ring's tap) for what a ring of this tap may
+    surround. Implants of the other type keep clear of the ring's implant."""
+    rule = kit.RULES
+    other = "nsdm" if tap == "p" else "psdm"
+    licon = rule["poly_licon_spacing_ptap"] if tap == "p" else rule["licon_spacing"]
+    return (
+        ("diff",  rule["diff_spacing"]),
+        ("tap",   rule["diff_spacing"]),
+        ("poly",  rule["poly_spacing_tap"]),
+        ("licon", licon),
+        ("li",    rule["li_spacing"]),
+        ("met1",  rule["met1_spacing"]),
+        (other,   rule["implant_enclosure_tap"]),
+        ("nwell", rule["nwell_spacing_ptap"] if tap == "p" else -rule["nwell_enclosure_ntap"]),
+    )
+
+
+def ring_around(drawing, kit, tap, width, margin=0.0):
+    """Closed, contacted tap ring at the least legal distance from every
+    shape drawn so far, plus a margin. Returns the ring's outer box."""
+    rule = kit.RULES
+    if width < rule["tap_width"]:
+        raise ValueError(f"{drawing.cell.name}: ring width {width} um is below the "
+                         f"{rule['tap_width']} um tap width")
+    opening = None
+    for layer, spacing in ring_clearances(kit, tap):
+        found = extent(drawing, layer)
+        if found is None or (layer == "nwell" and tap == "n"):
+            continue
+        grown = (found[0] - spacing, found[1] - spacing, found[2] + spacing, found[3] + spacing)
+        opening = grown if opening is None else (min(opening[0], grown[0]), min(opening[1], grown[1]),
+                                                 max(opening[2], grown[2]), max(opening[3], grown[3]))
+    if opening is None:
+        raise ValueError(f"{drawing.cell.name}: nothing to put a ring around")
+    grid = kit.GRID
+    box = (snap_down(opening[0] - margin - width, grid), snap_down(opening[1] - margin - width, grid),
+           snap_up(opening[2] + margin + width, grid), snap_up(opening[3] + margin + width, grid))
+    draw_tap_ring(drawing, tap, *box, width)
+    return box
+
+
+def guard(drawing, kit, kind, width):
+    """Rings for a block of one MOS kind. An nfet block gets a P+ substrate
+    ring. A pfet block gets an N+ body ring in an N-well and a P+ substrate
+    ring outside the well. Returns the outer boxes by tap."""
+    boxes = {}
+    if kind == "pfet":
+        boxes["n"] = ring_around(drawing, kit, "n", width)
+        well = kit.RULES["nwell_enclosure_ntap"]
+        x1, y1, x2, y2 = boxes["n"]
+        drawing.box("nwell", x1 - well, y1 - well, x2 + well, y2 + well)
+    elif kind != "nfet":
+        raise ValueError(f"unknown MOS kind '{kind}'")
+    boxes["p"] = ring_around(drawing, kit, "p", width)
+    return boxes
