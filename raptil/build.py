@@ -15,6 +15,7 @@ import klayout.db as kdb
 
 from raptil.kits import get_kit
 from raptil.benches import mim_tile as mim_tile_bench
+from raptil.benches import pair as pair_bench
 from raptil.primitives import guard_ring, mim_tile, pair
 from raptil.sizes import ROOT, load_sizes
 
@@ -26,6 +27,7 @@ PRIMITIVES = {
 
 BENCHES = {
     "mim_tile": mim_tile_bench,
+    "pair": pair_bench,
 }
 
 

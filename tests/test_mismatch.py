@@ -51,8 +51,26 @@ def test_missing_values_file_fails(tmp_path):
     assert mismatch.main([str(tmp_path / "absent.csv")]) == 1
 
 
+PAIR_ROWS = 'pair_mismatch_n,"tt, sigma of 40 samples",1.9,mV,layout\n' \
+            'pair_mismatch_p,"tt, sigma of 40 samples",2.7,mV,layout\n'
+
+
 def test_command_fails_outside_the_band(tmp_path):
-    path = values(tmp_path, HEADER + 'unit_mismatch,tt,0.05,%,layout\n')
+    path = values(tmp_path, HEADER + 'unit_mismatch,tt,0.05,%,layout\n' + PAIR_ROWS)
     assert mismatch.main([str(path)]) == 1
-    path = values(tmp_path, HEADER + 'unit_mismatch,tt,0.17,%,layout\n')
+    path = values(tmp_path, HEADER + 'unit_mismatch,tt,0.17,%,layout\n' + PAIR_ROWS)
     assert mismatch.main([str(path)]) == 0
+
+
+@pytest.mark.parametrize("row, value", [("pair_mismatch_n", 3.9), ("pair_mismatch_p", 1.2)])
+def test_command_fails_on_a_pair_row_a_factor_of_two_off(tmp_path, row, value):
+    text = HEADER + 'unit_mismatch,tt,0.17,%,layout\n' + PAIR_ROWS
+    text = "\n".join(line if not line.startswith(row) else f'{row},"tt",{value},mV,layout'
+                     for line in text.splitlines()) + "\n"
+    assert mismatch.main([str(values(tmp_path, text))]) == 1
+
+
+def test_command_fails_without_the_pair_rows(tmp_path, capsys):
+    path = values(tmp_path, HEADER + 'unit_mismatch,tt,0.17,%,layout\n')
+    assert mismatch.main([str(path)]) == 1
+    assert "pair_mismatch_n" in capsys.readouterr().err

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# mismatch.py   Measured MIM mismatch against the hand value
+# mismatch.py   Measured mismatch sigmas against their hand values
 # ------------------------------------------------------------------------------
 
 import csv
@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError, hand_mismatch_pct
+from raptil.benches.pair import MISMATCH_CELLS
 
 # The 40-sample sigma has a standard error near 11 %, so this band holds a
 # correct run and still rejects a factor of 2 either way.
@@ -18,6 +19,9 @@ ROW = "unit_mismatch"
 UNIT_UM = 2.5
 UNITS_IN_TILE = 16
 
+# Pair rows and the size that each one measures
+PAIR_ROWS = {f"pair_{figure.removesuffix('_mv')}": cell for figure, cell in MISMATCH_CELLS.items()}
+
 
 def expected_pct(kit):
     """Sigma of one unit's deviation from the mean of its 16-unit tile."""
@@ -25,6 +29,23 @@ def expected_pct(kit):
     return unit * math.sqrt((UNITS_IN_TILE - 1) / UNITS_IN_TILE)
 
 
+def pair_offset_sigma_mv(kit, size):
+    """Offset sigma of a pair whose devices have the size's fingers each.
+    Every finger draws its own threshold, and at equal currents the offset
+    is the difference of the two devices' mean thresholds."""
+    finger = kit.vth_sigma_mv(size["kind"], size["w"], size["l"])
+    return math.sqrt(2) * finger / math.sqrt(size["fingers"])
+
+
+def hand_values(kit, pair_sizes):
+    """Hand value of every mismatch row, with its unit."""
+    by_cell = {size["cell"]: size for size in pair_sizes}
+    values = {ROW: (expected_pct(kit), "%")}
+    for row, cell in PAIR_ROWS.items():
+        if cell not in by_cell:
+            raise MeasurementError(f"the pair size {cell} of row {row} is not in the size table")
+        values[row] = (pair_offset_sigma_mv(kit, by_cell[cell]), "mV")
+    return values
 def compare(measured_pct, hand_pct, low=LOW_RATIO, high=HIGH_RATIO):
     if not hand_pct > 0:
         raise MeasurementError(f"hand value {hand_pct} is not a sigma")
@@ -55,23 +76,27 @@ def read_row(path, row=ROW):
 
 def main(argv=None):
     from raptil.kits import get_kit
+    from raptil.sizes import load_sizes
 
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: python3 -m raptil.analysis.mismatch VALUES_CSV", file=sys.stderr)
         return 2
     kit = get_kit("sky130")
+    status = 0
     try:
-        measured = read_row(argv[0])
-        hand = expected_pct(kit)
-        held, ratio = compare(measured, hand)
+        hands = hand_values(kit, load_sizes(kit.NAME, "pair"))
+        for row, (hand, unit) in hands.items():
+            measured = read_row(argv[0], row)
+            held, ratio = compare(measured, hand)
+            verdict = "agrees" if held else "DISAGREES"
+            print(f"{row}: sigma {measured:.4f} {unit} against hand value {hand:.4f} {unit} "
+                  f"(ratio {ratio:.3f}, band {LOW_RATIO} to {HIGH_RATIO}): {verdict}")
+            status |= not held
     except MeasurementError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    verdict = "agrees" if held else "DISAGREES"
-    print(f"unit mismatch sigma {measured:.4f} % against hand value {hand:.4f} % "
-          f"(ratio {ratio:.3f}, band {LOW_RATIO} to {HIGH_RATIO}): {verdict}")
-    return 0 if held else 1
+    return status
 
 
 if __name__ == "__main__":

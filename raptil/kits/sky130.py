@@ -170,3 +170,19 @@ XSCHEMRC = "libs.tech/xschem/xschemrc"
 MIM_AREA_F_PER_UM2 = 2.0e-15
 MIM_WIDTH_OFFSET_UM = 0.15
 MIM_MISMATCH_PCT_UM = 0.47
+
+# Threshold mismatch of one finger in the combined library: the vth0 slope
+# over sqrt(w l), in mV um. The nfet model scales its mismatch term by the
+# same geometry factors as its corner shift, the pfet model does not.
+MOS_VTH_SLOPE_MV_UM = {
+    "nfet": 3.356,
+    "pfet": 5.856,
+}
+
+
+def vth_sigma_mv(kind, w, l):
+    """Threshold sigma of one finger of width w and length l in um."""
+    sigma = MOS_VTH_SLOPE_MV_UM[kind] / (w * l) ** 0.5
+    if kind == "nfet":
+        sigma *= (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    return sigma

@@ -38,6 +38,7 @@ class Row:
     right: float
     contacts: list = field(default_factory=list)   # (x, net)
     gates: list = field(default_factory=list)      # (x, net)
+    tied: list = field(default_factory=list)       # (x, net) of end gates tied on li
     strap_top: float = 0.0
     stub_top: float = 0.0
     strap: float = 0.0
@@ -126,6 +127,7 @@ def draw_row(drawing, kit, kind, x, y, w, l, islands):
 
     row = Row(kind=kind, w=w, l=l, pitch=pitch, diff_bottom=diff_bottom, diff_top=diff_top,
               gate_y=gate_y, left=x, right=x)
+    ties = []
     island_x = x
     for island in islands:
         length = island_width(kit, island, l, pitch)
@@ -135,10 +137,15 @@ def draw_row(drawing, kit, kind, x, y, w, l, islands):
                     island_x + length + grow, diff_top + grow)
 
         first_gate = island_x + extension + l / 2
-        for index, net in enumerate(island.gates):
-            row.gates.append((snap(first_gate + index * pitch, grid), net))
-        for index, net in enumerate(island.contacts):
-            row.contacts.append((snap(first_gate - pitch / 2 + index * pitch, grid), net))
+        gates = [(snap(first_gate + index * pitch, grid), net) for index, net in enumerate(island.gates)]
+        contacts = [(snap(first_gate - pitch / 2 + index * pitch, grid), net)
+                    for index, net in enumerate(island.contacts)]
+        row.gates += gates
+        row.contacts += contacts
+        for gate, contact in ((gates[0], contacts[0]), (gates[-1], contacts[-1])):
+            if gate[1] == contact[1] and gate not in row.tied:
+                row.tied.append(gate)
+                ties.append((gate[0], contact[0]))
         island_x = snap(island_x + length + rule["diff_spacing"], grid)
     row.right = island_x - rule["diff_spacing"]
 
@@ -154,13 +161,21 @@ def draw_row(drawing, kit, kind, x, y, w, l, islands):
     pad_half = poly_pad_half(kit, l)
     poly_top = gate_y + licon / 2 + rule["poly_enclosure_licon_end"]
     li_pad = licon / 2 + rule["li_enclosure_licon_end"]
-    for gate_x, _ in row.gates:
+    for gate_x, net in row.gates:
         drawing.box("poly", gate_x - l / 2, diff_bottom - rule["poly_extension_diff"], gate_x + l / 2, poly_top)
         drawing.box("poly", gate_x - pad_half, gate_y - licon / 2 - rule["poly_enclosure_licon_end"],
                     gate_x + pad_half, poly_top)
         drawing.centred_box("licon", gate_x, gate_y, licon, licon)
         drawing.box("li", gate_x - licon / 2, gate_y - li_pad, gate_x + licon / 2, gate_y + li_pad)
-        drawing.centred_box("mcon", gate_x, gate_y, mcon, mcon)
+        if (gate_x, net) not in row.tied:
+            drawing.centred_box("mcon", gate_x, gate_y, mcon, mcon)
+    # An end gate on the same net as the outer contact, as a dummy's is,
+    # joins that contact on li and gets no track.
+    for gate_x, contact_x in ties:
+        drawing.box("li", min(gate_x, contact_x) - licon / 2, gate_y - li_pad,
+                    max(gate_x, contact_x) + licon / 2, gate_y + li_pad)
+        drawing.box("li", contact_x - licon / 2, li_top - licon, contact_x + licon / 2, gate_y)
+
     npc = max(licon + 2 * rule["npc_enclosure_licon"], rule["npc_width"])
     gate_xs = [gate_x for gate_x, _ in row.gates]
     drawing.box("npc", min(gate_xs) - npc / 2, gate_y - npc / 2, max(gate_xs) + npc / 2, gate_y + npc / 2)
@@ -228,8 +243,9 @@ def route_row(drawing, kit, row, below, above, width=0.3, gap=0.3):
     strap = row.strap
     end = rule["met2_enclosure_via1_end"]
 
+    routed_gates = [gate for gate in row.gates if gate not in row.tied]
     contact_nets = {net for _, net in row.contacts}
-    gate_nets = {net for _, net in row.gates}
+    gate_nets = {net for _, net in routed_gates}
     missing = (contact_nets - set(below)) | (gate_nets - set(above))
     if missing:
         raise ValueError(f"{drawing.cell.name}: no track for {', '.join(sorted(missing))}")
@@ -250,7 +266,7 @@ def route_row(drawing, kit, row, below, above, width=0.3, gap=0.3):
                     column_x + strap / 2, row.strap_top)
         drawing.centred_box("via1", column_x, track, via, via)
         spans.setdefault(("below", net), []).append(column_x)
-    for gate_x, net in row.gates:
+    for gate_x, net in routed_gates:
         track = upper[net]
         drawing.box("met1", gate_x - strap / 2, row.stub_top,
                     gate_x + strap / 2, track + via / 2 + rule["met1_enclosure_via1_end"])
@@ -268,21 +284,38 @@ def route_row(drawing, kit, row, below, above, width=0.3, gap=0.3):
 
 
 def join_tracks(drawing, kit, tracks, net, x, width=0.3):
-    """Metal-1 jumper at x from a net's lower track to its upper one, with
-    both tracks run out to it."""
-    rule = kit.RULES
-    via = rule["via1_size"]
-    end = rule["met2_enclosure_via1_end"]
-    strap = strap_width(kit)
-    ends = []
+    """Metal-1 jumper at x from a net's lower track to its upper one."""
     for side in ("below", "above"):
         if net not in tracks[side]:
             raise ValueError(f"{drawing.cell.name}: {net} has no track {side} the row")
-        y, x1, x2 = tracks[side][net]
+    tracks["below"][net], tracks["above"][net] = jumper(
+        drawing, kit, tracks["below"][net], tracks["above"][net], x, width)
+
+
+def lower_track_depth(kit, count, width=0.3, gap=0.3):
+    """Distance from a row's diffusion bottom down to the lower edge of the
+    last of count tracks that route_row puts below it."""
+    return kit.RULES["poly_extension_diff"] + gap + width + (count - 1) * track_pitch(kit, width)
+
+
+def jumper(drawing, kit, first, second, x, width=0.3):
+    """Metal-1 jumper at x between two metal-2 tracks given as (y, x1, x2),
+    each run out to it. Returns the two tracks as extended."""
+    rule = kit.RULES
+    via = rule["via1_size"]
+    end = rule["met2_enclosure_via1_end"]
+    extended = []
+    for y, x1, x2 in (first, second):
         new_x1, new_x2 = min(x1, x - via / 2 - end), max(x2, x + via / 2 + end)
         drawing.box("met2", new_x1, y - width / 2, new_x2, y + width / 2)
-        tracks[side][net] = (y, new_x1, new_x2)
         drawing.centred_box("via1", x, y, via, via)
-        ends.append(y)
+        extended.append((y, new_x1, new_x2))
     grow = via / 2 + rule["met1_enclosure_via1_end"]
-    drawing.box("met1", x - strap / 2, ends[0] - grow, x + strap / 2, ends[1] + grow)
+    low, high = sorted((first[0], second[0]))
+    strap = strap_width(kit)
+    drawing.box("met1", x - strap / 2, low - grow, x + strap / 2, high + grow)
+    return extended
+
+
+def jumper_pitch(kit):
+    return snap_up(strap_width(kit) + kit.RULES["met1_spacing"], 2 * kit.GRID)

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from raptil.layout import Drawing
-from raptil.primitives.fingers import Island, draw_row, join_tracks, route_row, strap_width
+from raptil.primitives.fingers import (Island, draw_row, jumper, jumper_pitch, lower_track_depth, route_row,
+                                      strap_width, track_pitch)
 from raptil.primitives.guard_ring import guard, label_ring
 from raptil.sizes import SizeTableError
 
@@ -20,23 +21,29 @@ def check_size(size):
     if size["kind"] not in KINDS:
         raise SizeTableError(f"{cell}: kind '{size['kind']}' is neither nfet nor pfet")
     if size["fingers"] % 4:
-        raise SizeTableError(f"{cell}: {size['fingers']} fingers a device do not make whole ABBA groups "
-                             "of two-finger units; give a multiple of 4")
+        raise SizeTableError(f"{cell}: {size['fingers']} fingers a device do not split into two-finger "
+                             "units evenly over two rows; give a multiple of 4")
     return size
 
 
-def unit_order(fingers):
-    """Device of each two-finger unit from left to right, ABBA repeated."""
-    return "ABBA" * (fingers // 4)
+def unit_orders(fingers):
+    """Device of each two-finger unit, left to right, in the lower and the
+    upper row. The rows alternate in opposite phase, so the pattern is
+    common-centroid and each device has one unit at a row end in each row,
+    where the outer source carries one finger instead of two."""
+    units = fingers // 2
+    lower = "AB" * (units // 2)
+    upper = "BA" * (units // 2)
+    return lower, upper
 
 
-def island(fingers):
-    """Contacts and gates of the pair's diffusion. Each unit shares its
-    drain between its two fingers and its sources with its neighbours, and
-    a dummy finger with every terminal on S closes each end."""
+def island(order):
+    """Contacts and gates of one row. Each unit shares its drain between its
+    two fingers and its sources with its neighbours, and a dummy finger with
+    every terminal on S closes each end."""
     contacts = ["S", "S"]
     gates = ["S"]
-    for device in unit_order(fingers):
+    for device in order:
         number = "1" if device == "A" else "2"
         contacts += [f"D{number}", "S"]
         gates += [f"G{number}", f"G{number}"]
@@ -56,24 +63,41 @@ def size_ports(size):
 # Layout
 # ------------------------------------------------------------------------------
 
+BELOW = ("S", "D1", "D2")
+ABOVE = ("G1", "G2")
+TRACK = 0.3
+
+
 def draw(layout, kit, size):
     check_size(size)
     rule = kit.RULES
     drawing = Drawing(layout, kit, size["cell"])
-    row = draw_row(drawing, kit, size["kind"], 0, 0, size["w"], size["l"], [island(size["fingers"])])
-    tracks = route_row(drawing, kit, row, below=["S", "D1", "D2"], above=["G1", "G2", "S"])
+    lower_order, upper_order = unit_orders(size["fingers"])
 
-    # The dummies' gates reach S through a jumper past the left end.
-    jumper_x = row.left - rule["diff_spacing"] - strap_width(kit) / 2
-    join_tracks(drawing, kit, tracks, "S", jumper_x)
+    # two rows, the upper one clear of the lower row's gate tracks
+    lower = draw_row(drawing, kit, size["kind"], 0, 0, size["w"], size["l"], [island(lower_order)])
+    lower_tracks = route_row(drawing, kit, lower, below=BELOW, above=ABOVE, width=TRACK)
+    top_track = max(y for y, _, _ in lower_tracks["above"].values())
+    clearance = track_pitch(kit, TRACK) + rule["met1_spacing"] + TRACK
+    upper_y = top_track + clearance + lower_track_depth(kit, len(BELOW), TRACK) + size["w"] / 2
+    upper = draw_row(drawing, kit, size["kind"], 0, upper_y, size["w"], size["l"], [island(upper_order)])
+    upper_tracks = route_row(drawing, kit, upper, below=BELOW, above=ABOVE, width=TRACK)
+
+    # A jumper at each end for every net keeps the rows' wiring mirror-symmetric.
+    step = jumper_pitch(kit)
+    first = rule["diff_spacing"] + strap_width(kit) / 2
+    for index, (side, net) in enumerate([("below", net) for net in BELOW] + [("above", net) for net in ABOVE]):
+        offset = first + index * step
+        for x in (lower.left - offset, lower.right + offset):
+            lower_tracks[side][net], upper_tracks[side][net] = jumper(
+                drawing, kit, lower_tracks[side][net], upper_tracks[side][net], x, TRACK)
 
     # Ports sit mid-track, so both devices see the same wiring to them.
-    middle = (row.left + row.right) / 2
-    width = 0.3
-    for side, nets in (("below", ("S", "D1", "D2")), ("above", ("G1", "G2"))):
+    middle = (lower.left + lower.right) / 2
+    for side, nets in (("below", BELOW), ("above", ABOVE)):
         for net in nets:
-            y = tracks[side][net][0]
-            drawing.label("met2", net, middle - width / 2, y - width / 2, middle + width / 2, y + width / 2)
+            y = lower_tracks[side][net][0]
+            drawing.label("met2", net, middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
 
     boxes = guard(drawing, kit, size["kind"], size["ring_width"])
     if size["kind"] == "pfet":
