@@ -45,10 +45,15 @@ signoff: build
 figures:
 	$(PYTHON) -m raptil.analysis.mismatch build/signoff/sky130_primitives/spec/values.csv
 
-# Tables for doc/, from the last full sign-off run of the configuration
+# Tables and plots for doc/, from the last full sign-off run of the configuration
+DATASHEET_PARTS := mim_tile guard_ring pair
+
 datasheet:
-	$(PYTHON) -m raptil.datasheet sky130_primitives mim_tile > doc/generated/sky130_mim_tile.rst
-	$(PYTHON) -m raptil.datasheet sky130_primitives guard_ring > doc/generated/sky130_guard_ring.rst
+	@for part in $(DATASHEET_PARTS); do \
+	    $(PYTHON) -m raptil.datasheet sky130_primitives $$part > doc/generated/sky130_$$part.rst.new \
+	        && mv doc/generated/sky130_$$part.rst.new doc/generated/sky130_$$part.rst || exit 1; \
+	done
+	$(PYTHON) -m raptil.plots sky130_primitives pair_sigma doc/generated/sky130_pair_sigma.png
 
 clean:
 	rm -rf build

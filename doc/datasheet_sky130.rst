@@ -164,6 +164,115 @@ inside the tap ring, and the ring width is the tap's width.
 
 .. include:: generated/sky130_guard_ring.rst
 
+3. Matched pair
+===============
+
+3.1 Design
+----------
+
+The matched pair holds two ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``
+devices with a common source, each split into two-finger units that share a drain
+between their fingers and a source with their neighbours. The units are placed in two
+rows whose patterns run in opposite phase (AB over BA for four fingers a device, ABAB
+over BABA for eight), so the pattern is common-centroid in both directions. Every row
+ends in a dummy finger whose gate, source and drain are on S, and the dummy gate is tied
+to the outer source contact on local interconnect.
+
+The outer source contact of a row carries one finger instead of two, so its path to the
+source track drops half the voltage of an inner one. A single ABBA row places both end
+units in device A, and that difference gave a systematic offset of 0.17 mV on the small
+nfet and 0.55 mV on the small pfet at tt with wire resistance extracted. In the two-row
+pattern each device has one end unit in each row, and the offset fell below 1 uV.
+
+Sources and drains run down on metal 1 to metal-2 tracks below each row, and gates run
+up to metal-2 tracks above it. Every track of the lower row is joined to the same track
+of the upper row by a metal-1 jumper at each end, and the ports sit at the middle of the
+lower row's tracks, so both devices see mirror-image wiring. A pfet pair sits in one
+N-well with an N+ ring that is its body, and every pair has a P+ substrate ring outside.
+
+The pair's ports are listed below.
+
+.. list-table:: Matched pair ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - ``D1``, ``D2``
+     - metal 2
+     - drains of devices 1 and 2
+   * - ``G1``, ``G2``
+     - metal 2
+     - gates of devices 1 and 2
+   * - ``S``
+     - metal 2
+     - common source, dummies
+   * - ``B``
+     - metal 1
+     - body: the P+ ring of an nfet pair, the N+ ring of a pfet pair
+   * - ``SUB``
+     - metal 1
+     - P+ substrate ring of a pfet pair
+
+3.2 Sizes
+---------
+
+The sizes come from ``sizes/sky130/pair.toml``. W and L are those of one finger, and the
+medium size, near 10 um2 a device, is the comparator's first input-pair candidate.
+
+.. list-table:: Matched pair sizes
+   :header-rows: 1
+
+   * - Cells
+     - W (um)
+     - L (um)
+     - Fingers a device
+     - Area a device (um2)
+     - Bench current a device (uA)
+   * - ``pair_n_small``, ``pair_p_small``
+     - 1.0
+     - 0.15
+     - 4
+     - 0.6
+     - 13.3
+   * - ``pair_n_medium``, ``pair_p_medium``
+     - 2.5
+     - 0.5
+     - 8
+     - 10
+     - 20
+   * - ``pair_n_large``, ``pair_p_large``
+     - 5.0
+     - 1.0
+     - 8
+     - 40
+     - 20
+
+3.3 Measured figures
+--------------------
+
+The ``pair`` bench biases each pair from an ideal tail of twice the device current (0.5 uA
+a square of W/L), holds both drains and G1 at VDD/2, and sweeps G2 around G1 in steps of
+0.5 mV over plus and minus 100 mV in one DC run. The offset is G2 - G1 where the drain
+currents are equal, found by linear interpolation at the only sign change of their
+difference. The solver refuses a sweep with no sign change or with more than one.
+``tests/test_pair.py`` runs the deck on stand-in pairs of ideal transconductors with
+planted offsets of 0.3 to 2 mV in both signs and reads each back within 0.1 uV.
+
+.. include:: generated/sky130_pair.rst
+
+At equal drain currents the offset of a pair is the difference of the two devices' mean
+thresholds, and the combined library gives each finger its own threshold with a sigma of
+the vth0 slope over sqrt(w l) (3.356 mV um for the nfet, 5.856 mV um for the pfet). The
+nfet model also multiplies that term by its geometry factors, which add 24 % at W = 2.5 um
+and L = 0.5 um and 136 % at W = 1 um and L = 0.15 um. The hand value is sqrt(2) times the finger sigma
+over the square root of the fingers, and ``make figures`` fails CI if a medium size's
+sigma leaves the band of 0.7 to 1.4 times it.
+
+.. figure:: generated/sky130_pair_sigma.png
+
+   Offset sigma against 1/sqrt(W L) of one device, made by ``make datasheet``.
+
 3. Runs
 =======
 

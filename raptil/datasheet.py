@@ -6,13 +6,18 @@ import json
 import sys
 from pathlib import Path
 
+import statistics
+
 from raptil.analysis.capacitance import MeasurementError
-from raptil.analysis.mismatch import expected_pct, read_row
+from raptil.analysis.mismatch import expected_pct, pair_offset_sigma_mv, read_row
+from raptil.analysis.offset import offsets_mv
 from raptil.benches import mim_tile as mim_tile_bench
+from raptil.benches import pair as pair_bench
 from raptil.kits import get_kit
 from raptil.sizes import ROOT, load_sizes
 
 CORNERS = ("tt", "slow_hot", "fast_cold")
+SAMPLES = 40
 
 
 def mim_tile_table(run_dir):
@@ -69,6 +74,39 @@ def guard_ring_table(run_dir):
         rows.append((cell, size["tap"], f"{size['inner_width']:g} x {size['inner_height']:g}",
                      f"{size['ring_width']:g}", device, entry["area_um2"],
                      " ".join(f"{check} {entry[check]}" for check in ("drc", "lvs", "pex"))))
+    return rows
+
+
+def pair_records(run_dir, folders):
+    """Signed offset in mV of every pair size in each run folder, read again
+    from the bench's own record."""
+    cells = [size["cell"] for size in load_sizes("sky130", "pair")]
+    found = {}
+    for folder in folders:
+        record = Path(run_dir) / "spec" / "pair" / folder / pair_bench.RECORD
+        if not record.is_file():
+            raise MeasurementError(f"{record}: missing, so the pair bench did not run at {folder}")
+        found[folder] = offsets_mv(record.read_text(), cells)
+    return found
+
+
+def pair_corner_table(run_dir):
+    records = pair_records(run_dir, CORNERS)
+    rows = []
+    for size in load_sizes("sky130", "pair"):
+        rows += [(size["cell"], corner, records[corner][size["cell"]]) for corner in CORNERS]
+    return rows
+
+
+def pair_sigmas(run_dir, samples=SAMPLES):
+    """Offset sigma of every pair size over the mismatch samples at tt,
+    with its hand value."""
+    records = pair_records(run_dir, [f"tt_sample_{index}" for index in range(1, samples + 1)])
+    kit = get_kit("sky130")
+    rows = []
+    for size in load_sizes("sky130", "pair"):
+        draws = [record[size["cell"]] for record in records.values()]
+        rows.append((size, statistics.stdev(draws), pair_offset_sigma_mv(kit, size)))
     return rows
 
 
@@ -131,9 +169,50 @@ def render_guard_ring(config, run_dir):
     return "\n".join(lines) + "\n"
 
 
+def render_pair(config, run_dir):
+    lines = header(config, "pair") + [
+        f"The systematic offsets of ``signoff run signoff/{config}.toml`` are listed below",
+        "by corner, as G2 - G1 at equal drain currents on the netlists extracted with wire",
+        "resistance.",
+        "",
+        ".. list-table:: Matched pair systematic offset (uV)",
+        "   :header-rows: 1",
+        "",
+        "   * - Cell",
+        *[f"     - {corner}" for corner in CORNERS],
+    ]
+    by_cell = {}
+    for cell, corner, offset in pair_corner_table(run_dir):
+        by_cell.setdefault(cell, {})[corner] = offset
+    for cell, offsets in by_cell.items():
+        lines.append(f"   * - ``{cell}``")
+        lines += [f"     - {offsets[corner] * 1e3:.2f}" for corner in CORNERS]
+    lines += [
+        "",
+        f"The offset sigma of every size over the {SAMPLES} mismatch samples at tt of the same run",
+        "is listed below against the hand value from the kit's threshold slope. The rows",
+        "``pair_mismatch_n`` and ``pair_mismatch_p`` take the medium sizes.",
+        "",
+        ".. list-table:: Matched pair offset sigma at tt",
+        "   :header-rows: 1",
+        "",
+        "   * - Cell",
+        "     - Area a device (um2)",
+        "     - Sigma (mV)",
+        "     - Hand value (mV)",
+        "     - Ratio",
+    ]
+    for size, sigma, hand in pair_sigmas(run_dir):
+        area = size["w"] * size["l"] * size["fingers"]
+        lines += [f"   * - ``{size['cell']}``", f"     - {area:g}", f"     - {sigma:.3f}",
+                  f"     - {hand:.3f}", f"     - {sigma / hand:.3f}"]
+    return "\n".join(lines) + "\n"
+
+
 PARTS = {
     "mim_tile": render_mim_tile,
     "guard_ring": render_guard_ring,
+    "pair": render_pair,
 }
 
 

@@ -87,3 +87,74 @@ def test_guard_ring_missing_from_the_report_fails(tmp_path):
     run = report(tmp_path, {"drc": passing("a"), "lvs": passing("a"), "pex": passing("a")}, {"a.area_um2": 1})
     with pytest.raises(MeasurementError, match="guard_ring_p_3x3"):
         datasheet.guard_ring_table(run)
+
+
+# ------------------------------------------------------------------------------
+# Matched pair tables
+# ------------------------------------------------------------------------------
+
+PAIR_CELLS = [size["cell"] for size in load_sizes("sky130", "pair")]
+
+
+def pair_record(offsets_mv):
+    """A sweep table whose columns cross zero at the given offsets."""
+    inputs = [index * 1e-3 for index in range(-5, 6)]
+    lines = ["v-sweep " + " ".join(PAIR_CELLS)]
+    for vin in inputs:
+        lines.append(f"{vin:.6e} " + " ".join(f"{-(vin - offsets_mv[cell] / 1e3) * 1e-4:.9e}"
+                                              for cell in PAIR_CELLS))
+    return "\n".join(lines) + "\n"
+
+
+def write_pair(tmp_path, folder, offsets_mv):
+    path = tmp_path / "spec" / "pair" / folder
+    path.mkdir(parents=True)
+    (path / "pair.txt").write_text(pair_record(offsets_mv))
+
+
+def test_pair_corner_table_reads_each_corner(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        write_pair(tmp_path, corner, {cell: 0.001 * (index + 1) for cell in PAIR_CELLS})
+    rows = datasheet.pair_corner_table(tmp_path)
+    assert rows[:3] == [(PAIR_CELLS[0], corner, pytest.approx(0.001 * (index + 1)))
+                        for index, corner in enumerate(datasheet.CORNERS)]
+
+
+def test_pair_corner_table_fails_on_a_missing_corner(tmp_path):
+    write_pair(tmp_path, "tt", {cell: 0.0 for cell in PAIR_CELLS})
+    with pytest.raises(MeasurementError, match="slow_hot"):
+        datasheet.pair_corner_table(tmp_path)
+
+
+def test_pair_sigmas_from_samples(tmp_path):
+    draws = [1.0, -1.0, 2.0, -2.0]
+    for index, value in enumerate(draws, 1):
+        write_pair(tmp_path, f"tt_sample_{index}", {cell: value for cell in PAIR_CELLS})
+    rows = datasheet.pair_sigmas(tmp_path, samples=len(draws))
+    assert [size["cell"] for size, _, _ in rows] == PAIR_CELLS
+    assert rows[0][1] == pytest.approx((10 / 3) ** 0.5, rel=1e-4)
+
+
+def test_pair_sigmas_fail_on_a_missing_sample(tmp_path):
+    write_pair(tmp_path, "tt_sample_1", {cell: 0.0 for cell in PAIR_CELLS})
+    with pytest.raises(MeasurementError, match="tt_sample_2"):
+        datasheet.pair_sigmas(tmp_path, samples=2)
+
+
+def test_pair_sigma_plot_is_written(tmp_path):
+    from raptil import plots
+    for index in range(1, datasheet.SAMPLES + 1):
+        write_pair(tmp_path, f"tt_sample_{index}", {cell: (-1) ** index * 0.5 for cell in PAIR_CELLS})
+    points = plots.pair_sigma_points(tmp_path)
+    assert sorted(points) == ["nfet", "pfet"]
+    assert all([point[0] for point in values] == sorted(point[0] for point in values)
+               for values in points.values())
+    out = tmp_path / "pair_sigma.png"
+    plots.plot_pair_sigma(tmp_path, out, "sky130_primitives")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_command_fails_without_a_run(tmp_path, capsys):
+    from raptil import plots
+    assert plots.main(["no_such_config", "pair_sigma", str(tmp_path / "out.png")]) == 1
+    assert "missing" in capsys.readouterr().err

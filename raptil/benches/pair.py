@@ -18,7 +18,7 @@ RECORD = "pair.txt"
 
 # Drain current of each device, per square of its total W/L
 CURRENT_PER_SQUARE_UA = 0.5
-SWEEP_MV = 60.0
+SWEEP_MV = 100.0
 STEP_MV = 0.5
 
 # The middle size of each kind feeds the mismatch rows.
