@@ -41,6 +41,17 @@ SCHEMAS = {
         "fingers":    (int, True),
         "ring_width": (float, True),
     },
+    "mirror": {
+        "cell":         (str, True),
+        "ratio":        (str, True),
+        "input_units":  (int, True),
+        "output_units": (int, True),
+        "mirror_w":     (float, True),
+        "mirror_l":     (float, True),
+        "cascode_w":    (float, True),
+        "cascode_l":    (float, True),
+        "ring_width":   (float, True),
+    },
 }
 
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
