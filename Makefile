@@ -7,7 +7,7 @@ KITS    := sky130
 CONFIGS := signoff/sky130_primitives.toml
 SETUP   := build/.setup
 
-.PHONY: all build test signoff figures datasheet setup clean
+.PHONY: all build test signoff figures datasheet mirror-sweep setup clean
 
 all: build
 
@@ -46,7 +46,7 @@ figures:
 	$(PYTHON) -m raptil.analysis.mismatch build/signoff/sky130_primitives/spec/values.csv
 
 # Tables and plots for doc/, from the last full sign-off run of the configuration
-DATASHEET_PARTS := mim_tile guard_ring pair
+DATASHEET_PARTS := mim_tile guard_ring pair mirror
 
 datasheet:
 	@for part in $(DATASHEET_PARTS); do \
@@ -54,6 +54,15 @@ datasheet:
 	        && mv doc/generated/sky130_$$part.rst.new doc/generated/sky130_$$part.rst || exit 1; \
 	done
 	$(PYTHON) -m raptil.plots sky130_primitives pair_sigma doc/generated/sky130_pair_sigma.png
+	$(PYTHON) -m raptil.plots sky130_primitives mirror_sweep doc/generated/sky130_mirror_sweep.png
+
+# Long form of the mirror bench for the datasheet, not run in CI. The sweep
+# goes below the output's compliance on purpose, so signoff sim reports the
+# row missed there; the plot step fails instead if any point left no record.
+MIRROR_VOUT := 0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5
+
+mirror-sweep: build
+	-signoff sim signoff/sky130_primitives.toml mirror --at vout=$(MIRROR_VOUT)
 
 clean:
 	rm -rf build

@@ -273,7 +273,100 @@ sigma leaves the band of 0.7 to 1.4 times it.
 
    Offset sigma against 1/sqrt(W L) of one device, made by ``make datasheet``.
 
-3. Runs
+4. Cascode mirror
+=================
+
+4.1 Design
+----------
+
+The mirror is an NMOS self-biased cascode. The input device M1 and the output device M2
+share their gates with M1's drain (GATE), which the input cascode M3 feeds from IN. The
+gates of both cascodes, M3 and M4, are on IN, and M4 delivers the output current at OUT.
+Because M3 and M4 carry currents in the ratio of their widths, they hold M2's drain at
+M1's drain voltage, and the copy error comes from the wiring and the cascodes' finite
+output resistance only.
+
+Every device is built from identical units of two fingers that share a drain (W/2 each).
+The mirror devices form one row on a common VSS source, and the cascodes form a second
+row above it, split into one diffusion island for each run of units of one device,
+because M3 and M4 have different sources. Both rows place their units as palindromes
+(ABBA for 1:1, BBABB for 1:4 and AABAA for 4:1, with A the input), so input and output
+share one centroid. Each row ends in dummy fingers whose gate, source and drain are on
+one net. Metal-1 jumpers beside the rows join the rows' metal-2 tracks, and the VSS
+track lands on the P+ guard ring, which is VSS, at both sides.
+
+The mirror's ports are listed below.
+
+.. list-table:: Cascode mirror ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - ``IN``
+     - metal 2
+     - input current, gates of both cascodes
+   * - ``OUT``
+     - metal 2
+     - output current
+   * - ``VSS``
+     - metal 1
+     - sources and the P+ ring
+
+4.2 Sizes
+---------
+
+The sizes come from ``sizes/sky130/mirror.toml``. Every size uses mirror units of
+W/L = 8/1.0 um and cascode units of 8/0.5 um.
+
+.. list-table:: Cascode mirror sizes
+   :header-rows: 1
+
+   * - Cell
+     - Ratio in to out
+     - Input units
+     - Output units
+   * - ``mirror_1to1``
+     - 1:1
+     - 2
+     - 2
+   * - ``mirror_1to4``
+     - 1:4
+     - 1
+     - 4
+   * - ``mirror_4to1``
+     - 4:1
+     - 4
+     - 1
+
+4.3 Measured figures
+--------------------
+
+The ``mirror`` bench drives 10 uA, the slice's IBIAS, into IN from an ideal source and
+holds OUT at 1.0 V through a voltage source that measures Iout. The copy error is
+|Iout / (ratio x Iin) - 1|, and the output resistance comes from a 10 Hz AC point of the
+same source. OUT is fixed at 1.0 V and not tied to the supply, because the compliance
+follows the gate-source voltages. Every size stays within 0.3 % down to 0.7 V and within
+the 2 % limit down to 0.6 V at every corner, as the figure below shows.
+``tests/test_mirror.py`` runs the deck on a stand-in of ideal elements that copies 4.04
+times its input with 10 Mohm across its output and reads back 1.25 % and 10,000 kohm.
+
+.. include:: generated/sky130_mirror.rst
+
+The extracted error is 0.04 to 0.15 %, against 0.02 to 0.05 % on the schematic
+(``signoff sim`` with ``--schematic``). With the VSS wiring resistors of an extracted
+netlist shorted, every size returned to 0.03 to 0.04 %, so the difference is the drop
+along the VSS track. The input sits at 1.21 to
+1.51 V, which leaves 0.22 V at slow_hot above IN for the current source that feeds
+IBIAS in the slice.
+
+.. figure:: generated/sky130_mirror_sweep.png
+
+   Copy error against the output voltage at three corners, made by ``make mirror-sweep``
+   and ``make datasheet``. The dotted line is the bench's 1.0 V and the dashed line the
+   2 % limit. The dip of the 1:4 size near 0.8 V is where its error changes sign.
+
+5. Runs
 =======
 
 The figures above come from ``signoff run signoff/sky130_primitives.toml`` on

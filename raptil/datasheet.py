@@ -11,7 +11,9 @@ import statistics
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.mismatch import expected_pct, pair_offset_sigma_mv, read_row
 from raptil.analysis.offset import offsets_mv
+from raptil.primitives.mirror import ratio
 from raptil.benches import mim_tile as mim_tile_bench
+from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
 from raptil.kits import get_kit
 from raptil.sizes import ROOT, load_sizes
@@ -107,6 +109,27 @@ def pair_sigmas(run_dir, samples=SAMPLES):
     for size in load_sizes("sky130", "pair"):
         draws = [record[size["cell"]] for record in records.values()]
         rows.append((size, statistics.stdev(draws), pair_offset_sigma_mv(kit, size)))
+    return rows
+
+
+def mirror_table(run_dir):
+    """(cell, corner, Iout in uA, error in %, rout in Mohm, V(IN) in V) of
+    every mirror size, read again from the bench's own record."""
+    sizes = load_sizes("sky130", "mirror")
+    records = {}
+    for corner in CORNERS:
+        record = Path(run_dir) / "spec" / "mirror" / corner / mirror_bench.RECORD
+        if not record.is_file():
+            raise MeasurementError(f"{record}: missing, so the mirror bench did not run at {corner}")
+        records[corner] = mirror_bench.read_record(record.read_text())
+    rows = []
+    for size in sizes:
+        for corner in CORNERS:
+            if size["cell"] not in records[corner]:
+                raise MeasurementError(f"the mirror record at {corner} holds nothing for {size['cell']}")
+            iout, gout, vin, _ = records[corner][size["cell"]]
+            error_pct, rout_kohm = mirror_bench.figures(iout, gout, ratio(size))
+            rows.append((size["cell"], corner, iout * 1e6, error_pct, rout_kohm / 1e3, vin))
     return rows
 
 
@@ -209,10 +232,33 @@ def render_pair(config, run_dir):
     return "\n".join(lines) + "\n"
 
 
+def render_mirror(config, run_dir):
+    lines = header(config, "mirror") + [
+        f"The mirror figures of ``signoff run signoff/{config}.toml`` are listed below, on the",
+        f"netlists extracted with wire resistance, with 10 uA into IN and OUT held at "
+        f"{mirror_bench.VOUT:g} V.",
+        "",
+        ".. list-table:: Cascode mirror figures by corner",
+        "   :header-rows: 1",
+        "",
+        "   * - Cell",
+        "     - Corner",
+        "     - Iout (uA)",
+        "     - Copy error (%)",
+        "     - Output resistance (Mohm)",
+        "     - V(IN) (V)",
+    ]
+    for cell, corner, iout, error, rout, vin in mirror_table(run_dir):
+        lines += [f"   * - ``{cell}``", f"     - {corner}", f"     - {iout:.4f}", f"     - {error:.3f}",
+                  f"     - {rout:.1f}", f"     - {vin:.3f}"]
+    return "\n".join(lines) + "\n"
+
+
 PARTS = {
     "mim_tile": render_mim_tile,
     "guard_ring": render_guard_ring,
     "pair": render_pair,
+    "mirror": render_mirror,
 }
 
 

@@ -2,12 +2,15 @@
 # plots.py   Datasheet figures from a sign-off run
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError
-from raptil.datasheet import pair_sigmas
-from raptil.sizes import ROOT
+from raptil.benches import mirror as mirror_bench
+from raptil.datasheet import CORNERS, pair_sigmas
+from raptil.primitives.mirror import ratio
+from raptil.sizes import ROOT, load_sizes
 
 KIND_STYLES = {
     "nfet": ("tab:blue", "o"),
@@ -49,8 +52,68 @@ def plot_pair_sigma(run_dir, path, config):
     plt.close(figure)
 
 
+def mirror_sweep(run_dir):
+    """Copy error in % against V(OUT) of each size at each corner, from the
+    folders that signoff sim --at vout=... leaves."""
+    folder = Path(run_dir) / "spec" / "mirror"
+    pattern = re.compile(r"^(?P<corner>[a-z_]+)_vout_(?P<vout>[0-9.]+)$")
+    sizes = load_sizes("sky130", "mirror")
+    curves = {}
+    for run in sorted(folder.iterdir()) if folder.is_dir() else []:
+        match = pattern.match(run.name)
+        if not match or match["corner"] not in CORNERS:
+            continue
+        record = run / mirror_bench.RECORD
+        if not record.is_file():
+            raise MeasurementError(f"{record}: missing, so that point of the sweep did not run")
+        found = mirror_bench.read_record(record.read_text())
+        for size in sizes:
+            if size["cell"] not in found:
+                raise MeasurementError(f"{record} holds nothing for {size['cell']}")
+            iout, gout, _, vout = found[size["cell"]]
+            error_pct, _ = mirror_bench.figures(iout, gout, ratio(size))
+            curves.setdefault(size["cell"], {}).setdefault(match["corner"], []).append((vout, error_pct))
+    if not curves:
+        raise MeasurementError(f"{folder}: no sweep of vout, run make mirror-sweep first")
+    for by_corner in curves.values():
+        if sorted(by_corner) != sorted(CORNERS):
+            raise MeasurementError(f"the sweep lacks a corner: it has {', '.join(sorted(by_corner))}")
+        for points in by_corner.values():
+            points.sort()
+            if len(points) < 2:
+                raise MeasurementError("the sweep needs two or more values of vout")
+    return curves
+
+
+def plot_mirror_sweep(run_dir, path, config):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    curves = mirror_sweep(run_dir)
+    figure, axes = plt.subplots(1, len(curves), figsize=(9.0, 3.4), dpi=120, sharey=True)
+    for axis, (cell, by_corner) in zip(axes, curves.items()):
+        for corner in CORNERS:
+            points = by_corner[corner]
+            axis.semilogy([point[0] for point in points], [point[1] for point in points], marker=".",
+                          label=corner)
+        axis.axhline(2.0, color="black", linewidth=0.8, linestyle="--")
+        axis.axvline(mirror_bench.VOUT, color="grey", linewidth=0.8, linestyle=":")
+        axis.set_title(cell, fontsize=9)
+        axis.set_xlabel("V(OUT) (V)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("copy error (%)")
+    axes[0].legend(fontsize=8)
+    figure.suptitle(f"Cascode mirror copy error against output voltage, 10 uA in\n"
+                    f"signoff sim signoff/{config}.toml mirror --at vout=...", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
 PLOTS = {
     "pair_sigma": plot_pair_sigma,
+    "mirror_sweep": plot_mirror_sweep,
 }
 
 
@@ -60,8 +123,9 @@ def main(argv=None):
         print(f"usage: python3 -m raptil.plots CONFIG {'|'.join(PLOTS)} OUT.png", file=sys.stderr)
         return 2
     config, name, out = argv
+    run = config + ".sim.mirror" if name == "mirror_sweep" else config
     try:
-        PLOTS[name](ROOT / "build" / "signoff" / config, out, config)
+        PLOTS[name](ROOT / "build" / "signoff" / run, out, config)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
