@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# test_plots.py   Mirror tables and the compliance sweep
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from raptil import datasheet, plots
+from raptil.analysis.capacitance import MeasurementError
+from raptil.primitives.mirror import ratio
+from raptil.sizes import load_sizes
+
+MIRRORS = load_sizes("sky130", "mirror")
+
+
+def mirror_record(error_pct=0.1, vout=1.0, skip=None):
+    """A mirror record whose every size copies with the given error."""
+    lines = []
+    for size in MIRRORS:
+        if size["cell"] == skip:
+            continue
+        iout = 10e-6 * ratio(size) * (1 + error_pct / 100)
+        lines.append(f"size {size['cell']} {iout:.9e} 1e-08 1.3 {vout}")
+    return "\n".join(lines + ["end"]) + "\n"
+
+
+def write(tmp_path, folder, text):
+    path = tmp_path / "spec" / "mirror" / folder
+    path.mkdir(parents=True)
+    (path / "mirror.txt").write_text(text)
+
+
+# ------------------------------------------------------------------------------
+# Corner table
+# ------------------------------------------------------------------------------
+
+def test_mirror_table_reads_every_corner(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        write(tmp_path, corner, mirror_record(error_pct=0.1 * (index + 1)))
+    rows = datasheet.mirror_table(tmp_path)
+    assert [row[:2] for row in rows[:3]] == [(MIRRORS[0]["cell"], corner) for corner in datasheet.CORNERS]
+    assert [row[3] for row in rows[:3]] == pytest.approx([0.1, 0.2, 0.3])
+    assert rows[0][4] == pytest.approx(100.0)
+
+
+def test_mirror_table_fails_on_a_missing_corner(tmp_path):
+    write(tmp_path, "tt", mirror_record())
+    with pytest.raises(MeasurementError, match="slow_hot"):
+        datasheet.mirror_table(tmp_path)
+
+
+def test_mirror_table_fails_on_a_missing_size(tmp_path):
+    for corner in datasheet.CORNERS:
+        write(tmp_path, corner, mirror_record(skip="mirror_1to4" if corner == "fast_cold" else None))
+    with pytest.raises(MeasurementError, match="mirror_1to4"):
+        datasheet.mirror_table(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Compliance sweep
+# ------------------------------------------------------------------------------
+
+def write_sweep(tmp_path, corners=datasheet.CORNERS, vouts=(1.0, 0.6)):
+    for corner in corners:
+        for vout in vouts:
+            write(tmp_path, f"{corner}_vout_{vout:g}", mirror_record(error_pct=0.1 / vout, vout=vout))
+
+
+def test_sweep_is_sorted_by_voltage(tmp_path):
+    write_sweep(tmp_path)
+    curves = plots.mirror_sweep(tmp_path)
+    points = curves["mirror_1to1"]["tt"]
+    assert [point[0] for point in points] == [0.6, 1.0]
+    assert [point[1] for point in points] == pytest.approx([0.1 / 0.6, 0.1])
+
+
+def test_sweep_fails_without_a_corner(tmp_path):
+    write_sweep(tmp_path, corners=("tt", "slow_hot"))
+    with pytest.raises(MeasurementError, match="lacks a corner"):
+        plots.mirror_sweep(tmp_path)
+
+
+def test_sweep_fails_without_runs(tmp_path):
+    with pytest.raises(MeasurementError, match="no sweep"):
+        plots.mirror_sweep(tmp_path)
+
+
+def test_sweep_fails_on_a_point_without_a_record(tmp_path):
+    write_sweep(tmp_path)
+    (tmp_path / "spec" / "mirror" / "tt_vout_0.8").mkdir()
+    with pytest.raises(MeasurementError, match="tt_vout_0.8"):
+        plots.mirror_sweep(tmp_path)
+
+
+def test_sweep_plot_is_written(tmp_path):
+    write_sweep(tmp_path)
+    out = tmp_path / "sweep.png"
+    plots.plot_mirror_sweep(tmp_path, out, "sky130_primitives")
+    assert out.read_bytes()[:4] == b"\x89PNG"
