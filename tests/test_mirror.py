@@ -10,7 +10,7 @@ import pytest
 
 from raptil.benches import mirror as bench
 from raptil.primitives import mirror
-from raptil.sizes import SizeTableError, load_sizes
+from raptil.sizes import ROOT, SizeTableError, load_sizes
 
 SIZES = load_sizes("sky130", "mirror")
 
@@ -263,7 +263,7 @@ def test_post_step_exits_non_zero_on_a_garbled_record(tmp_path):
     record = tmp_path / bench.RECORD
     record.write_text("size mirror_1to1 garbled\nend\n")
     run = subprocess.run(["python3", "-m", "raptil.benches.mirror", "sky130", str(record)],
-                         cwd=bench.Path(bench.__file__).resolve().parents[2], capture_output=True, text=True)
+                         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "not understood" in run.stderr
     assert run.stdout == ""

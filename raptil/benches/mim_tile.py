@@ -6,11 +6,10 @@
 # capacitance to the top plate. One AC point serves every size at once.
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError, tile_figures
+from raptil.benches import post
 from raptil.primitives.mim_tile import size_ports, unit_names
 
 FREQUENCY = 1e6
@@ -121,22 +120,8 @@ def main(argv=None):
 
     argv = sys.argv[1:] if argv is None else argv
     kit = get_kit(argv[0] if argv else "sky130")
-    if len(argv) > 1:
-        record = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        record = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-    else:
-        print("mim_tile: give the record's path or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
     cells = {size["cell"]: size["rows"] * size["columns"] for size in load_sizes(kit.NAME, "mim_tile")}
-    try:
-        if not record.is_file():
-            raise MeasurementError(f"{record}: the bench wrote no record")
-        print(report(record.read_text(), cells))
-    except MeasurementError as error:
-        print(f"mim_tile: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("mim_tile", RECORD, argv[1:], lambda text: report(text, cells))
 
 
 if __name__ == "__main__":

@@ -10,20 +10,16 @@
 # resistance comes from a low-frequency AC point at that operating point.
 
 import math
-import os
 import sys
-from pathlib import Path
 
+from raptil.analysis.capacitance import MeasurementError
+from raptil.benches import post
 from raptil.primitives.mirror import PORTS, ratio
 
 IBIAS = 10e-6
 VOUT = 1.0
 FREQUENCY = 10.0
 RECORD = "mirror.txt"
-
-
-class MeasurementError(ValueError):
-    pass
 
 
 def deck(kit, sizes):
@@ -141,22 +137,8 @@ def main(argv=None):
 
     argv = sys.argv[1:] if argv is None else argv
     kit = get_kit(argv[0] if argv else "sky130")
-    if len(argv) > 1:
-        record = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        record = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-    else:
-        print("mirror: give the record's path or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
     ratios = {size["cell"]: ratio(size) for size in load_sizes(kit.NAME, "mirror")}
-    try:
-        if not record.is_file():
-            raise MeasurementError(f"{record}: the bench wrote no record")
-        print(report(record.read_text(), ratios))
-    except MeasurementError as error:
-        print(f"mirror: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("mirror", RECORD, argv[1:], lambda text: report(text, ratios))
 
 
 if __name__ == "__main__":

@@ -6,12 +6,11 @@
 # around it, and the offset is the G2 - G1 at which the drain currents are
 # equal. One DC sweep serves every size.
 
-import os
 import sys
-from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.offset import offsets_mv
+from raptil.benches import post
 from raptil.primitives.pair import size_ports
 
 RECORD = "pair.txt"
@@ -99,22 +98,8 @@ def main(argv=None):
 
     argv = sys.argv[1:] if argv is None else argv
     kit = get_kit(argv[0] if argv else "sky130")
-    if len(argv) > 1:
-        record = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        record = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-    else:
-        print("pair: give the record's path or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
     cells = [size["cell"] for size in load_sizes(kit.NAME, "pair")]
-    try:
-        if not record.is_file():
-            raise MeasurementError(f"{record}: the bench wrote no record")
-        print(report(record.read_text(), cells))
-    except MeasurementError as error:
-        print(f"pair: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("pair", RECORD, argv[1:], lambda text: report(text, cells))
 
 
 if __name__ == "__main__":

@@ -283,37 +283,36 @@ def route_row(drawing, kit, row, below, above, width=0.3, gap=0.3):
     return tracks
 
 
-def join_tracks(drawing, kit, tracks, net, x, width=0.3):
-    """Metal-1 jumper at x from a net's lower track to its upper one."""
-    for side in ("below", "above"):
-        if net not in tracks[side]:
-            raise ValueError(f"{drawing.cell.name}: {net} has no track {side} the row")
-    tracks["below"][net], tracks["above"][net] = jumper(
-        drawing, kit, tracks["below"][net], tracks["above"][net], x, width)
-
-
 def lower_track_depth(kit, count, width=0.3, gap=0.3):
     """Distance from a row's diffusion bottom down to the lower edge of the
     last of count tracks that route_row puts below it."""
     return kit.RULES["poly_extension_diff"] + gap + width + (count - 1) * track_pitch(kit, width)
 
 
-def jumper(drawing, kit, first, second, x, width=0.3):
-    """Metal-1 jumper at x between two metal-2 tracks given as (y, x1, x2),
-    each run out to it. Returns the two tracks as extended."""
+def extend_track(drawing, kit, track, x, width=0.3):
+    """Run a metal-2 track given as (y, x1, x2) out so that it can land a
+    via1 at x. Returns the track as extended."""
+    rule = kit.RULES
+    y, x1, x2 = track
+    reach = rule["via1_size"] / 2 + rule["met2_enclosure_via1_end"]
+    x1, x2 = min(x1, x - reach), max(x2, x + reach)
+    drawing.box("met2", x1, y - width / 2, x2, y + width / 2)
+    return y, x1, x2
+
+
+def jumper(drawing, kit, tracks, x, width=0.3):
+    """Metal-1 jumper at x joining metal-2 tracks of one net, each run out
+    to it. Returns the tracks as extended."""
     rule = kit.RULES
     via = rule["via1_size"]
-    end = rule["met2_enclosure_via1_end"]
     extended = []
-    for y, x1, x2 in (first, second):
-        new_x1, new_x2 = min(x1, x - via / 2 - end), max(x2, x + via / 2 + end)
-        drawing.box("met2", new_x1, y - width / 2, new_x2, y + width / 2)
-        drawing.centred_box("via1", x, y, via, via)
-        extended.append((y, new_x1, new_x2))
+    for track in tracks:
+        extended.append(extend_track(drawing, kit, track, x, width))
+        drawing.centred_box("via1", x, track[0], via, via)
     grow = via / 2 + rule["met1_enclosure_via1_end"]
-    low, high = sorted((first[0], second[0]))
+    ys = [track[0] for track in tracks]
     strap = strap_width(kit)
-    drawing.box("met1", x - strap / 2, low - grow, x + strap / 2, high + grow)
+    drawing.box("met1", x - strap / 2, min(ys) - grow, x + strap / 2, max(ys) + grow)
     return extended
 
 

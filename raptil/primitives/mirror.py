@@ -7,7 +7,7 @@ import math
 import klayout.db as kdb
 
 from raptil.layout import Drawing, snap, snap_up
-from raptil.primitives.fingers import Island, draw_row, route_row, strap_width
+from raptil.primitives.fingers import Island, draw_row, extend_track, jumper, route_row, strap_width
 from raptil.primitives.guard_ring import guard, label_ring
 from raptil.sizes import SizeTableError
 
@@ -155,30 +155,6 @@ def trial_row(kit, kind, w, l, islands, below, above):
 # Wiring
 # ------------------------------------------------------------------------------
 
-def extend_track(drawing, kit, track, x):
-    """Run a track out so that it can land a via1 at x."""
-    rule = kit.RULES
-    y, x1, x2 = track
-    reach = rule["via1_size"] / 2 + rule["met2_enclosure_via1_end"]
-    x1, x2 = min(x1, x - reach), max(x2, x + reach)
-    drawing.box("met2", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
-    return y, x1, x2
-
-
-def jumper(drawing, kit, tracks, x):
-    """Metal-1 jumper at x joining every given track of one net."""
-    rule = kit.RULES
-    via = rule["via1_size"]
-    ys = []
-    for track in tracks:
-        y, _, _ = extend_track(drawing, kit, track, x)
-        drawing.centred_box("via1", x, y, via, via)
-        ys.append(y)
-    grow = via / 2 + rule["met1_enclosure_via1_end"]
-    strap = strap_width(kit)
-    drawing.box("met1", x - strap / 2, min(ys) - grow, x + strap / 2, max(ys) + grow)
-
-
 def band_gap(kit):
     """Least distance between the top track of the mirror row and the
     bottom track of the cascode row. Gate stubs and contact straps end a
@@ -233,7 +209,7 @@ def draw(layout, kit, size):
     positions = {"GATE": snap(left, grid), "IN": snap(left - pitch, grid), "MID": snap(right, grid)}
     for net, x in positions.items():
         ends = [side[net] for routed in tracks.values() for side in routed.values() if net in side]
-        jumper(drawing, kit, ends, x)
+        jumper(drawing, kit, ends, x, TRACK_WIDTH)
 
     # Ports sit mid-track
     for net, side in (("IN", "above"), ("OUT", "below")):
@@ -248,7 +224,7 @@ def draw(layout, kit, size):
     via = rule["via1_size"]
     track = tracks["mirror"]["below"]["VSS"]
     for x in (ring[0] + width / 2, ring[2] - width / 2):
-        track = extend_track(drawing, kit, track, x)
+        track = extend_track(drawing, kit, track, x, TRACK_WIDTH)
         drawing.centred_box("via1", x, track[0], via, via)
     label_ring(drawing, "VSS", ring, width)
     drawing.boundary()

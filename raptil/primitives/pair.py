@@ -90,7 +90,7 @@ def draw(layout, kit, size):
         offset = first + index * step
         for x in (lower.left - offset, lower.right + offset):
             lower_tracks[side][net], upper_tracks[side][net] = jumper(
-                drawing, kit, lower_tracks[side][net], upper_tracks[side][net], x, TRACK)
+                drawing, kit, [lower_tracks[side][net], upper_tracks[side][net]], x, TRACK)
 
     # Ports sit mid-track, so both devices see the same wiring to them.
     middle = (lower.left + lower.right) / 2
