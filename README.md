@@ -6,9 +6,11 @@ a differential capacitor DAC with splitting-combined monotonic switching, a
 StrongARM comparator and a two-stage Miller reference buffer. It is drawn from
 the project's own parameterised primitives on SKY130 and later on SG13G2.
 
-Release 1 is the primitive library. The MIM capacitor tile and the guard ring
-are drawn now. The matched pair, cascode mirror and bottom-plate switch follow,
-and `signoff/pending` lists every part of the plan that is not built yet.
+Release 1 is the primitive library: the MIM capacitor tile, the guard ring, the
+common-centroid matched pair, the cascode current mirror and the bottom-plate
+switch, each at three sizes and signed off on SKY130. The slice of Release 2 and
+the SG13G2 releases follow, and `signoff/pending` lists every part of the plan
+that is not built yet. The primitives' datasheet is `doc/datasheet_sky130.rst`.
 
 ## 1. Commands
 
@@ -21,8 +23,11 @@ PyPI, missing Debian tools) and then build every layout and netlist from source.
 | `make test` | runs the project's pytest suite |
 
 `make build` only builds, into `build/`. CI runs `.ci/run`, which does both
-commands, compares the measured MIM mismatch with its hand value
-(`make figures`) and prints `signoff/pending`.
+commands, compares the measured MIM and matched-pair mismatch with their hand
+values (`make figures`) and prints `signoff/pending`. After a full sign-off run,
+`make datasheet` rewrites the datasheet's generated tables and plots, and
+`make mirror-sweep` runs the mirror bench over its output voltage for the
+datasheet's compliance plot.
 
 ## 2. Sign-off
 
@@ -37,7 +42,7 @@ configuration, copied from the project's shared lock.
 
 | configuration | cells | state |
 |---|---|---|
-| `sky130_primitives` | MIM tiles, guard rings | open: pair, mirror and switch not built |
+| `sky130_primitives` | MIM tiles, guard rings, matched pairs, cascode mirrors, bottom-plate switches | signed off |
 | `sky130_slice` | slice blocks | not started |
 | `sg13g2_primitives`, `sg13g2_slice` | SG13G2 | not started |
 
