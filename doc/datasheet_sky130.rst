@@ -273,6 +273,11 @@ sigma leaves the band of 0.7 to 1.4 times it.
 
    Offset sigma against 1/sqrt(W L) of one device, made by ``make datasheet``.
 
+The comparator's input pair takes its first size from these figures. Scaled by the area
+law from the medium nfet's 1.881 mV at 10 um2, the comparator's 1.5 mV design target
+needs 15.7 um2 a device at the same 2.5/0.5 um finger, so 16 fingers (20 um2, 1.33 mV
+expected) meet it and 12 fingers (15 um2, 1.54 mV expected) fall just short.
+
 4. Cascode mirror
 =================
 
