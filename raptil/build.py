@@ -15,17 +15,20 @@ import klayout.db as kdb
 
 from raptil.kits import get_kit
 from raptil.benches import mim_tile as mim_tile_bench
-from raptil.primitives import guard_ring, mim_tile, pair
+from raptil.benches import switch as switch_bench
+from raptil.primitives import guard_ring, mim_tile, pair, switch
 from raptil.sizes import ROOT, load_sizes
 
 PRIMITIVES = {
     "mim_tile": mim_tile,
     "guard_ring": guard_ring,
     "pair": pair,
+    "switch": switch,
 }
 
 BENCHES = {
     "mim_tile": mim_tile_bench,
+    "switch": switch_bench,
 }
 
 

@@ -41,6 +41,17 @@ SCHEMAS = {
         "fingers":    (int, True),
         "ring_width": (float, True),
     },
+    "switch": {
+        "cell":        (str, True),
+        "units":       (int, True),
+        "p_w":         (float, True),
+        "p_fingers":   (int, True),
+        "n_w":         (float, True),
+        "n_fingers":   (int, True),
+        "l":           (float, True),
+        "ring_width":  (float, True),
+        "track_width": (float, True),
+    },
 }
 
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
