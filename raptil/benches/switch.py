@@ -120,10 +120,17 @@ def deck(kit, sizes):
                 f'echo "settle {size["cell"]} {leg} $&settle $&final" >> {RECORD}',
             ]
 
+    # Only the vectors read back are kept: an extracted cell has thousands
+    # of nodes, which the transient would otherwise store at every step.
+    kept = ["v(drop)"]
+    for index in range(len(sizes)):
+        kept += [f"vmr{index}#branch", f"vmg{index}#branch", f"v(s{index}_out)", f"v(f{index}_out)"]
+
     lines += [
         ".control",
         "set num_threads=1",
         f"shell rm -f {RECORD}",
+        f"save {' '.join(kept)}",
         f"dc vdrop {DROPS[0]:g} {DROPS[1]:g} {DROPS[1] - DROPS[0]:g}",
         "let volts = v(drop)",
         *control,
@@ -149,6 +156,8 @@ def read_record(text):
         words = line.split()
         if not words:
             continue
+        if ended:
+            raise MeasurementError(f"line {number} of the record comes after its end line: {line!r}")
         try:
             if words[0] == "point" and len(words) == 5 and words[2] in LEGS:
                 points.setdefault((words[1], words[2]), []).append((float(words[3]), float(words[4])))

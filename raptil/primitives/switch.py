@@ -64,13 +64,15 @@ def draw_leg(layout, kit, name, kind, w, l, fingers, track_width):
 
 def tie_to_ring(drawing, kit, track, ring, ring_width, track_width):
     """Run a track left to the ring's left side and land it there with a
-    via1 on the ring's metal 1."""
+    via1 on the ring's metal 1. The via sits off the ring's middle where
+    that keeps the track's end enclosure inside the ring's outer edge."""
     rule = kit.RULES
     via = rule["via1_size"]
+    end = rule["met2_enclosure_via1_end"]
+    offset = snap(max(ring_width / 2, via / 2 + end), kit.GRID)
     y, x1, x2 = track
-    x = ring[0] + ring_width / 2
-    drawing.box("met2", x - via / 2 - rule["met2_enclosure_via1_end"], y - track_width / 2,
-                min(x2, x1 + track_width), y + track_width / 2)
+    x = ring[0] + offset
+    drawing.box("met2", x - via / 2 - end, y - track_width / 2, min(x2, x1 + track_width), y + track_width / 2)
     drawing.centred_box("via1", x, y, via, via)
 
 
