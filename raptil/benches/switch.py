@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
 # switch.py   Bottom-plate switch bench: deck writer and post-processing
 # ------------------------------------------------------------------------------
-# Each leg's on-resistance is the slope between two DC points a few mV from
-# its own rail. A short transient then steps each size's gates with its
-# group's capacitance on OUT and times the bottom plate to 0.1 LSB.
+# The on-resistance is the slope between two DC points a few mV from the
+# leg's own rail, so leakage of the other leg drops out of it. The load of the
+# settling step is the slow_hot unit at every corner.
 
 import math
 import os
@@ -110,6 +110,9 @@ def deck(kit, sizes):
             settle += [
                 f"let wave = v({node})",
                 f"let k = vecmax(index * (wave {outside} {level:.6g}))",
+                # A plate still outside its band at the end leaves k on the
+                # last sample; one step back keeps k + 1 in range, and the
+                # final value in the record then fails the post step.
                 "let k = k - (k gt (last - 1))",
                 "let t1 = time[k]",
                 "let t2 = time[k + 1]",

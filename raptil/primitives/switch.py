@@ -96,16 +96,16 @@ def draw(layout, kit, size):
     track_width = size["track_width"]
 
     # reference leg in its N-well with the N+ body ring on VREFP
-    pfet, p_row, p_tracks = draw_leg(layout, kit, f"{cell}_pfet", "pfet", size["p_w"], size["l"],
-                                     size["p_fingers"], track_width)
+    pfet, _, p_tracks = draw_leg(layout, kit, f"{cell}_pfet", "pfet", size["p_w"], size["l"],
+                                 size["p_fingers"], track_width)
     n_ring = ring_around(pfet, kit, "n", ring_width)
     well = rule["nwell_enclosure_ntap"]
     pfet.box("nwell", n_ring[0] - well, n_ring[1] - well, n_ring[2] + well, n_ring[3] + well)
     tie_to_ring(pfet, kit, p_tracks["below"]["VREFP"], n_ring, ring_width, track_width)
 
     # ground leg
-    nfet, n_row, n_tracks = draw_leg(layout, kit, f"{cell}_nfet", "nfet", size["n_w"], size["l"],
-                                     size["n_fingers"], track_width)
+    nfet, _, n_tracks = draw_leg(layout, kit, f"{cell}_nfet", "nfet", size["n_w"], size["l"],
+                                 size["n_fingers"], track_width)
 
     # The ground leg is mirrored under the well, so that both drain tracks
     # face each other across the gap and one metal-2 plate joins them.
