@@ -17,7 +17,8 @@ from raptil.kits import get_kit
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
-from raptil.primitives import guard_ring, mim_tile, mirror, pair
+from raptil.benches import switch as switch_bench
+from raptil.primitives import guard_ring, mim_tile, mirror, pair, switch
 from raptil.sizes import ROOT, load_sizes
 
 PRIMITIVES = {
@@ -25,12 +26,14 @@ PRIMITIVES = {
     "guard_ring": guard_ring,
     "pair": pair,
     "mirror": mirror,
+    "switch": switch,
 }
 
 BENCHES = {
     "mim_tile": mim_tile_bench,
     "pair": pair_bench,
     "mirror": mirror_bench,
+    "switch": switch_bench,
 }
 
 
