@@ -46,7 +46,7 @@ figures:
 	$(PYTHON) -m raptil.analysis.mismatch build/signoff/sky130_primitives/spec/values.csv
 
 # Tables and plots for doc/, from the last full sign-off run of the configuration
-DATASHEET_PARTS := mim_tile guard_ring pair mirror
+DATASHEET_PARTS := mim_tile guard_ring pair mirror switch
 
 datasheet:
 	@for part in $(DATASHEET_PARTS); do \

@@ -371,11 +371,95 @@ IBIAS in the slice.
    and ``make datasheet``. The dotted line is the bench's 1.0 V and the dashed line the
    2 % limit. The dip of the 1:4 size near 0.8 V is where its error changes sign.
 
-5. Runs
+5. Bottom-plate switch
+======================
+
+5.1 Design
+----------
+
+The bottom-plate switch is an inverter-like pair with separate gates, so that
+break-before-make timing can be added by its driver. The reference leg is a PMOS from OUT
+to VREFP, whose N-well and N+ ring sit on VREFP, so the leg has no body effect. The
+ground leg is an NMOS from OUT to VREFN on the P+ substrate ring that surrounds the cell,
+and VREFN is AVSS in the slice. Each leg is one multi-finger row with sources on its
+outer contacts and a dummy finger at each end whose terminals are all on the rail. The
+ground leg is mirrored under the well, so that both drain tracks face each other, and one
+metal-2 plate joins them as OUT. L is 0.15 um in both legs.
+
+The switch's ports are listed below. All are on metal 2.
+
+.. list-table:: Bottom-plate switch ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``OUT``
+     - bottom plate of the group
+   * - ``GP``
+     - PMOS gate, low connects VREFP
+   * - ``GN``
+     - NMOS gate, high connects VREFN
+   * - ``VREFP``
+     - reference rail and PMOS body
+   * - ``VREFN``
+     - ground rail and substrate
+
+5.2 Sizes
+---------
+
+Each size drives one group of the capacitor DAC, of 1, 8 or 30 units of the 2.5 um MIM
+unit. A group must settle its bottom plate so that the top plate is within 0.1 LSB
+within 1.0 ns at every corner, which allows 100 mV / n of error on the plate of an
+n-unit group and a time constant of 1.0 ns / ln(10 n). The reference leg sets the size.
+Its gate drive is VREFP at every corner, and at fast_cold the PMOS threshold takes more
+of it, so its on-resistance there is 18 to 23 kohm um against 11.7 kohm um at
+slow_hot, and fast_cold is its worst corner. The sizes below carry that, with each step
+settling within 0.8 ns at every corner in the sizing runs. The plan expected about
+20 kohm um at the slow corner and about 50 um of PMOS for the 30-unit group. The slow_hot
+figure alone would ask for 39 um, but the fast_cold figure is near the plan's value and
+sets the 30-unit PMOS at 128 um. That PMOS adds gate charge that the drivers of Release 2
+must supply.
+
+.. list-table:: Bottom-plate switch sizes
+   :header-rows: 1
+
+   * - Cell
+     - Group (units)
+     - PMOS fingers x W (um)
+     - NMOS fingers x W (um)
+   * - ``switch_1u``
+     - 1
+     - 2 x 1.0
+     - 2 x 0.42
+   * - ``switch_8u``
+     - 8
+     - 14 x 2.0
+     - 2 x 1.2
+   * - ``switch_30u``
+     - 30
+     - 64 x 2.0
+     - 6 x 2.0
+
+5.3 Measured figures
+--------------------
+
+The ``switch`` bench takes each leg's on-resistance as the slope between two DC points
+2 and 4 mV from its own rail, with the other leg off, and VREFP at 1.0 V at every
+corner. In the same run a transient steps each leg's gate with 20 ps edges, the other
+leg breaking 50 ps before it makes, and times the plate into its settling band from the
+middle of the making edge. The load is the group of kit MIM units in series with the
+rest of the side (128 - n units) and the comparator's 60 fF input budget, with 10 % of
+the group's capacitance from the bottom plate to ground. ``tests/test_switch.py`` runs the
+deck on stand-in switches of ideal 200 and 500 ohm legs and reads both resistances back
+within 0.01 %, and the settling times within 1 % of R C ln(1 V / band).
+
+.. include:: generated/sky130_switch.rst
+
+6. Runs
 =======
 
 The figures above come from ``signoff run signoff/sky130_primitives.toml`` on
-the commit that carries them, and the generated tables are rewritten from that
-run by ``make datasheet``. The sign-off of this configuration is open until the
-matched pair, the cascode mirror and the bottom-plate switch are drawn, as
-``signoff/pending`` lists.
+the commit that carries them, and the generated tables and plots are rewritten
+from that run by ``make datasheet``. The mirror's compliance plot comes from
+``make mirror-sweep``, which runs ``signoff sim`` on the same configuration.
+Every primitive of Release 1 is signed off in that run.

@@ -68,7 +68,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - The default ``adc_bridge`` and ``dac_bridge`` models have a 1 ns delay and 1 ns edges (1.5 ns to mid-swing), so at a 480 MHz bit clock the state machine read the previous decision. Even with short bridges only 0.14 ns remained at slow_hot.
      - Bridge delays and edges are set to 20 ps explicitly, the bit clock drops to 300 MHz (25 MS/s, 1.67 ns half-cycles), and the plan budgets each half-cycle at slow_hot (1.2 ns to evaluate, 1.4 ns to reset and settle).
      - A slow_hot run that times the latch edge, the read edge and settling to 0.1 LSB against the clock, and ``major_carry`` at slow_hot.
-     - Comes with Release 2. The switch on-resistance that sets the settling is measured by the ``switch`` bench in Release 1 part 2.
+     - Comes with Release 2. The ``switch`` bench of Release 1 measures each bottom-plate switch's on-resistance and its settling to 0.1 LSB at every corner, at most 0.75 ns. Its reference leg is slowest at fast_cold, not slow_hot, because its gate drive is VREFP and the PMOS threshold rises in the cold, so the slow_hot run of Release 2 times the settling at fast_cold too.
    * - DR7
      - Wrong expected SNDR for the ideal quantizer
      - medium

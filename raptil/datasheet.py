@@ -15,6 +15,7 @@ from raptil.primitives.mirror import ratio
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
+from raptil.benches import switch as switch_bench
 from raptil.kits import get_kit
 from raptil.sizes import ROOT, load_sizes
 
@@ -131,6 +132,20 @@ def mirror_table(run_dir):
             error_pct, rout_kohm = mirror_bench.figures(iout, gout, ratio(size))
             rows.append((size["cell"], corner, iout * 1e6, error_pct, rout_kohm / 1e3, vin))
     return rows
+
+
+def switch_table(run_dir):
+    """(cell, leg, {corner: (ron in ohm, settling in ps)}) of every switch
+    size, read again from the bench's own record."""
+    cells = {size["cell"]: size["units"] for size in load_sizes("sky130", "switch")}
+    by_leg = {}
+    for corner in CORNERS:
+        record = Path(run_dir) / "spec" / "switch" / corner / switch_bench.RECORD
+        if not record.is_file():
+            raise MeasurementError(f"{record}: missing, so the switch bench did not run at {corner}")
+        for cell, leg, ohms, settle_ps in switch_bench.figures(record.read_text(), cells):
+            by_leg.setdefault((cell, leg), {})[corner] = (ohms, settle_ps)
+    return [(cell, leg, corners) for (cell, leg), corners in by_leg.items()]
 
 
 def header(config, part):
@@ -254,11 +269,31 @@ def render_mirror(config, run_dir):
     return "\n".join(lines) + "\n"
 
 
+def render_switch(config, run_dir):
+    lines = header(config, "switch") + [
+        f"The switch figures of ``signoff run signoff/{config}.toml`` are listed below, on the",
+        "netlists extracted with wire resistance. Each cell gives the on-resistance and the",
+        "settling time to 0.1 LSB of its reference (PMOS) and ground (NMOS) leg at every corner.",
+        "",
+        ".. list-table:: Bottom-plate switch on-resistance (ohm) and settling (ps)",
+        "   :header-rows: 1",
+        "",
+        "   * - Cell",
+        "     - Leg",
+        *[f"     - {corner}" for corner in CORNERS],
+    ]
+    for cell, leg, corners in switch_table(run_dir):
+        lines += [f"   * - ``{cell}``", f"     - {leg}"]
+        lines += [f"     - {corners[corner][0]:.4g} / {corners[corner][1]:.0f}" for corner in CORNERS]
+    return "\n".join(lines) + "\n"
+
+
 PARTS = {
     "mim_tile": render_mim_tile,
     "guard_ring": render_guard_ring,
     "pair": render_pair,
     "mirror": render_mirror,
+    "switch": render_switch,
 }
 
 

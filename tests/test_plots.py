@@ -96,3 +96,39 @@ def test_sweep_plot_is_written(tmp_path):
     out = tmp_path / "sweep.png"
     plots.plot_mirror_sweep(tmp_path, out, "sky130_primitives")
     assert out.read_bytes()[:4] == b"\x89PNG"
+
+
+# ------------------------------------------------------------------------------
+# Switch table
+# ------------------------------------------------------------------------------
+
+SWITCHES = load_sizes("sky130", "switch")
+
+
+def switch_record(ohms=100.0, settle_s=5e-10):
+    lines = []
+    for size in SWITCHES:
+        for leg, rail in (("reference", 1.0), ("ground", 0.0)):
+            lines += [f"point {size['cell']} {leg} 0.002 {0.002 / ohms:.9e}",
+                      f"point {size['cell']} {leg} 0.004 {0.004 / ohms:.9e}",
+                      f"settle {size['cell']} {leg} {settle_s} {rail}"]
+    return "\n".join(lines + ["end"]) + "\n"
+
+
+def test_switch_table_has_every_corner(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        path = tmp_path / "spec" / "switch" / corner
+        path.mkdir(parents=True)
+        (path / "switch.txt").write_text(switch_record(ohms=100.0 * (index + 1)))
+    rows = datasheet.switch_table(tmp_path)
+    assert [row[:2] for row in rows[:2]] == [(SWITCHES[0]["cell"], "reference"), (SWITCHES[0]["cell"], "ground")]
+    assert [rows[0][2][corner][0] for corner in datasheet.CORNERS] == pytest.approx([100.0, 200.0, 300.0])
+    assert rows[0][2]["tt"][1] == pytest.approx(500.0)
+
+
+def test_switch_table_fails_on_a_missing_corner(tmp_path):
+    path = tmp_path / "spec" / "switch" / "tt"
+    path.mkdir(parents=True)
+    (path / "switch.txt").write_text(switch_record())
+    with pytest.raises(MeasurementError, match="slow_hot"):
+        datasheet.switch_table(tmp_path)

@@ -241,8 +241,10 @@ def test_deck_rails_and_loads(sky130):
     assert "set num_threads=1" in lines
     assert "XR2 r2_out 0 0 vref 0 switch_30u" in lines
     assert "XG2 g2_out high high vref 0 switch_30u" in lines
-    assert "CS2 s2_out 0 5.28e-13" in lines
-    assert "CF0 f0_out 0 1.76e-14" in lines
+    assert "XGS2 s2_top s2_out sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=30" in lines
+    assert "XRS2 s2_top 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=98" in lines
+    assert "CCS2 s2_top 0 6e-14" in lines
+    assert "CBF0 f0_out 0 1.405e-15" in lines
     assert not any(line.lower().startswith((".include", ".lib", ".model")) for line in lines)
 
 
@@ -267,9 +269,12 @@ def test_known_switch_against_hand_values(sky130, cases, tmp_path):
         ("known_switch", "reference"), ("known_switch", "ground"),
         ("known_switch_b", "reference"), ("known_switch_b", "ground")]
     ohms = {"known_switch": (500, 200), "known_switch_b": (200, 500)}
+    unit = 30e-15
     for cell, leg, measured, settle_ps in found:
         resistance = ohms[cell][bench.LEGS.index(leg)]
-        capacitance = KNOWN[cell] * bench.UNIT_F
+        units = KNOWN[cell]
+        group, rest = units * unit, (bench.SIDE_UNITS - units) * unit + bench.COMPARATOR_F
+        capacitance = bench.BOTTOM_SHARE * units * bench.UNIT_F + group * rest / (group + rest)
         assert measured == pytest.approx(resistance, rel=1e-4)
         hand = resistance * capacitance * math.log(bench.VREF / bench.settle_band(KNOWN[cell]))
         assert settle_ps == pytest.approx(hand * 1e12, rel=0.01)

@@ -2,15 +2,15 @@
 # switch.py   Bottom-plate switch bench: deck writer and post-processing
 # ------------------------------------------------------------------------------
 # The on-resistance is the slope between two DC points a few mV from the
-# leg's own rail, so leakage of the other leg drops out of it. The load of the
-# settling step is the slow_hot unit at every corner.
+# leg's own rail, so leakage of the other leg drops out of it. The settling
+# step drives its group of kit MIM units into a top plate that the rest of
+# the side and the comparator's input hold, so the load follows the corner.
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError
+from raptil.benches import post
 from raptil.primitives.switch import PORTS
 
 RECORD = "switch.txt"
@@ -21,7 +21,10 @@ DROPS = (0.002, 0.004)
 
 # Capacitor DAC that a switch drives
 VREF         = 1.0       # V, reference buffer output at every corner
-UNIT_F       = 17.6e-15  # MIM unit at slow_hot
+UNIT_UM      = 2.5       # MIM unit side
+UNIT_F       = 14.05e-15 # MIM unit at tt, for the bottom-plate estimate
+BOTTOM_SHARE = 0.10      # bottom plate to substrate, share of its units
+COMPARATOR_F = 60e-15    # comparator input on the top plate
 SIDE_UNITS   = 128
 TOP_GAIN     = 0.94      # top-plate step over bottom-plate step, whole side
 LSB          = 7.34e-3   # V on the top plate for a one-unit step
@@ -44,6 +47,22 @@ def instance(name, cell, **nets):
     """Instance line with the rails on the bench's VREFP and ground."""
     nets = {"VREFP": "vref", "VREFN": "0", **nets}
     return f"{name} {' '.join(nets[port] for port in PORTS)} {cell}"
+
+
+def load(name, plate, units):
+    """A group of units from the bottom plate to a top plate that the rest
+    of the side and the comparator's input tie to ground. The top plate
+    gets a DC path of 1 Gohm, which the 5 ns step cannot see, because a node
+    held by capacitors alone leaves the operating point singular."""
+    mim = f"sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM:g} l={UNIT_UM:g}"
+    top = f"{name.lower()}_top"
+    return [
+        f"XG{name} {top} {plate} {mim} m={units}",
+        f"XR{name} {top} 0 {mim} m={SIDE_UNITS - units}",
+        f"CC{name} {top} 0 {COMPARATOR_F:.6g}",
+        f"RT{name} {top} 0 1e9",
+        f"CB{name} {plate} 0 {BOTTOM_SHARE * units * UNIT_F:.6g}",
+    ]
 
 
 def make_time():
@@ -74,7 +93,6 @@ def deck(kit, sizes):
     for index, size in enumerate(sizes):
         cell = size["cell"]
         units = size["units"]
-        capacitance = units * UNIT_F
         lines += [
             f"* {cell}, {units}-unit group",
             instance(f"XR{index}", cell, OUT=f"r{index}_out", GP="0", GN="0"),
@@ -82,9 +100,9 @@ def deck(kit, sizes):
             instance(f"XG{index}", cell, OUT=f"g{index}_out", GP="high", GN="high"),
             f"VMG{index} drop g{index}_out dc 0",
             instance(f"XS{index}", cell, OUT=f"s{index}_out", GP="gps", GN="gns"),
-            f"CS{index} s{index}_out 0 {capacitance:.6g}",
+            *load(f"S{index}", f"s{index}_out", units),
             instance(f"XF{index}", cell, OUT=f"f{index}_out", GP="gpf", GN="gnf"),
-            f"CF{index} f{index}_out 0 {capacitance:.6g}",
+            *load(f"F{index}", f"f{index}_out", units),
             "",
         ]
         for leg, current in (("reference", f"-i(vmr{index})"), ("ground", f"i(vmg{index})")):
@@ -244,22 +262,8 @@ def main(argv=None):
 
     argv = sys.argv[1:] if argv is None else argv
     kit = get_kit(argv[0] if argv else "sky130")
-    if len(argv) > 1:
-        record = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        record = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-    else:
-        print("switch: give the record's path or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
     cells = {size["cell"]: size["units"] for size in load_sizes(kit.NAME, "switch")}
-    try:
-        if not record.is_file():
-            raise MeasurementError(f"{record}: the bench wrote no record")
-        print(report(record.read_text(), cells))
-    except MeasurementError as error:
-        print(f"switch: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("switch", RECORD, argv[1:], lambda text: report(text, cells))
 
 
 if __name__ == "__main__":
