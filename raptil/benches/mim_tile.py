@@ -9,7 +9,7 @@ import math
 import sys
 
 from raptil.analysis.capacitance import MeasurementError, tile_figures
-from raptil.benches import post
+from raptil.benches import post, record_lines
 from raptil.primitives.mim_tile import size_ports, unit_names
 
 FREQUENCY = 1e6
@@ -63,11 +63,7 @@ def deck(kit, sizes):
 def read_record(text):
     """Units and totals by cell from the bench's record."""
     units, totals = {}, {}
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words, line in record_lines(text):
         try:
             if words[0] == "unit" and len(words) == 4:
                 units.setdefault(words[1], {})[int(words[2])] = float(words[3])
@@ -77,12 +73,7 @@ def read_record(text):
                 continue
         except ValueError:
             pass
-        if words == ["end"]:
-            ended = True
-            continue
         raise MeasurementError(f"line {number} of the record is not understood: {line!r}")
-    if not ended:
-        raise MeasurementError("the record has no end line, so the run stopped early")
     return units, totals
 
 

@@ -13,7 +13,7 @@ import math
 import sys
 
 from raptil.analysis.capacitance import MeasurementError
-from raptil.benches import post
+from raptil.benches import post, record_lines
 from raptil.primitives.mirror import PORTS, ratio
 
 IBIAS = 10e-6
@@ -78,14 +78,7 @@ def deck(kit, sizes):
 def read_record(text):
     """(Iout in A, output conductance in S, V(IN) and V(OUT) in V) by cell."""
     found = {}
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words == ["end"]:
-            ended = True
-            continue
+    for number, words, line in record_lines(text):
         values = None
         if words[0] == "size" and len(words) == 6:
             try:
@@ -99,8 +92,6 @@ def read_record(text):
         if words[1] in found:
             raise MeasurementError(f"{words[1]} appears twice in the record")
         found[words[1]] = values
-    if not ended:
-        raise MeasurementError("the record has no end line, so the run stopped early")
     return found
 
 

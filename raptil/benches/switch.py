@@ -10,7 +10,7 @@ import math
 import sys
 
 from raptil.analysis.capacitance import MeasurementError
-from raptil.benches import post
+from raptil.benches import post, record_lines
 from raptil.primitives.switch import PORTS
 
 RECORD = "switch.txt"
@@ -172,13 +172,7 @@ def read_record(text):
     """DC points and (settling time, final volts) by (cell, leg) from the
     bench's record."""
     points, settles = {}, {}
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if ended:
-            raise MeasurementError(f"line {number} of the record comes after its end line: {line!r}")
+    for number, words, line in record_lines(text):
         try:
             if words[0] == "point" and len(words) == 5 and words[2] in LEGS:
                 points.setdefault((words[1], words[2]), []).append((float(words[3]), float(words[4])))
@@ -188,12 +182,7 @@ def read_record(text):
                 continue
         except ValueError:
             pass
-        if words == ["end"]:
-            ended = True
-            continue
         raise MeasurementError(f"line {number} of the record is not understood: {line!r}")
-    if not ended:
-        raise MeasurementError("the record has no end line, so the run stopped early")
     return points, settles
 
 
