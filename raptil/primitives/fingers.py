@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from raptil.layout import snap, snap_up
+from raptil.layout import cut_count, snap, snap_up
 
 IMPLANTS = {
     "nfet": "nsdm",
@@ -189,7 +189,7 @@ def draw_row(drawing, kit, kind, x, y, w, l, islands):
 def _cut_span(kit, bottom, top):
     rule = kit.RULES
     licon = rule["licon_size"]
-    rows = _count(top - bottom - 2 * rule["diff_enclosure_licon"], licon, rule["licon_spacing"])
+    rows = cut_count(top - bottom - 2 * rule["diff_enclosure_licon"], licon, rule["licon_spacing"])
     if rows < 1:
         raise ValueError(f"no room for a licon across a {top - bottom:.3f} um diffusion")
     span = rows * (licon + rule["licon_spacing"]) - rule["licon_spacing"]
@@ -200,7 +200,7 @@ def _cut_span(kit, bottom, top):
 def _mcon_rows(kit, li_bottom, li_top):
     rule = kit.RULES
     mcon = rule["mcon_size"]
-    rows = _count(li_top - li_bottom, mcon, rule["mcon_spacing"])
+    rows = cut_count(li_top - li_bottom, mcon, rule["mcon_spacing"])
     span = rows * (mcon + rule["mcon_spacing"]) - rule["mcon_spacing"]
     start = snap((li_bottom + li_top) / 2 - span / 2, kit.GRID)
     return [round(start + index * (mcon + rule["mcon_spacing"]), 6) for index in range(rows)]
@@ -213,13 +213,6 @@ def _steps(start, stop, size, spacing):
         positions.append(round(position, 6))
         position += size + spacing
     return positions
-
-
-def _count(span, size, spacing):
-    span = round(span, 6)
-    if span < size:
-        return 0
-    return int((span - size) / (size + spacing) + 1e-9) + 1
 
 
 # ------------------------------------------------------------------------------
