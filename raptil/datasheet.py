@@ -156,27 +156,28 @@ def header(config, part):
     ]
 
 
+def list_table(title, headers, rows):
+    """Lines of an RST list-table whose first column holds cell names."""
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "", f"   * - {headers[0]}"]
+    lines += [f"     - {text}" for text in headers[1:]]
+    for first, *rest in rows:
+        lines.append(f"   * - ``{first}``")
+        lines += [f"     - {text}" for text in rest]
+    return lines
+
+
 def render_mim_tile(config, run_dir):
     kit = get_kit("sky130")
+    rows = [(cell, corner, f"{unit:.3f}", f"{spread:.3f}", f"{parasitic:.2f}")
+            for cell, corner, unit, spread, parasitic in mim_tile_table(run_dir)]
+    measured = read_row(Path(run_dir) / "spec" / "values.csv")
+    hand = expected_pct(kit)
     lines = header(config, "mim_tile") + [
         f"The table below holds the MIM tile figures of ``signoff run signoff/{config}.toml``",
         "on the extracted netlists.",
         "",
-        ".. list-table:: MIM tile figures by corner",
-        "   :header-rows: 1",
-        "",
-        "   * - Cell",
-        "     - Corner",
-        "     - Unit (fF)",
-        "     - Spread (%)",
-        "     - Top-plate parasitic (%)",
-    ]
-    for cell, corner, unit, spread, parasitic in mim_tile_table(run_dir):
-        lines += [f"   * - ``{cell}``", f"     - {corner}", f"     - {unit:.3f}",
-                  f"     - {spread:.3f}", f"     - {parasitic:.2f}"]
-    measured = read_row(Path(run_dir) / "spec" / "values.csv")
-    hand = expected_pct(kit)
-    lines += [
+        *list_table("MIM tile figures by corner",
+                    ["Cell", "Corner", "Unit (fF)", "Spread (%)", "Top-plate parasitic (%)"], rows),
         "",
         f"The mismatch sigma of unit B5 of ``mim_tile_2p5_4x4`` over 40 samples at tt is {measured:.3f} %.",
         f"The hand value for a deviation from the mean of 16 units is {hand:.3f} %",
@@ -186,105 +187,70 @@ def render_mim_tile(config, run_dir):
 
 
 def render_guard_ring(config, run_dir):
+    rows = [(cell, tap, opening, ring, device, f"{area:.1f}", checks)
+            for cell, tap, opening, ring, device, area, checks in guard_ring_table(run_dir)]
     lines = header(config, "guard_ring") + [
         f"The guard-ring cells of ``signoff run signoff/{config}.toml`` are listed below",
         "with their areas and drawn checks.",
         "",
-        ".. list-table:: Guard-ring cells",
-        "   :header-rows: 1",
-        "",
-        "   * - Cell",
-        "     - Tap",
-        "     - Opening (um)",
-        "     - Ring (um)",
-        "     - Guarded",
-        "     - Area (um2)",
-        "     - Checks",
+        *list_table("Guard-ring cells",
+                    ["Cell", "Tap", "Opening (um)", "Ring (um)", "Guarded", "Area (um2)", "Checks"], rows),
     ]
-    for cell, tap, opening, ring, device, area, checks in guard_ring_table(run_dir):
-        lines += [f"   * - ``{cell}``", f"     - {tap}", f"     - {opening}", f"     - {ring}",
-                  f"     - {device}", f"     - {area:.1f}", f"     - {checks}"]
     return "\n".join(lines) + "\n"
 
 
 def render_pair(config, run_dir):
+    by_cell = {}
+    for cell, corner, offset in pair_corner_table(run_dir):
+        by_cell.setdefault(cell, {})[corner] = offset
+    offsets = [(cell, *[f"{values[corner] * 1e3:.2f}" for corner in CORNERS]) for cell, values in by_cell.items()]
+    sigmas = []
+    for size, sigma, hand in pair_sigmas(run_dir):
+        area = size["w"] * size["l"] * size["fingers"]
+        sigmas.append((size["cell"], f"{area:g}", f"{sigma:.3f}", f"{hand:.3f}", f"{sigma / hand:.3f}"))
     lines = header(config, "pair") + [
         f"The systematic offsets of ``signoff run signoff/{config}.toml`` are listed below",
         "by corner, as G2 - G1 at equal drain currents on the netlists extracted with wire",
         "resistance.",
         "",
-        ".. list-table:: Matched pair systematic offset (uV)",
-        "   :header-rows: 1",
-        "",
-        "   * - Cell",
-        *[f"     - {corner}" for corner in CORNERS],
-    ]
-    by_cell = {}
-    for cell, corner, offset in pair_corner_table(run_dir):
-        by_cell.setdefault(cell, {})[corner] = offset
-    for cell, offsets in by_cell.items():
-        lines.append(f"   * - ``{cell}``")
-        lines += [f"     - {offsets[corner] * 1e3:.2f}" for corner in CORNERS]
-    lines += [
+        *list_table("Matched pair systematic offset (uV)", ["Cell", *CORNERS], offsets),
         "",
         f"The offset sigma of every size over the {SAMPLES} mismatch samples at tt of the same run",
         "is listed below against the hand value from the kit's threshold slope. The rows",
         "``pair_mismatch_n`` and ``pair_mismatch_p`` take the medium sizes.",
         "",
-        ".. list-table:: Matched pair offset sigma at tt",
-        "   :header-rows: 1",
-        "",
-        "   * - Cell",
-        "     - Area a device (um2)",
-        "     - Sigma (mV)",
-        "     - Hand value (mV)",
-        "     - Ratio",
+        *list_table("Matched pair offset sigma at tt",
+                    ["Cell", "Area a device (um2)", "Sigma (mV)", "Hand value (mV)", "Ratio"], sigmas),
     ]
-    for size, sigma, hand in pair_sigmas(run_dir):
-        area = size["w"] * size["l"] * size["fingers"]
-        lines += [f"   * - ``{size['cell']}``", f"     - {area:g}", f"     - {sigma:.3f}",
-                  f"     - {hand:.3f}", f"     - {sigma / hand:.3f}"]
     return "\n".join(lines) + "\n"
 
 
 def render_mirror(config, run_dir):
+    rows = [(cell, corner, f"{iout:.4f}", f"{error:.3f}", f"{rout:.1f}", f"{vin:.3f}")
+            for cell, corner, iout, error, rout, vin in mirror_table(run_dir)]
     lines = header(config, "mirror") + [
         f"The mirror figures of ``signoff run signoff/{config}.toml`` are listed below, on the",
         f"netlists extracted with wire resistance, with 10 uA into IN and OUT held at "
         f"{mirror_bench.VOUT:g} V.",
         "",
-        ".. list-table:: Cascode mirror figures by corner",
-        "   :header-rows: 1",
-        "",
-        "   * - Cell",
-        "     - Corner",
-        "     - Iout (uA)",
-        "     - Copy error (%)",
-        "     - Output resistance (Mohm)",
-        "     - V(IN) (V)",
+        *list_table("Cascode mirror figures by corner",
+                    ["Cell", "Corner", "Iout (uA)", "Copy error (%)", "Output resistance (Mohm)",
+                     "V(IN) (V)"], rows),
     ]
-    for cell, corner, iout, error, rout, vin in mirror_table(run_dir):
-        lines += [f"   * - ``{cell}``", f"     - {corner}", f"     - {iout:.4f}", f"     - {error:.3f}",
-                  f"     - {rout:.1f}", f"     - {vin:.3f}"]
     return "\n".join(lines) + "\n"
 
 
 def render_switch(config, run_dir):
+    rows = [(cell, leg, *[f"{corners[corner][0]:.4g} / {corners[corner][1]:.0f}" for corner in CORNERS])
+            for cell, leg, corners in switch_table(run_dir)]
     lines = header(config, "switch") + [
         f"The switch figures of ``signoff run signoff/{config}.toml`` are listed below, on the",
         "netlists extracted with wire resistance. Each cell gives the on-resistance and the",
         "settling time to 0.1 LSB of its reference (PMOS) and ground (NMOS) leg at every corner.",
         "",
-        ".. list-table:: Bottom-plate switch on-resistance (ohm) and settling (ps)",
-        "   :header-rows: 1",
-        "",
-        "   * - Cell",
-        "     - Leg",
-        *[f"     - {corner}" for corner in CORNERS],
+        *list_table("Bottom-plate switch on-resistance (ohm) and settling (ps)",
+                    ["Cell", "Leg", *CORNERS], rows),
     ]
-    for cell, leg, corners in switch_table(run_dir):
-        lines += [f"   * - ``{cell}``", f"     - {leg}"]
-        lines += [f"     - {corners[corner][0]:.4g} / {corners[corner][1]:.0f}" for corner in CORNERS]
     return "\n".join(lines) + "\n"
 
 
