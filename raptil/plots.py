@@ -111,9 +111,10 @@ def plot_mirror_sweep(run_dir, path, config):
     plt.close(figure)
 
 
+# Each plot and the run folder that it reads, after the configuration's name
 PLOTS = {
-    "pair_sigma": plot_pair_sigma,
-    "mirror_sweep": plot_mirror_sweep,
+    "pair_sigma":   (plot_pair_sigma, ""),
+    "mirror_sweep": (plot_mirror_sweep, ".sim.mirror"),
 }
 
 
@@ -123,9 +124,9 @@ def main(argv=None):
         print(f"usage: python3 -m raptil.plots CONFIG {'|'.join(PLOTS)} OUT.png", file=sys.stderr)
         return 2
     config, name, out = argv
-    run = config + ".sim.mirror" if name == "mirror_sweep" else config
+    plot, folder = PLOTS[name]
     try:
-        PLOTS[name](ROOT / "build" / "signoff" / run, out, config)
+        plot(ROOT / "build" / "signoff" / (config + folder), out, config)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
