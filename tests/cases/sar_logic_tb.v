@@ -221,7 +221,7 @@ task fetch;
     begin
         if (from_file) begin
             count = $fscanf(inputs_file, " %f", input_lsb);
-            if (count == 0) begin
+            if (count != 1 && !$feof(inputs_file)) begin
                 fail("an input line is not a number");
                 finish_run;
             end
