@@ -21,6 +21,8 @@ module sar_logic (
 // ------------------------------------------------------------------------------
 // Weights are in units of one LSB of differential step. A split step has two
 // equal halves, the "a" half at VREFP and the "b" half at VREFN in reset.
+// raptil/analysis/sar.py reads the W and SPLIT lines, so each must keep the
+// form "localparam integer NAME = value;".
 
 localparam integer W1     = 60;
 localparam integer W2     = 32;
@@ -40,9 +42,9 @@ localparam integer SPLIT6 = 0;
 localparam integer SPLIT7 = 0;
 localparam integer SPLIT8 = 0;
 
-localparam integer STEPS  = 8;
-localparam integer FRAME  = 12;
-localparam integer FIRST  = 3;
+localparam integer STEPS          = 8;
+localparam integer FRAME          = 12;
+localparam integer FIRST_DECISION = 3;
 
 function integer weight(input integer step);
     case (step)
@@ -121,11 +123,12 @@ endfunction
 reg [3:0] cycle;
 reg [8:0] decisions;
 
-integer next;
-integer step;
-integer group;
+// Reset holds the first tracking cycle, before boost.
+always @(negedge clk or posedge rst) begin : frame
+    integer next;
+    integer step;
+    integer group;
 
-always @(negedge clk or posedge rst) begin
     if (rst) begin
         cycle     <= FRAME - 1;
         decisions <= 9'd0;
@@ -143,15 +146,15 @@ always @(negedge clk or posedge rst) begin
         // Sampler phases
         if (next == 0)
             boost <= 1'b1;
-        if (next == FIRST - 1) begin
+        if (next == FIRST_DECISION - 1) begin
             track <= 1'b0;
             boost <= 1'b0;
         end
 
         // Decision and the step it directs
-        if (next >= FIRST) begin
-            decisions[next - FIRST] <= comp;
-            step = next - FIRST + 1;
+        if (next >= FIRST_DECISION) begin
+            decisions[next - FIRST_DECISION] <= comp;
+            step = next - FIRST_DECISION + 1;
             if (step <= STEPS) begin
                 group = first_group(step);
                 if (split(step)) begin

@@ -56,7 +56,7 @@ BROKEN = [
     ("p_ref[group] <= 1'b0;\n                else", "p_ref[group] <= 1'b0;\n                else if (0)",
      "an unsplit step did not take one group from VREFP to VREFN"),
     ("if (next == 0)\n            boost", "if (next == 1)\n            boost", "boost is wrong"),
-    ("if (next == FIRST - 1) begin", "if (next == FIRST) begin", "track is wrong"),
+    ("if (next == FIRST_DECISION - 1) begin", "if (next == FIRST_DECISION) begin", "track is wrong"),
     ("valid <= 1'b0;\n", "", "valid is wrong"),
     ("always @(negedge clk or posedge rst)", "always @(posedge clk or posedge rst)",
      "an output changed while the clock was high"),

@@ -75,6 +75,8 @@ def test_reader_gives_the_planned_steps(steps):
     ("localparam integer SPLIT3 = 0;", "localparam integer SPLIT3 = 2;", "not 0 or 1"),
     ("localparam integer SPLIT6 = 0;", "localparam integer SPLIT6 = 1;", "odd weight"),
     ("localparam integer SPLIT4 = 0;", "localparam integer SPLIT4 = 1;", "11 groups"),
+    ("localparam integer W5     = 5;\nlocalparam integer W6     = 3;",
+     "localparam integer W5     = 4;\nlocalparam integer W6     = 4;", "share a name"),
 ])
 def test_garbled_weights_fail(tmp_path, old, new, message):
     text = LOGIC.read_text()

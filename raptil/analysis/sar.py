@@ -13,18 +13,19 @@ from raptil.analysis.capacitance import MeasurementError
 
 LOGIC = Path(__file__).resolve().parents[2] / "rtl" / "sar_logic.v"
 
-SIDES = ("P", "N")
-STEPS = 8
-DECISIONS = STEPS + 1
-GROUPS = 10
+SIDES          = ("P", "N")
+STEPS          = 8
+DECISIONS      = STEPS + 1
+GROUPS         = 10
 UNITS_PER_SIDE = 128
-CODES = 256
-CLOCK_HZ = 300e6
-BOLTZMANN = 1.380649e-23
+CODES          = 256
+CLOCK_HZ       = 300e6
+BOLTZMANN      = 1.380649e-23
 
 # Half clock periods from the return to reset (falling edge of cycle 11) to
-# the sampling edge, and from every edge to the next
-TRACK_HALVES = 6
+# the sampling edge (falling edge of cycle 2). Every later event is half a
+# period after the one before it.
+TRACK_HALVES   = 6
 
 
 # ------------------------------------------------------------------------------
@@ -114,6 +115,8 @@ def read_steps(path=LOGIC):
     steps = Steps(weights, tuple(bool(flag) for flag in split))
     if len(steps.groups) != GROUPS:
         raise MeasurementError(f"{path}: the steps give {len(steps.groups)} groups, not {GROUPS}")
+    if len(set(steps.groups)) != GROUPS:
+        raise MeasurementError(f"{path}: two steps have the same weight, so their groups share a name")
     return steps
 
 
@@ -254,6 +257,8 @@ class SarLoop:
         return self.run(inputs_v, seed).codes
 
     def run(self, inputs_v, seed=None):
+        """Codes, decisions and VREFP at every comparison. With a VREFP model
+        the first conversion starts from a settled node."""
         inputs = np.asarray(inputs_v, dtype=float)
         if inputs.ndim != 1 or inputs.size == 0:
             raise MeasurementError("the loop needs a non-empty list of input voltages")
@@ -290,21 +295,22 @@ class SarLoop:
     # One batch of conversions
     # --------------------------------------------------------------------------
 
-    def _draw(self, before, after, droop, top_move):
-        """Droop after a switching event. Every net at VREFP after the event
-        draws its capacitance times its bottom-plate step less its top-plate
-        step. Nets that fall to VREFN return their charge to VREFN."""
-        bottom_move = (after - before) * (self.vrefp + droop)[:, None]
+    def _draw(self, before, after, deviation, top_move):
+        """VREFP deviation after a switching event. Every net at VREFP after
+        the event draws its capacitance times its bottom-plate step less its
+        top-plate step. Nets that fall to VREFN return their charge there."""
+        bottom_move = (after - before) * (self.vrefp + deviation)[:, None]
         if top_move is None:
             top_move = bottom_move @ self.side_weights / self.vrefp
         charge = (self.capacitance_f * after * (bottom_move - top_move[:, self.side_of_net])).sum(axis=1)
-        return droop - charge / self.reference.decoupling_f
+        return deviation - charge / self.reference.decoupling_f
 
-    def _top_plates(self, top_at_sample, levels, droop, droop_at_sample):
+    def _top_plates(self, top_at_sample, levels, deviation, deviation_at_sample):
         """Top plates of both sides. The nets at VREFP follow the node, so a
         droop moves a top plate by weight * droop / VREFP for each of them."""
-        bottom = levels * (self.vrefp + droop)[:, None] - self.reset * (self.vrefp + droop_at_sample)[:, None]
-        return top_at_sample + bottom @ self.side_weights / self.vrefp
+        now = levels * (self.vrefp + deviation)[:, None]
+        sampled = self.reset * (self.vrefp + deviation_at_sample)[:, None]
+        return top_at_sample + (now - sampled) @ self.side_weights / self.vrefp
 
     def _convert(self, inputs, sampled_noise, decision_noise, memory):
         count = inputs.size
@@ -315,24 +321,24 @@ class SarLoop:
         vrefp_seen = np.full((count, DECISIONS), self.vrefp)
 
         # Return to reset at the start of tracking, then the sampling edge
-        droop = np.zeros(count)
+        deviation = np.zeros(count)
         if self.reference is not None:
             if memory is not None:
-                droop, last_levels, last_top = memory
-                droop = self._draw(last_levels, levels, droop, top_at_sample - last_top)
-            droop = droop * self.decay ** TRACK_HALVES
-        droop_at_sample = droop.copy()
+                deviation, last_levels, last_top = memory
+                deviation = self._draw(last_levels, levels, deviation, top_at_sample - last_top)
+            deviation = deviation * self.decay ** TRACK_HALVES
+        deviation_at_sample = deviation.copy()
 
         for decision in range(DECISIONS):
             if self.reference is not None:
-                droop = droop * self.decay
-            top = self._top_plates(top_at_sample, levels, droop, droop_at_sample)
+                deviation = deviation * self.decay
+            top = self._top_plates(top_at_sample, levels, deviation, deviation_at_sample)
             difference = top[:, 0] - top[:, 1] + self.offset_v + decision_noise[:, decision]
             if decision:
                 direction = np.where(decisions[:, decision - 1], 1.0, -1.0)
                 difference += direction * self.shortfall_lsb[decision - 1] * lsb
             decisions[:, decision] = difference > 0
-            vrefp_seen[:, decision] = self.vrefp + droop
+            vrefp_seen[:, decision] = self.vrefp + deviation
 
             if decision == STEPS:
                 break
@@ -344,9 +350,9 @@ class SarLoop:
             for net, level in n_high:
                 levels[~chosen, net] = level
             if self.reference is not None:
-                droop = self._draw(before, levels, droop * self.decay, None)
+                deviation = self._draw(before, levels, deviation * self.decay, None)
 
         if self.reference is not None:
-            memory = (droop * self.decay, levels,
-                      self._top_plates(top_at_sample, levels, droop, droop_at_sample))
+            memory = (deviation * self.decay, levels,
+                      self._top_plates(top_at_sample, levels, deviation, deviation_at_sample))
         return Conversion(self.steps.code(decisions), decisions, vrefp_seen), memory
