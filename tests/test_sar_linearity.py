@@ -9,7 +9,7 @@ import pytest
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.sar import SarLoop, nominal_weights, read_steps
-from raptil.analysis.sar_linearity import (cm_swing_reduction, far_alternating, largest_code_error,
+from raptil.analysis.sar_linearity import (cm_reduction_pct, far_alternating, largest_code_error,
                                            linearity, major_carry_codes, thresholds, worst)
 
 GAIN = 0.94
@@ -77,6 +77,18 @@ def test_one_group_one_unit_heavy(steps):
     assert result.inl[1] == pytest.approx(0.0, abs=1e-9) and result.inl[255] == pytest.approx(0.0, abs=1e-6)
     assert worst(result.inl) == (220, pytest.approx(-219 / 254, abs=1e-6))
     assert result.monotonic
+
+
+@pytest.mark.parametrize("extra_units, above", [(0.497, False), (0.499, True)])
+def test_dnl_just_either_side_of_half_an_lsb(steps, extra_units, above):
+    # A fraction e of a unit on the N side's 16 group widens codes 36, 100,
+    # 156 and 220 by e and narrows 68, 128 and 188 by e, and the mean grows
+    # by e/254. The narrowed codes are worst, at -e (1 + 1/254), which
+    # crosses 0.5 LSB at e = 0.498.
+    code, value = worst(linearity(loop_with(steps, {("N", "16"): extra_units})).dnl)
+    assert code == 68
+    assert value == pytest.approx(-extra_units * (1 + 1 / 254), abs=1e-6)
+    assert (abs(value) > 0.5) is above
 
 
 def test_p_side_60a_missing_a_unit(steps):
@@ -197,20 +209,20 @@ def test_code_lists_must_match(listed, measured, reference):
 # Common-mode swing
 # ------------------------------------------------------------------------------
 
-def test_nominal_cm_swing_reduction(steps):
-    assert cm_swing_reduction(steps) == pytest.approx(1 - 35 / 127)
-    assert cm_swing_reduction(steps, nominal_weights(steps, GAIN, VREFP)) == pytest.approx(0.7244, abs=1e-4)
+def test_nominal_cm_reduction_pct(steps):
+    assert cm_reduction_pct(steps) == pytest.approx((1 - 35 / 127) * 100)
+    assert cm_reduction_pct(steps, nominal_weights(steps, GAIN, VREFP)) == pytest.approx(72.44, abs=0.01)
 
 
-def test_cm_swing_reduction_from_weights(steps):
+def test_cm_reduction_from_weights(steps):
     # 4 units more on the P side's 16 group: 74 of 258 units are unsplit
     weights = nominal_weights(steps, GAIN, VREFP)
     weights["P", "16"] += 4 * UNIT
-    assert cm_swing_reduction(steps, weights) == pytest.approx(1 - 74 / 258)
+    assert cm_reduction_pct(steps, weights) == pytest.approx((1 - 74 / 258) * 100)
 
 
-def test_cm_swing_reduction_needs_every_net(steps):
+def test_cm_reduction_needs_every_net(steps):
     weights = nominal_weights(steps, GAIN, VREFP)
     del weights["N", "1"]
     with pytest.raises(MeasurementError, match="lack the net N 1"):
-        cm_swing_reduction(steps, weights)
+        cm_reduction_pct(steps, weights)

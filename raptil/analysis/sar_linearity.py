@@ -171,9 +171,10 @@ def largest_code_error(listed, measured, reference):
 # Common-mode swing
 # ------------------------------------------------------------------------------
 
-def cm_swing_reduction(steps, weights=None):
-    """1 - (unsplit weight) / (all weight), from unit counts or from a weight
-    map in volts that covers both sides."""
+def cm_reduction_pct(steps, weights=None):
+    """Comparator common-mode swing against plain monotonic switching of the
+    same weights, 1 - (unsplit weight) / (all weight) in percent, from unit
+    counts or from a weight map in volts that covers both sides."""
     unsplit_groups = {str(weight) for weight, split in zip(steps.weights, steps.split) if not split}
     if weights is None:
         total = sum(steps.weights)
@@ -182,4 +183,4 @@ def cm_swing_reduction(steps, weights=None):
         values = net_vector(steps, weights, "weights")
         total = values.sum()
         unsplit = sum(value for (_, group), value in zip(steps.nets, values) if group in unsplit_groups)
-    return 1 - unsplit / total
+    return (1 - unsplit / total) * 100
