@@ -2,8 +2,6 @@ SAR state machine through d_cosim
 * ------------------------------------------------------------------------------
 * sar_cosim.sp   One conversion of the logic through d_cosim
 * ------------------------------------------------------------------------------
-* The logic is compiled beside the deck with "iverilog -o sar_logic", the
-* bare name that sim_args gives.
 
 .param input_lsb = 100.2
 
@@ -20,7 +18,8 @@ Vrst   rst 0 PWL(0 1.8 2n 1.8 2.02n 0)
 * Logic and bridges
 * ------------------------------------------------------------------------------
 * Both bridges get 20 ps delays and edges, because their 1 ns defaults would
-* make the logic read every decision a cycle late.
+* make the logic read every decision a cycle late. The logic must be compiled
+* beside the deck with "iverilog -o sar_logic", the bare name in sim_args.
 
 .model to_logic   adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)
 .model from_logic dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)

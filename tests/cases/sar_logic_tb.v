@@ -1,9 +1,6 @@
 // ------------------------------------------------------------------------------
 // sar_logic_tb.v   Testbench of the SAR state machine
 // ------------------------------------------------------------------------------
-// Without plusargs the bench converts the centre of every code and checks the
-// result. With +inputs=FILE it converts the differential inputs in FILE (one
-// a line, in LSB) and writes the codes to +codes=FILE (codes.txt by default).
 
 `timescale 1ps/1ps
 
@@ -207,6 +204,9 @@ always @(posedge clk)
 // ------------------------------------------------------------------------------
 // Inputs and codes
 // ------------------------------------------------------------------------------
+// Without plusargs the centre of every code is converted and checked. With
+// +inputs=FILE the inputs in FILE (LSB, one a line) are converted and their
+// codes written to +codes=FILE (codes.txt by default).
 
 reg [8 * 256 - 1:0] inputs_name;
 reg [8 * 256 - 1:0] codes_name;
