@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------------------
+# test_cdac_weights.py   Capacitor DAC weight deck and record
+# ------------------------------------------------------------------------------
+
+import shutil
+import subprocess
+
+import pytest
+
+from raptil.analysis.capacitance import MeasurementError
+from raptil.benches import cdac_weights as bench
+
+UNIT = 15e-15
+UNITS = {"60a": 30, "60b": 30, "32a": 16, "32b": 16, "16": 16, "8": 8, "5": 5, "3": 3, "2": 2, "1": 1}
+
+# Hand values of the stand-in: 128 units of 15 fF a side, 120 fF (P) and
+# 80 fF (N) of top-plate parasitic, and the bench's 60 fF comparator input.
+TOTAL = {"P": (128 * 15 + 120 + 60) * 1e-15, "N": (128 * 15 + 80 + 60) * 1e-15}
+GAIN = {"P": 1920 / 2100, "N": 1920 / 2060}
+
+
+def known_record(sky130, cases, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    netlist = (cases / "known_cdac.spice").read_text()
+    ports = bench.subckt_ports(netlist, "sar_cdac")
+    lines = bench.deck(sky130, ports, "weight bench on a stand-in", "tests").splitlines()
+    lines[1:1] = [".param vdd=1.8", f".include {cases / 'known_cdac.spice'}"]
+    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return (tmp_path / bench.RECORD).read_text()
+
+
+def run_known_cdac(sky130, cases, tmp_path):
+    return bench.read_record(known_record(sky130, cases, tmp_path))
+
+
+def test_known_array_gives_hand_values(sky130, cases, tmp_path):
+    weights = run_known_cdac(sky130, cases, tmp_path)
+    for side in bench.SIDES:
+        assert weights.tops[side] == pytest.approx(TOTAL[side], rel=1e-3)
+        assert weights.array_gain(side) == pytest.approx(GAIN[side], rel=1e-4)
+        for group, units in UNITS.items():
+            fraction = units * UNIT / TOTAL[side]
+            assert weights.volts[(side, group)] == pytest.approx(bench.VREFP * fraction, rel=1e-4)
+            assert weights.farads[(side, group)] == pytest.approx(units * UNIT * (1 - fraction), rel=1e-3)
+
+
+def test_side_with_more_parasitic_has_the_lower_gain(sky130, cases, tmp_path):
+    weights = run_known_cdac(sky130, cases, tmp_path)
+    assert weights.array_gain("P") < weights.array_gain("N")
+
+
+def record(skip=None, replace=None):
+    lines = []
+    for pin, (side, group) in bench.PLATE_PINS.items():
+        fraction = UNITS[group] / 140
+        line = f"plate v{pin.lower()} {fraction if side == 'P' else 0.0:.6g} " \
+               f"{fraction if side == 'N' else 0.0:.6g} {UNITS[group] * 1.5e-14:.6g}"
+        if pin == skip:
+            continue
+        lines.append(replace if replace and pin == "BP60A" else line)
+    lines += ["top P 2.1e-12", "top N 2.1e-12", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_record_reads_every_net():
+    weights = bench.read_record(record())
+    assert weights.volts[("N", "60a")] == pytest.approx(30 / 140, rel=1e-5)
+    assert weights.array_gain("P") == pytest.approx(128 / 140, rel=1e-5)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    record(skip="BN1"),
+    record().replace("end\n", ""),
+    record().replace("top N 2.1e-12\n", ""),
+    record(replace="plate vbp60a 0.2 nan 1e-14"),
+    record(replace="plate vbp60a 0.2 0 1e-14 extra"),
+    record(replace="plate vbx60a 0.2 0 1e-14"),
+    record(replace="plate vbp60a -0.2 0 1e-14"),
+    record(replace="plate vbp60a 0.2 0 0"),
+    record() + "end\n",
+])
+def test_bad_records_fail(text):
+    with pytest.raises(MeasurementError):
+        bench.read_record(text)
+
+
+def test_repeated_net_fails():
+    text = record().replace("top P", "plate vbp60a 0.2 0 1e-14\ntop P")
+    with pytest.raises(MeasurementError):
+        bench.read_record(text)
+
+
+def test_deck_refuses_a_cell_without_plate_pins(sky130):
+    with pytest.raises(ValueError):
+        bench.deck(sky130, ["TOPP", "TOPN", "VREFP", "AVSS"], "t", "s")
+
+
+def test_deck_refuses_an_unknown_pin(sky130):
+    ports = list(bench.PLATE_PINS) + ["TOPP", "TOPN", "VREFP", "AVSS", "MYSTERY"]
+    with pytest.raises(ValueError):
+        bench.deck(sky130, ports, "t", "s")
+
+
+def test_subckt_ports_with_continuation_lines():
+    text = ".subckt sar_cdac A B\n+ C D W=1\n.ends\n"
+    assert bench.subckt_ports(text, "sar_cdac") == ["A", "B", "C", "D"]
+    with pytest.raises(ValueError):
+        bench.subckt_ports(text, "other")
