@@ -8,7 +8,10 @@ import subprocess
 import pytest
 
 from raptil.analysis.capacitance import MeasurementError
+from raptil.analysis.sar import read_steps
 from raptil.benches import cdac_weights as bench
+
+PLATE_PINS = bench.plate_pins(read_steps())
 
 UNIT = 15e-15
 UNITS = {"60a": 30, "60b": 30, "32a": 16, "32b": 16, "16": 16, "8": 8, "5": 5, "3": 3, "2": 2, "1": 1}
@@ -55,7 +58,7 @@ def test_side_with_more_parasitic_has_the_lower_gain(sky130, cases, tmp_path):
 
 def record(skip=None, replace=None):
     lines = []
-    for pin, (side, group) in bench.PLATE_PINS.items():
+    for pin, (side, group) in PLATE_PINS.items():
         fraction = UNITS[group] / 140
         line = f"plate v{pin.lower()} {fraction if side == 'P' else 0.0:.6g} " \
                f"{fraction if side == 'N' else 0.0:.6g} {UNITS[group] * 1.5e-14:.6g}"
@@ -101,7 +104,7 @@ def test_deck_refuses_a_cell_without_plate_pins(sky130):
 
 
 def test_deck_refuses_an_unknown_pin(sky130):
-    ports = list(bench.PLATE_PINS) + ["TOPP", "TOPN", "VREFP", "AVSS", "MYSTERY"]
+    ports = list(PLATE_PINS) + ["TOPP", "TOPN", "VREFP", "AVSS", "MYSTERY"]
     with pytest.raises(ValueError):
         bench.deck(sky130, ports, "t", "s")
 

@@ -10,6 +10,7 @@ import math
 import re
 
 from raptil.analysis.capacitance import MeasurementError
+from raptil.analysis.sar import SIDES, read_steps
 from raptil.benches import record_lines
 
 FREQUENCY = 1e6
@@ -21,10 +22,6 @@ COMPARATOR_F = 60e-15    # comparator input on each top plate, until it is drawn
 SIDE_UNITS   = 128
 SWITCHED     = 127       # units a side on switched nets; the other is the dummy
 
-SIDES  = ("P", "N")
-GROUPS = ("60a", "60b", "32a", "32b", "16", "8", "5", "3", "2", "1")
-RESET_AT_VREFP = {"60a": True, "60b": False, "32a": True, "32b": False,
-                  "16": True, "8": True, "5": True, "3": True, "2": True, "1": True}
 TOPS = {"P": "TOPP", "N": "TOPN"}
 
 
@@ -32,7 +29,9 @@ def plate_pin(side, group):
     return f"B{side}{group.upper()}"
 
 
-PLATE_PINS = {plate_pin(side, group): (side, group) for side in SIDES for group in GROUPS}
+def plate_pins(steps):
+    """(side, group) of every bottom-plate pin, in the logic's net order."""
+    return {plate_pin(side, group): (side, group) for side, group in steps.nets}
 
 
 # ------------------------------------------------------------------------------
@@ -72,11 +71,13 @@ def subckt_ports(netlist_text, cell):
     raise ValueError(f"the netlist has no .subckt {cell}")
 
 
-def deck(kit, ports, title, source):
-    missing = [pin for pin in PLATE_PINS if pin not in ports]
+def deck(kit, ports, title, source, steps=None):
+    steps = steps or read_steps()
+    plates = plate_pins(steps)
+    missing = [pin for pin in plates if pin not in ports]
     if missing:
         raise ValueError(f"sar_cdac lacks the bottom-plate pins {' '.join(missing)}")
-    nets = [pin.lower() if pin in PLATE_PINS else pin_net(pin) for pin in ports]
+    nets = [pin.lower() if pin in plates else pin_net(pin) for pin in ports]
     omega = 2 * math.pi * FREQUENCY
     lines = [
         title,
@@ -90,8 +91,8 @@ def deck(kit, ports, title, source):
         "",
         "* bottom plates at their reset levels",
     ]
-    for pin, (side, group) in PLATE_PINS.items():
-        level = VREFP if RESET_AT_VREFP[group] else 0
+    for pin, (side, group) in plates.items():
+        level = VREFP if steps.at_vrefp_in_reset(group) else 0
         lines.append(f"V{pin} {pin.lower()} 0 dc {level:g} ac 0")
 
     # The top plates get a DC path of 1 Gohm, far above their 80 kohm
@@ -111,8 +112,8 @@ def deck(kit, ports, title, source):
         ".control",
         "set num_threads=1",
         f"shell rm -f {RECORD}",
-        "save v(topp) v(topn)" + "".join(f" v{pin.lower()}#branch" for pin in PLATE_PINS),
-        f"foreach source {' '.join('v' + pin.lower() for pin in PLATE_PINS)}",
+        "save v(topp) v(topn)" + "".join(f" v{pin.lower()}#branch" for pin in plates),
+        f"foreach source {' '.join('v' + pin.lower() for pin in plates)}",
         "  alter $source acmag = 1",
         f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         "  let weight_p = real(v(topp))",
@@ -151,7 +152,7 @@ class Weights:
     def array_gain(self, side):
         """Cs / (Cs + Cp) of one side. The dummy unit sits on AVSS, which the
         bench cannot drive, so it counts as one mean switched unit."""
-        fraction = sum(self.volts[(side, group)] for group in GROUPS) / VREFP
+        fraction = sum(volts for (net_side, _), volts in self.volts.items() if net_side == side) / VREFP
         return fraction * SIDE_UNITS / SWITCHED
 
 
@@ -167,14 +168,15 @@ def number(word, number_of_line):
     return value
 
 
-def read_record(text):
+def read_record(text, steps=None):
+    plates = plate_pins(steps or read_steps())
     volts, farads, tops = {}, {}, {}
     for number_of_line, words, line in record_lines(text):
         if words[0] == "plate" and len(words) == 5:
             pin = words[1][1:].upper() if words[1].lower().startswith("v") else ""
-            if pin not in PLATE_PINS:
+            if pin not in plates:
                 raise MeasurementError(f"line {number_of_line} names no bottom-plate pin: {line!r}")
-            side, group = PLATE_PINS[pin]
+            side, group = plates[pin]
             if (side, group) in volts:
                 raise MeasurementError(f"line {number_of_line} repeats {pin}")
             weight_p, weight_n, charge = (number(word, number_of_line) for word in words[2:])
@@ -186,7 +188,7 @@ def read_record(text):
             continue
         raise MeasurementError(f"line {number_of_line} of the record is not understood: {line!r}")
 
-    missing = [plate_pin(*key) for key in PLATE_PINS.values() if key not in volts]
+    missing = [pin for pin, key in plates.items() if key not in volts]
     missing += [f"top plate {side}" for side in SIDES if side not in tops]
     if missing:
         raise MeasurementError(f"the record lacks {', '.join(missing)}")
