@@ -27,6 +27,7 @@ PRIMITIVES = {
     "pair": pair,
     "mirror": mirror,
     "switch": switch,
+    "sampler": __import__("raptil.primitives.sampler", fromlist=["draw"]),
 }
 
 BENCHES = {
