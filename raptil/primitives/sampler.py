@@ -340,15 +340,23 @@ def draw(layout, kit, size):
             via2_on_track(drawing, kit, x, track[0], width)
             spans[net].append(("met2", track[0], x))
 
-    # straps, each from its lowest to its highest landing, ports to the top
+    # Straps run from their lowest to their highest landing, and a port's
+    # strap on to the cell's top edge. OUT ends at the bottom edge instead, next
+    # to the switch row, which keeps the top plate's wiring short.
     for net in nets:
         ys = [y for _, y, _ in spans[net]]
         if not ys:
             raise ValueError(f"{cell}: net {net} reaches no device")
         x = strap_x[net]
-        top = cell_top if net in PORTS else max(ys) + strap / 2
-        drawing.box("met3", x - strap / 2, min(ys) - strap / 2, x + strap / 2, top)
-        if net in PORTS:
+        bottom, top = min(ys) - strap / 2, max(ys) + strap / 2
+        if net == "OUT":
+            bottom = cell_bottom
+        elif net in PORTS:
+            top = cell_top
+        drawing.box("met3", x - strap / 2, bottom, x + strap / 2, top)
+        if net == "OUT":
+            drawing.label("met3", net, x - strap / 2, bottom, x + strap / 2, bottom + strap)
+        elif net in PORTS:
             drawing.label("met3", net, x - strap / 2, top - strap, x + strap / 2, top)
     drawing.boundary()
     return drawing.cell
