@@ -61,13 +61,13 @@ class Device:
 # plate and the N-well of every pfet, G the switch gate and N the gate of the
 # floating inverter that drives G.
 DEVICES = (
-    Device("switch",        "nfet", "OUT",  "G",       "IN",      "AVSS", "finger_w", "switch_fingers",        "l"),
     Device("top_charge",    "pfet", "AVDD", "G",       "CT",      "CT",   "finger_w", "top_charge_fingers",    "l"),
     Device("bottom_reset",  "nfet", "CB",   "BOOST_B", "AVSS",    "AVSS", "finger_w", "bottom_reset_fingers",  "l"),
     Device("bottom_pass_n", "nfet", "CB",   "BOOST",   "IN",      "AVSS", "finger_w", "bottom_pass_n_fingers", "l"),
     Device("bottom_pass_p", "pfet", "CB",   "BOOST_B", "IN",      "CT",   "finger_w", "bottom_pass_p_fingers", "l"),
     Device("gate_pass",     "pfet", "G",    "N",       "CT",      "CT",   "finger_w", "gate_pass_fingers",     "l"),
     Device("gate_reset",    "nfet", "G",    "N",       "CB",      "AVSS", "finger_w", "gate_reset_fingers",    "l"),
+    Device("switch",        "nfet", "OUT",  "G",       "IN",      "AVSS", "finger_w", "switch_fingers",        "l"),
     Device("node_drive",    "nfet", "N",    "BOOST_B", "TRACK_B", "AVSS", "narrow_w", "",                      "node_drive_l"),
     Device("node_restore",  "pfet", "N",    "G",       "CT",      "CT",   "narrow_w", "",                      "l"),
     Device("node_keep",     "nfet", "N",    "G",       "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
@@ -132,6 +132,8 @@ def island(device, size):
 
 
 def row_nets(devices, size):
+    """Track nets of a row, nearest first. The switch's drain track comes
+    first, which keeps the top plate's wiring short."""
     below, above = [], []
     for device in devices:
         for net in island(device, size).contacts:
@@ -139,6 +141,8 @@ def row_nets(devices, size):
                 below.append(net)
         if device.gate not in above:
             above.append(device.gate)
+    if "OUT" in below:
+        below.insert(0, below.pop(below.index("OUT")))
     return below, above
 
 

@@ -1,0 +1,197 @@
+# ------------------------------------------------------------------------------
+# test_sampler.py   Sampling switch generator, size table and schematic
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+
+import klayout.db as kdb
+import pytest
+
+from raptil.build import xschem_netlist
+from raptil.primitives import sampler
+from raptil.sizes import SizeTableError, load_sizes, table_path
+
+SIZES = load_sizes("sky130", "sampler")
+
+
+def draw(kit, size):
+    layout = kdb.Layout()
+    layout.dbu = kit.DBU
+    return layout, sampler.draw(layout, kit, size)
+
+
+def region(layout, cell, kit, name):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
+
+
+def labels(layout, cell, kit, metal):
+    index = layout.layer(*kit.PIN_LAYERS[metal])
+    return {shape.text.string: shape.text for shape in cell.shapes(index).each() if shape.is_text()}
+
+
+def connectivity(layout, cell, kit):
+    """Net of each port label and a probe for the metal-3 or metal-4 net at
+    a point. Via3 over a capm belongs to a top plate, not to metal 3."""
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: extractor.make_layer(layout.layer(*kit.LAYERS[name]), name)
+              for name in ("li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm")}
+    via3 = layers["via3"] - layers["capm"]
+    extractor.register(via3, "via3_off_capm")
+    chain = [layers[name] for name in ("li", "mcon", "met1", "via1", "met2", "via2", "met3")] + [via3, layers["met4"]]
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(lower)
+        extractor.connect(lower, upper)
+    extractor.connect(chain[-1])
+    extractor.extract_netlist()
+
+    ports = {name: extractor.probe_net(layers["met3"], kdb.Point(text.x, text.y)).cluster_id
+             for name, text in labels(layout, cell, kit, "met3").items()}
+
+    def net_of(layer, point):
+        return extractor.probe_net(layers[layer], point).cluster_id
+    return ports, net_of
+
+
+# ------------------------------------------------------------------------------
+# Size table
+# ------------------------------------------------------------------------------
+
+def test_project_table_holds_the_two_picofarad_side():
+    (size,) = SIZES
+    assert size["cell"] == "sampler_2p0"
+    assert size["switch_fingers"] * size["finger_w"] == 12.0
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("finger_w", 0.41, "finger_w 0.41 um is under"),
+    ("narrow_w", 0.3, "narrow_w 0.3 um is under"),
+    ("node_keep_l", 0.1, "node_keep_l 0.1 um is under"),
+    ("gate_hold_side", 0.99, "gate_hold_side 0.99 um is under"),
+])
+def test_sizes_under_a_rule_fail(sky130, key, value, message):
+    with pytest.raises(SizeTableError, match=message):
+        sampler.check_size(sky130, {**SIZES[0], key: value})
+    assert sampler.check_size(sky130, {**SIZES[0], key: {"finger_w": 0.42, "narrow_w": 0.42, "node_keep_l": 0.15,
+                                                           "gate_hold_side": 1.0}[key]})
+
+
+def test_missing_key_fails(tmp_path):
+    path = tmp_path / "sampler.toml"
+    path.write_text(table_path("sky130", "sampler").read_text().replace("switch_fingers        = 6\n", ""))
+    with pytest.raises(SizeTableError, match="missing key 'switch_fingers'"):
+        load_sizes("sky130", "sampler", path)
+
+
+def test_switch_drain_track_is_nearest_its_row():
+    (group,) = [devices for key, devices in sampler.rows(SIZES[0]) if "switch" in [d.name for d in devices]]
+    below, above = sampler.row_nets(group, SIZES[0])
+    assert below[0] == "OUT"
+    assert set(above) == {"BOOST_B", "BOOST", "N", "G"}
+
+
+def test_rows_group_by_kind_width_and_length():
+    groups = sampler.rows(SIZES[0])
+    assert [key for key, _ in groups] == [("nfet", 2.0, 0.15), ("nfet", 0.42, 0.5), ("nfet", 0.42, 0.3),
+                                          ("pfet", 2.0, 0.15), ("pfet", 0.42, 0.15)]
+    assert [device.name for device in groups[0][1]] == ["bottom_reset", "bottom_pass_n", "gate_reset", "switch"]
+
+
+@pytest.mark.parametrize("name, contacts", [
+    ("switch", ("IN", "OUT", "IN", "OUT", "IN", "OUT", "IN")),
+    ("gate_reset", ("CB", "G", "CB")),
+    ("node_drive", ("TRACK_B", "N")),
+])
+def test_islands_put_drains_between_sources(name, contacts):
+    (device,) = [device for device in sampler.DEVICES if device.name == name]
+    island = sampler.island(device, SIZES[0])
+    assert island.contacts == contacts
+    assert set(island.gates) == {device.gate}
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def test_ports_are_labelled_once_on_metal_3(sky130):
+    layout, cell = draw(sky130, SIZES[0])
+    assert sorted(labels(layout, cell, sky130, "met3")) == sorted(sampler.PORTS)
+    for metal in ("li", "met1", "met2", "met4"):
+        assert not labels(layout, cell, sky130, metal)
+
+
+def test_out_sits_on_the_bottom_edge_and_the_rest_on_the_top(sky130):
+    layout, cell = draw(sky130, SIZES[0])
+    box = cell.bbox()
+    for name, text in labels(layout, cell, sky130, "met3").items():
+        edge = box.bottom if name == "OUT" else box.top
+        assert abs(text.y - edge) < 400, name
+
+
+def test_ports_are_apart_and_plates_reach_their_nets(sky130):
+    layout, cell = draw(sky130, SIZES[0])
+    ports, net_of = connectivity(layout, cell, sky130)
+    assert len(set(ports.values())) == len(sampler.PORTS)
+
+    plates = list(region(layout, cell, sky130, "capm").each())
+    assert len(plates) == len(sampler.CAPACITORS)
+    by_top = {}
+    for polygon in plates:
+        centre = polygon.bbox().center()
+        by_top.setdefault(net_of("met4", centre), []).append(net_of("met3", centre))
+    assert by_top.get(ports["AVSS"]) is not None
+    assert by_top.get(ports["AVSS"])[0] not in ports.values()
+    assert any(bottom == ports["TRACK_B"] for bottoms in by_top.values() for bottom in bottoms)
+    assert any(bottom == ports["IN"] for bottoms in by_top.values() for bottom in bottoms)
+
+
+def test_rings_close_around_the_devices(sky130):
+    layout, cell = draw(sky130, SIZES[0])
+    tap = region(layout, cell, sky130, "tap")
+    p_tap = tap & region(layout, cell, sky130, "psdm")
+    n_tap = tap & region(layout, cell, sky130, "nsdm")
+    assert [polygon.holes() for polygon in p_tap.each()] == [1]
+    assert [polygon.holes() for polygon in n_tap.each()] == [1]
+    (ring,) = p_tap.each()
+    inside = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
+    assert (region(layout, cell, sky130, "diff") - inside).is_empty()
+    well = region(layout, cell, sky130, "nwell")
+    p_diff = region(layout, cell, sky130, "diff") & region(layout, cell, sky130, "psdm")
+    assert well.count() == 1 and (p_diff - well).is_empty()
+
+
+def test_switch_row_holds_the_switch_fingers(sky130):
+    layout, cell = draw(sky130, SIZES[0])
+    poly = region(layout, cell, sky130, "poly")
+    diff = region(layout, cell, sky130, "diff")
+    gates = poly & diff
+    fingers = sum(sampler.fingers(device, SIZES[0]) for device in sampler.DEVICES)
+    assert gates.count() == fingers
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def test_size_netlist(sky130):
+    header, device, end = sampler.size_netlist(sky130, SIZES[0]).splitlines()
+    assert header == ".subckt sampler_2p0 IN OUT BOOST BOOST_B TRACK_B AVDD AVSS"
+    assert device.startswith("X0 IN OUT BOOST BOOST_B TRACK_B AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 NS=6 ")
+    assert device.endswith("SB=13 SD=12 SN=4 SK=6 SI=3")
+    assert end == ".ends"
+
+
+def test_xschem_cell_matches_the_device_table(sky130, tmp_path):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+    text = xschem_netlist(sky130, "bootstrap_switch", tmp_path)
+    assert f".subckt bootstrap_switch {' '.join(sampler.PORTS)} " in text
+    found = set()
+    for line in text.splitlines():
+        match = re.match(r"XM\d+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w)fet_01v8 L=(\S+) W=(\S+)", line)
+        if match:
+            found.add((match[5] + "fet", *match.group(1, 2, 3, 4)))
+    expected = {(device.kind, device.drain, device.gate, device.source, device.body) for device in sampler.DEVICES}
+    assert found == expected
+    capacitors = set(re.findall(r"^XC\d+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1", text, re.MULTILINE))
+    assert capacitors == {(top, bottom) for _, top, bottom, _ in sampler.CAPACITORS}
