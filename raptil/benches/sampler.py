@@ -10,7 +10,6 @@ import cmath
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.benches import post, record_lines

@@ -4,7 +4,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as kdb
 
 from raptil.layout import Drawing, snap, snap_down, snap_up
 from raptil.primitives.fingers import Island, draw_row, extend_track, lower_track_depth, route_row, track_pitch
