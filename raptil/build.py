@@ -18,7 +18,7 @@ from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
 from raptil.benches import switch as switch_bench
-from raptil.primitives import guard_ring, mim_tile, mirror, pair, switch
+from raptil.primitives import guard_ring, mim_tile, mirror, pair, sampler, switch
 from raptil.sizes import ROOT, load_sizes
 
 PRIMITIVES = {
@@ -27,7 +27,7 @@ PRIMITIVES = {
     "pair": pair,
     "mirror": mirror,
     "switch": switch,
-    "sampler": __import__("raptil.primitives.sampler", fromlist=["draw"]),
+    "sampler": sampler,
 }
 
 BENCHES = {

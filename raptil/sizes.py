@@ -63,6 +63,28 @@ SCHEMAS = {
         "ring_width":  (float, True),
         "track_width": (float, True),
     },
+    "sampler": {
+        "cell":                  (str, True),
+        "l":                     (float, True),
+        "finger_w":              (float, True),
+        "narrow_w":              (float, True),
+        "switch_fingers":        (int, True),
+        "top_charge_fingers":    (int, True),
+        "bottom_reset_fingers":  (int, True),
+        "bottom_pass_n_fingers": (int, True),
+        "bottom_pass_p_fingers": (int, True),
+        "gate_pass_fingers":     (int, True),
+        "gate_reset_fingers":    (int, True),
+        "node_drive_l":          (float, True),
+        "node_keep_l":           (float, True),
+        "boost_side":            (float, True),
+        "damping_side":          (float, True),
+        "node_hold_side":        (float, True),
+        "node_kick_side":        (float, True),
+        "gate_hold_side":        (float, True),
+        "ring_width":            (float, True),
+        "track_width":           (float, True),
+    },
 }
 
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")

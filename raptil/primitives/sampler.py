@@ -4,40 +4,15 @@
 
 from dataclasses import dataclass
 
-
 from raptil.layout import Drawing, snap, snap_down, snap_up
 from raptil.primitives.fingers import Island, draw_row, extend_track, lower_track_depth, route_row, track_pitch
 from raptil.primitives.guard_ring import extent, ring_around
 from raptil.primitives.mim_tile import tile_geometry
-from raptil.sizes import SCHEMAS, SizeTableError
+from raptil.sizes import SizeTableError
 
 PORTS = ("IN", "OUT", "BOOST", "BOOST_B", "TRACK_B", "AVDD", "AVSS")
 INNER_NETS = ("G", "CT", "CB", "N")
 
-# The size table's schema is registered here until raptil/sizes.py holds it.
-SCHEMA = {
-    "cell":                  (str, True),
-    "l":                     (float, True),
-    "finger_w":              (float, True),
-    "narrow_w":              (float, True),
-    "switch_fingers":        (int, True),
-    "top_charge_fingers":    (int, True),
-    "bottom_reset_fingers":  (int, True),
-    "bottom_pass_n_fingers": (int, True),
-    "bottom_pass_p_fingers": (int, True),
-    "gate_pass_fingers":     (int, True),
-    "gate_reset_fingers":    (int, True),
-    "node_drive_l":          (float, True),
-    "node_keep_l":           (float, True),
-    "boost_side":            (float, True),
-    "damping_side":          (float, True),
-    "node_hold_side":        (float, True),
-    "node_kick_side":        (float, True),
-    "gate_hold_side":        (float, True),
-    "ring_width":            (float, True),
-    "track_width":           (float, True),
-}
-SCHEMAS.setdefault("sampler", SCHEMA)
 
 # m4.5ab: metal 4 wider than 3 um keeps 0.4 um to other metal 4
 WIDE_MET4_SPACING = 0.4
