@@ -58,21 +58,110 @@ def unit_names(rows, columns):
     return [f"B{row * columns + column}" for row in range(rows) for column in range(columns)]
 
 
-def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring, shield,
-                  rail_width, trunk_width, flank_gap, trunk_length):
+# ------------------------------------------------------------------------------
+# Sides and bottom-plate wires
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Side:
+    """One array of a tile, with its own top plate. nets holds the bottom-plate
+    net of each unit, row by row from the switch side, and the units of one
+    net in a column share one wire. A mirrored side reverses the order of the
+    wires under each column, so that it draws as the mirror image of a side
+    with the mirrored map."""
+    top: str
+    nets: tuple
+    mirrored: bool = False
+
+
+@dataclass(frozen=True)
+class Wire:
+    net: str
+    x: float
+    vias: tuple
+
+
+def plain_side(rows, columns):
+    """The side of a tile whose every unit has its own bottom-plate port."""
+    return Side("TOP", tuple(unit_names(rows, columns)))
+
+
+def column_nets(nets, rows, columns, column):
+    """Nets of one column in the order of their wires, first seen from the
+    switch side first."""
+    ordered = []
+    for row in range(rows):
+        net = nets[row * columns + column]
+        if net not in ordered:
+            ordered.append(net)
+    return ordered
+
+
+def max_wires(kit, unit):
+    """Most bottom-plate wires that fit under one unit."""
+    geometry = tile_geometry(kit, unit)
+    room = unit + 2 * geometry.plate_enclosure - geometry.pad
+    return int(room / geometry.track_pitch + 1e-9) + 1
+
+
+def check_wires(kit, cell, unit, rows, columns, nets):
+    """Raise unless each column's wires fit under its units."""
+    if len(nets) != rows * columns:
+        raise ValueError(f"{cell}: {len(nets)} bottom-plate nets for {rows} x {columns} units")
+    limit = max_wires(kit, unit)
+    for column in range(columns):
+        count = len(column_nets(nets, rows, columns, column))
+        if count > limit:
+            raise ValueError(f"{cell}: column {column} carries {count} bottom-plate wires, which do not fit "
+                             f"under a {unit} um unit (at most {limit})")
+
+
+def bottom_plate_wires(kit, unit, rows, columns, sides, ring):
+    """Every bottom-plate wire of a tile, in the tile's coordinates."""
     rule = kit.RULES
     geometry = tile_geometry(kit, unit)
+    half = unit / 2
+    wires = []
+    for index, side in enumerate(sides):
+        for column in range(columns):
+            x = (ring + index * columns + column) * geometry.pitch_x
+            ordered = column_nets(side.nets, rows, columns, column)
+            sign = -1 if side.mirrored else 1
+            for slot, net in enumerate(ordered):
+                track_x = x + sign * (slot - (len(ordered) - 1) / 2) * geometry.track_pitch
+                vias = []
+                for row in range(rows):
+                    if side.nets[row * columns + column] == net:
+                        y = (row + ring) * geometry.pitch_y
+                        vias.append(y - half - rule["capm_spacing_via2"] - rule["via2_size"] / 2)
+                wires.append(Wire(net, round(track_x, 6), tuple(vias)))
+    return wires
+
+
+# ------------------------------------------------------------------------------
+# Tile
+# ------------------------------------------------------------------------------
+
+def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring, shield,
+                  rail_width, trunk_width, flank_gap, trunk_length, sides=None):
+    """A tile of one side, or of several sides in a row inside one dummy
+    ring, each side with its own top-plate ladder, trunk and port."""
+    rule = kit.RULES
+    geometry = tile_geometry(kit, unit)
+    sides = tuple(sides) if sides else (plain_side(rows, columns),)
     if shield and trunk_length < rule["met5_width"] + 2 * rule["met5_enclosure_via4"]:
         raise ValueError(f"{cell}: a trunk of {trunk_length} um leaves no room for the shield's via4")
     if unit < rule["capm_width"]:
         raise ValueError(f"{cell}: unit {unit} um is below the capm width rule")
     if columns % 2:
         raise ValueError(f"{cell}: the trunk runs between the middle columns, so columns must be even")
+    for side in sides:
+        check_wires(kit, cell, unit, rows, columns, side.nets)
     drawing = Drawing(layout, kit, cell)
 
     ring = 1 if dummy_ring else 0
     total_rows = rows + 2 * ring
-    total_columns = columns + 2 * ring
+    total_columns = len(sides) * columns + 2 * ring
     half = unit / 2
     enclosure = geometry.plate_enclosure
 
@@ -85,10 +174,6 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring, shield,
     # --------------------------------------------------------------------------
     # Units
     # --------------------------------------------------------------------------
-
-    tracks_span = (rows - 1) * geometry.track_pitch + geometry.pad
-    if tracks_span > unit + 2 * enclosure:
-        raise ValueError(f"{cell}: {rows} bottom-plate wires do not fit under a {unit} um unit")
 
     strap_drop = (rule["capm_spacing_via3"] + rule["via3_size"] + rule["met4_enclosure_via3"])
     for row in range(total_rows):
@@ -112,45 +197,47 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring, shield,
     # --------------------------------------------------------------------------
 
     bottom_edge = centre(0, 0)[1] - half - geometry.tab
-    names = unit_names(rows, columns)
-    for row in range(rows):
-        for column in range(columns):
-            x, y = centre(column + ring, row + ring)
-            track_x = x + (row - (rows - 1) / 2) * geometry.track_pitch
-            via_y = y - half - rule["capm_spacing_via2"] - rule["via2_size"] / 2
-            drawing.centred_box("via2", track_x, via_y, rule["via2_size"], rule["via2_size"])
-            drawing.centred_box("met2", track_x, via_y, geometry.pad, geometry.pad)
-            wire = rule["met2_width"]
-            drawing.box("met2", track_x - wire / 2, bottom_edge, track_x + wire / 2, via_y)
-            name = names[row * columns + column]
-            drawing.label("met2", name, track_x - wire / 2, bottom_edge, track_x + wire / 2, bottom_edge + wire)
+    wire = rule["met2_width"]
+    for track in bottom_plate_wires(kit, unit, rows, columns, sides, ring):
+        x = track.x
+        for via_y in track.vias:
+            drawing.centred_box("via2", x, via_y, rule["via2_size"], rule["via2_size"])
+            drawing.centred_box("met2", x, via_y, geometry.pad, geometry.pad)
+        drawing.box("met2", x - wire / 2, bottom_edge, x + wire / 2, max(track.vias))
+        drawing.label("met2", track.net, x - wire / 2, bottom_edge, x + wire / 2, bottom_edge + wire)
 
     # --------------------------------------------------------------------------
-    # Top-plate ladder and trunk
+    # Top-plate ladders and trunks
     # --------------------------------------------------------------------------
-    # A top-plate rail runs in every row gap of the active array and a rail in
-    # every active column joins them, so that each unit sees the same top-plate
-    # metal beside its plate. Column gaps between active units stay empty.
+    # A top-plate rail runs in every row gap of a side's active array and a
+    # rail in every active column joins them, so that each unit sees the same
+    # top-plate metal beside its plate. Column gaps between active units stay
+    # empty. Where two sides meet, their rails stop a met4 spacing apart.
 
-    first_x, _ = centre(ring, 0)
-    last_x, _ = centre(ring + columns - 1, 0)
-    trunk_x = (centre(ring + columns // 2 - 1, 0)[0] + centre(ring + columns // 2, 0)[0]) / 2
     bridge = rail_width
     strap_gap = geometry.pitch_y - unit - strap_drop
     rail_ys = [centre(0, row + ring)[1] - half - strap_drop - strap_gap / 2 for row in range(rows + 1)]
-    for rail_y in rail_ys:
-        drawing.box("met4", first_x - geometry.pitch_x / 2, rail_y - bridge / 2,
-                    last_x + geometry.pitch_x / 2, rail_y + bridge / 2)
-    for column in range(columns):
-        x, _ = centre(column + ring, 0)
-        drawing.box("met4", x - bridge / 2, rail_ys[0] - bridge / 2, x + bridge / 2, rail_ys[-1] + bridge / 2)
-
     _, top_unit_y = centre(0, total_rows - 1)
     array_top = top_unit_y + half + enclosure
     tile_top = array_top + trunk_length
     trunk = trunk_width
-    drawing.box("met4", trunk_x - trunk / 2, rail_ys[-1] - bridge / 2, trunk_x + trunk / 2, tile_top)
-    drawing.label("met4", "TOP", trunk_x - trunk / 2, tile_top - trunk, trunk_x + trunk / 2, tile_top)
+    trunk_xs = []
+    for index, side in enumerate(sides):
+        first = ring + index * columns
+        first_x, _ = centre(first, 0)
+        last_x, _ = centre(first + columns - 1, 0)
+        left = first_x - geometry.pitch_x / 2 + (rule["met4_spacing"] / 2 if index > 0 else 0)
+        right = last_x + geometry.pitch_x / 2 - (rule["met4_spacing"] / 2 if index < len(sides) - 1 else 0)
+        for rail_y in rail_ys:
+            drawing.box("met4", left, rail_y - bridge / 2, right, rail_y + bridge / 2)
+        for column in range(columns):
+            x, _ = centre(first + column, 0)
+            drawing.box("met4", x - bridge / 2, rail_ys[0] - bridge / 2, x + bridge / 2, rail_ys[-1] + bridge / 2)
+
+        trunk_x = (centre(first + columns // 2 - 1, 0)[0] + centre(first + columns // 2, 0)[0]) / 2
+        trunk_xs.append(trunk_x)
+        drawing.box("met4", trunk_x - trunk / 2, rail_ys[-1] - bridge / 2, trunk_x + trunk / 2, tile_top)
+        drawing.label("met4", side.top, trunk_x - trunk / 2, tile_top - trunk, trunk_x + trunk / 2, tile_top)
 
     # --------------------------------------------------------------------------
     # Dummy ring ties and trunk flanks
@@ -165,7 +252,7 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring, shield,
                 right = column + 1
                 if right < total_columns and is_dummy(right, row):
                     x_next, _ = centre(right, row)
-                    crosses_trunk = row == total_rows - 1 and x < trunk_x < x_next
+                    crosses_trunk = row == total_rows - 1 and any(x < trunk_x < x_next for trunk_x in trunk_xs)
                     if not crosses_trunk:
                         drawing.box("met4", x, y - bridge / 2, x_next, y + bridge / 2)
                 up = row + 1
@@ -176,21 +263,23 @@ def draw_mim_tile(layout, kit, cell, unit, rows, columns, dummy_ring, shield,
         flank_inner = trunk / 2 + flank_gap
         flank_outer = flank_inner + geometry.flank
         flank_bottom = top_unit_y
-        for sign in (-1, 1):
-            drawing.box("met4", trunk_x + sign * flank_inner, flank_bottom,
-                        trunk_x + sign * flank_outer, tile_top)
-        drawing.label("met4", "AVSS", trunk_x + flank_inner, tile_top - trunk,
-                      trunk_x + flank_outer, tile_top)
+        for trunk_x in trunk_xs:
+            for sign in (-1, 1):
+                drawing.box("met4", trunk_x + sign * flank_inner, flank_bottom,
+                            trunk_x + sign * flank_outer, tile_top)
+        drawing.label("met4", "AVSS", trunk_xs[0] + flank_inner, tile_top - trunk,
+                      trunk_xs[0] + flank_outer, tile_top)
 
         if shield:
             via = rule["via4_size"]
             patch_half = flank_outer + rule["met5_enclosure_via4"]
             patch_bottom = array_top
-            drawing.box("met5", trunk_x - patch_half, patch_bottom, trunk_x + patch_half, tile_top)
             via_y = (patch_bottom + tile_top) / 2
-            for sign in (-1, 1):
-                drawing.centred_box("via4", trunk_x + sign * (flank_inner + flank_outer) / 2,
-                                    via_y, via, via)
+            for trunk_x in trunk_xs:
+                drawing.box("met5", trunk_x - patch_half, patch_bottom, trunk_x + patch_half, tile_top)
+                for sign in (-1, 1):
+                    drawing.centred_box("via4", trunk_x + sign * (flank_inner + flank_outer) / 2,
+                                        via_y, via, via)
     elif shield:
         raise ValueError(f"{cell}: the shield is tied through the dummy ring, which is off")
 
