@@ -104,7 +104,8 @@ def connectivity(layout, cell, kit):
 
 def test_project_table_loads():
     assert [(size["cell"], size["units"]) for size in SIZES] == [
-        ("switch_1u", 1), ("switch_8u", 8), ("switch_30u", 30)]
+        ("switch_1u", 1), ("switch_2u", 2), ("switch_3u", 3), ("switch_5u", 5), ("switch_8u", 8),
+        ("switch_16u", 16), ("switch_30u", 30)]
     assert all(size["l"] == 0.15 for size in SIZES)
 
 
@@ -209,7 +210,11 @@ def test_ports_are_apart_and_rails_reach_their_body_rings(sky130, size):
 def test_size_netlists(sky130):
     expected = {
         "switch_1u":  "WP=1 NFP=2 WN=0.42 NFN=2 L=0.15",
+        "switch_2u":  "WP=1 NFP=6 WN=0.42 NFN=2 L=0.15",
+        "switch_3u":  "WP=1.5 NFP=6 WN=0.5 NFN=2 L=0.15",
+        "switch_5u":  "WP=2 NFP=8 WN=0.8 NFN=2 L=0.15",
         "switch_8u":  "WP=2 NFP=14 WN=1.2 NFN=2 L=0.15",
+        "switch_16u": "WP=2 NFP=32 WN=1.5 NFN=4 L=0.15",
         "switch_30u": "WP=2 NFP=64 WN=2 NFN=6 L=0.15",
     }
     for size in SIZES:
@@ -239,11 +244,12 @@ def test_deck_rails_and_loads(sky130):
     assert "VREF  vref 0 dc {1.0 + 0}" in lines
     assert "VHIGH high 0 dc {vdd}" in lines
     assert "set num_threads=1" in lines
-    assert "XR2 r2_out 0 0 vref 0 switch_30u" in lines
-    assert "XG2 g2_out high high vref 0 switch_30u" in lines
-    assert "XGS2 s2_top s2_out sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=30" in lines
-    assert "XRS2 s2_top 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=98" in lines
-    assert "CCS2 s2_top 0 6e-14" in lines
+    assert "XR6 r6_out 0 0 vref 0 switch_30u" in lines
+    assert "XG6 g6_out high high vref 0 switch_30u" in lines
+    assert "XGS6 s6_top s6_out sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=30" in lines
+    assert "XRS6 s6_top 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=98" in lines
+    assert "XGS5 s5_top s5_out sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16" in lines
+    assert "CCS6 s6_top 0 6e-14" in lines
     assert "CBF0 f0_out 0 1.405e-15" in lines
     assert not any(line.lower().startswith((".include", ".lib", ".model")) for line in lines)
 
@@ -368,11 +374,15 @@ def test_missing_size_fails():
 
 
 def project_record(drop=None):
-    text = RECORD.replace("end\n", "")
-    text += text.replace("cell_a", "cell_c").replace("cell_b", "cell_d")
-    for old, new in (("cell_a", "switch_1u"), ("cell_b", "switch_8u"), ("cell_c", "switch_30u")):
-        text = text.replace(old, new)
-    lines = [line for line in text.splitlines() if "cell_d" not in line and (drop is None or drop not in line)]
+    """A record of every size in the project's table, cell_a's lines
+    standing for the odd sizes and cell_b's for the others."""
+    body = RECORD.replace("end\n", "")
+    text = ""
+    for index, size in enumerate(SIZES):
+        stand_in = "cell_b" if index % 2 else "cell_a"
+        text += "".join(line.replace(stand_in, size["cell"]) + "\n" for line in body.splitlines()
+                        if stand_in in line)
+    lines = [line for line in text.splitlines() if drop is None or f" {drop} " not in line]
     return "\n".join(lines) + "\nend\n"
 
 
@@ -382,7 +392,7 @@ def test_main_reads_the_record(tmp_path, capsys, monkeypatch):
     assert bench.main(["sky130", str(record)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert [line for line in printed if line.startswith("*")] == [
-        f"* {cell} {leg}" for cell in ("switch_1u", "switch_8u", "switch_30u") for leg in bench.LEGS]
+        f"* {size['cell']} {leg}" for size in SIZES for leg in bench.LEGS]
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     record.write_text(project_record(drop="switch_30u"))
