@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from raptil.kits import get_kit
+from raptil.blocks import cdac
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -27,6 +28,10 @@ PRIMITIVES = {
     "pair": pair,
     "mirror": mirror,
     "switch": switch,
+}
+
+BLOCKS = {
+    "cdac": cdac,
 }
 
 BENCHES = {
@@ -56,14 +61,15 @@ def xschem_netlist(kit, cell, out_dir):
         raise BuildError("xschem is not on PATH")
     rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.PROCESS_DIR / kit.XSCHEMRC
 
-    # xschem exits 1 without a netlist when HOME has no .xschem folder.
+    # xschem exits 1 without a netlist when HOME has no .xschem folder. It
+    # finds a block's "./cell.sym" from the folder that it runs in.
     with tempfile.TemporaryDirectory() as home:
         Path(home, ".xschem").mkdir()
         env = dict(os.environ, HOME=home)
         run = subprocess.run(
             ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
              "--tcl", "set lvs_netlist 1; set undo_type memory", "-o", str(out_dir), str(source)],
-            env=env, capture_output=True, text=True, cwd=home)
+            env=env, capture_output=True, text=True, cwd=source.parent)
     netlist = out_dir / f"{cell}.spice"
     if run.returncode != 0 or not netlist.is_file():
         raise BuildError(f"xschem failed on {source}:\n{run.stdout}{run.stderr}")
@@ -114,6 +120,32 @@ def build_primitive(kit, name, module, out):
     return built
 
 
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+def build_block(kit, name, module, out):
+    """A block's layout, and its schematic's netlist with every subcircuit
+    that it uses."""
+    gds_dir = out / "gds"
+    netlist_dir = out / "netlist"
+    xschem_dir = out / "xschem"
+    for folder in (gds_dir, netlist_dir, xschem_dir):
+        folder.mkdir(parents=True, exist_ok=True)
+
+    layout = kdb.Layout()
+    layout.dbu = kit.DBU
+    cell = module.draw(layout, kit)
+    if cell.name != module.CELL or len(list(layout.each_top_cell())) != 1:
+        raise BuildError(f"{name}: the layout's only top cell must be {module.CELL}")
+    layout.write(str(gds_dir / f"{module.CELL}.gds"))
+
+    text = xschem_netlist(kit, module.CELL, xschem_dir)
+    header = f"* {module.CELL}: written by raptil.build from xschem/{kit.NAME}/{module.CELL}.sch\n"
+    (netlist_dir / f"{module.CELL}.spice").write_text(header + text)
+    return module.CELL
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build layouts and netlists from the size tables.")
     parser.add_argument("--kit", default="sky130")
@@ -125,6 +157,8 @@ def main(argv=None):
         for name, module in PRIMITIVES.items():
             cells = build_primitive(kit, name, module, out)
             print(f"{name}: {' '.join(cells)}")
+        for name, module in BLOCKS.items():
+            print(f"{name}: {build_block(kit, name, module, out)}")
         bench_dir = out / "benches"
         bench_dir.mkdir(parents=True, exist_ok=True)
         for name, module in BENCHES.items():

@@ -1,0 +1,404 @@
+# ------------------------------------------------------------------------------
+# test_cdac.py   Capacitor DAC block: table, map, layout and schematic
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from raptil.blocks import cdac
+from raptil.build import xschem_netlist
+from raptil.kits import get_kit
+from raptil.sizes import SizeTableError, load_sizes, table_path
+
+KIT = get_kit("sky130")
+TABLE = cdac.load_table(KIT)
+TEXT = table_path("sky130", "cdac").read_text()
+SCHEMATIC = Path(__file__).resolve().parent.parent / "xschem" / "sky130" / "sar_cdac.sch"
+
+
+@pytest.fixture(scope="module")
+def block():
+    layout = kdb.Layout()
+    layout.dbu = KIT.DBU
+    return layout, cdac.build(layout, KIT, TABLE)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "cdac.toml"
+    path.write_text(text)
+    return path
+
+
+def map_lines(keys=None, rows=TABLE.rows, columns=TABLE.columns):
+    """A side's keys as the table writes them, top row first."""
+    keys = TABLE.keys if keys is None else keys
+    return ["".join(keys[row * columns:(row + 1) * columns]) for row in reversed(range(rows))]
+
+
+def with_map(lines):
+    start = TEXT.index("[map]")
+    rows = "".join(f'    "{line}",\n' for line in lines)
+    return TEXT[:start] + f"[map]\nrows = [\n{rows}]\n"
+
+
+def swapped(lines, first, second):
+    """The map with two units exchanged, each given as (row, column) as drawn."""
+    grid = [list(line) for line in lines]
+    (row_a, column_a), (row_b, column_b) = first, second
+    grid[row_a][column_a], grid[row_b][column_b] = grid[row_b][column_b], grid[row_a][column_a]
+    return ["".join(row) for row in grid]
+
+
+def wires_in(lines, column):
+    return len({line[column] for line in lines})
+
+
+# ------------------------------------------------------------------------------
+# Table and map
+# ------------------------------------------------------------------------------
+
+def test_project_table():
+    assert [(group.name, group.units, group.reset) for group in TABLE.groups] == [
+        ("60A", 30, "VREFP"), ("60B", 30, "VREFN"), ("32A", 16, "VREFP"), ("32B", 16, "VREFN"),
+        ("16", 16, "VREFP"), ("8", 8, "VREFP"), ("5", 5, "VREFP"), ("3", 3, "VREFP"), ("2", 2, "VREFP"),
+        ("1", 1, "VREFP")]
+    assert (TABLE.rows, TABLE.columns) == (8, 16)
+    assert Counter(TABLE.keys)[TABLE.array["dummy"]] == 1
+    assert sum(group.units for group in TABLE.groups) == 127
+
+
+def test_map_is_common_centroid():
+    """Every unit but the odd leftovers has its point image about the
+    side's middle in its own group, and the leftovers sit in the middle
+    two rows and columns."""
+    rows, columns = TABLE.rows, TABLE.columns
+    key = {(row, column): TABLE.keys[row * columns + column] for row in range(rows) for column in range(columns)}
+    middle = {(rows // 2 - 1 + row, columns // 2 - 1 + column) for row in (0, 1) for column in (0, 1)}
+    leftovers = [place for place in key if key[place] != key[(rows - 1 - place[0], columns - 1 - place[1])]]
+    assert set(leftovers) == middle
+    odd = {group.key for group in TABLE.groups if group.units % 2} | {TABLE.array["dummy"]}
+    assert {key[place] for place in leftovers} == odd
+
+
+def test_largest_groups_reach_every_column():
+    for group in TABLE.groups[:4]:
+        assert all(group.key in line for line in zip(*map_lines())), group.name
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:-1], "7 rows, not 8"),
+    (lambda lines: lines + [lines[0]], "9 rows, not 8"),
+    (lambda lines: [lines[0][:-1]] + lines[1:], "row 1 has 15 units, not 16"),
+    (lambda lines: lines[:3] + [lines[3] + "A"] + lines[4:], "row 4 has 17 units, not 16"),
+    (lambda lines: [lines[0].replace("F", "?", 1)] + lines[1:], "unknown keys \\?"),
+    (lambda lines: [lines[0].lower()] + lines[1:], "unknown keys"),
+    (lambda lines: "".join(lines), "not a list of rows"),
+    (lambda lines: [1] + lines[1:], "not a list of rows"),
+])
+def test_garbled_map_fails(change, message):
+    with pytest.raises(SizeTableError, match=message):
+        cdac.read_map(change(map_lines()), TABLE.rows, TABLE.columns, TABLE.groups, TABLE.array["dummy"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("A", "B", "A has 29 units, not 30; B has 31 units, not 30"),
+    ("B", "A", "A has 31 units, not 30; B has 29 units, not 30"),
+    ("J", "X", "J has 0 units, not 1; X has 2 units, not 1"),
+    ("X", "J", "J has 2 units, not 1; X has 0 units, not 1"),
+])
+def test_wrong_unit_count_fails(old, new, message):
+    lines = map_lines()
+    row = next(index for index, line in enumerate(lines) if old in line)
+    lines[row] = lines[row].replace(old, new, 1)
+    with pytest.raises(SizeTableError, match=f"unit counts are wrong: {message}"):
+        cdac.read_map(lines, TABLE.rows, TABLE.columns, TABLE.groups, TABLE.array["dummy"])
+
+
+def test_groups_over_the_side_fail():
+    groups = TABLE.groups[:-1] + (cdac.Group("J", "1", 3, "VREFP", "switch_1u", 0.5),)
+    with pytest.raises(SizeTableError, match="hold 129 units, over the 128"):
+        cdac.read_map(map_lines(), TABLE.rows, TABLE.columns, groups, TABLE.array["dummy"])
+
+
+def test_unit_moved_to_a_dummy_reads_when_the_table_agrees(tmp_path):
+    lines = map_lines()
+    row = next(index for index, line in enumerate(lines) if "A" in line)
+    lines[row] = lines[row].replace("A", "X", 1)
+    text = with_map(lines).replace('name   = "60A"\nunits  = 30', 'name   = "60A"\nunits  = 29')
+    table = cdac.load_table(KIT, write(tmp_path, text))
+    assert Counter(table.keys)["A"] == 29 and Counter(table.keys)["X"] == 2
+
+
+def test_column_wires_up_to_the_limit(tmp_path):
+    """A column of the project map carries six wires. Each swap brings it
+    a group that it lacks for a unit of a group that it holds twice, and
+    the group counts stay. Seven wires load and eight fail."""
+    lines = map_lines()
+    column = 0
+    assert wires_in(lines, column) == 6
+    for wanted in (7, 8):
+        held = Counter(line[column] for line in lines)
+        inside = next(row for row, line in enumerate(lines) if held[line[column]] > 1)
+        outside = next((row, other) for row, line in enumerate(lines) for other in range(1, TABLE.columns)
+                       if line[other] not in held)
+        lines = swapped(lines, (inside, column), outside)
+        assert wires_in(lines, column) == wanted
+        if wanted == 7:
+            assert Counter(cdac.load_table(KIT, write(tmp_path, with_map(lines))).keys) == Counter(TABLE.keys)
+    with pytest.raises(ValueError, match=f"column {column} carries 8 bottom-plate wires, which do not fit"):
+        cdac.load_table(KIT, write(tmp_path, with_map(lines)))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[sampler]", "[sampling]", "unknown sections \\['sampling'\\]"),
+    ("gate_width = 0.4", "gate_width = 0.4\nlength = 1", "unknown keys \\['length'\\]"),
+    ("row_gap    = 1.0\n", "", "missing keys \\['row_gap'\\]"),
+    ("columns      = 16", "columns      = 16.0", "expected int"),
+    ("rows         = 8", "rows         = -8", "must be positive"),
+    ('dummy        = "X"', 'dummy        = "A"', "dummy key 'A' must be one character of its own"),
+    ('reset  = "VREFN"', 'reset  = "AVDD"', "resets to 'AVDD'"),
+    ('key    = "J"', 'key    = "JJ"', "not one character"),
+    ('key    = "J"', 'key    = "I"', "group key I appears twice"),
+    ('["16", "8", "5", "3", "2", "1"]', '["16", "8", "5", "3", "2"]', "place every group's switch once"),
+    ('["16", "8", "5", "3", "2", "1"]', '["16", "8", "5", "3", "2", "1", "1"]', "place every group's switch once"),
+])
+def test_bad_table_fails(tmp_path, old, new, message):
+    assert old in TEXT
+    with pytest.raises(SizeTableError, match=message):
+        cdac.load_table(KIT, write(tmp_path, TEXT.replace(old, new, 1)))
+
+
+def test_missing_or_unreadable_table_fails(tmp_path):
+    with pytest.raises(SizeTableError, match="table not found"):
+        cdac.load_table(KIT, tmp_path / "absent.toml")
+    with pytest.raises(SizeTableError, match="not valid TOML"):
+        cdac.load_table(KIT, write(tmp_path, TEXT.replace("[map]", "[map")))
+    with pytest.raises(SizeTableError, match="\\[map\\] must hold rows"):
+        cdac.load_table(KIT, write(tmp_path, TEXT[:TEXT.index("[map]")]))
+
+
+def test_unknown_switch_fails():
+    groups = TABLE.groups[:-1] + (cdac.Group("J", "1", 1, "VREFP", "switch_9u", 0.5),)
+    table = cdac.Table(TABLE.array, TABLE.sampler, TABLE.channel, TABLE.switches, groups, TABLE.keys)
+    layout = kdb.Layout()
+    layout.dbu = KIT.DBU
+    with pytest.raises(SizeTableError, match="no switch size 'switch_9u'"):
+        cdac.build(layout, KIT, table)
+
+
+# ------------------------------------------------------------------------------
+# Nets and ports
+# ------------------------------------------------------------------------------
+
+def test_n_side_is_the_mirror_image():
+    columns = TABLE.columns
+    n_keys = cdac.side_keys(TABLE, "N")
+    for row in range(TABLE.rows):
+        line = TABLE.keys[row * columns:(row + 1) * columns]
+        assert n_keys[row * columns:(row + 1) * columns] == line[::-1]
+    assert cdac.side_nets(TABLE, "N").count("BN60A") == 30
+    assert cdac.side_nets(TABLE, "P").count("AVSS") == 1
+
+
+def test_ports():
+    ports = cdac.ports(TABLE)
+    assert len(ports) == len(set(ports)) == 64
+    assert ports[:4] == ["TOPP", "TOPN", "BP60A", "BP60B"]
+    assert ports[11:14] == ["BP1", "BN60A", "BN60B"]
+    assert ports[22:24] == ["P60A_GP", "P60A_GN"]
+    assert ports[-4:] == ["N1_GP", "N1_GN", "VREFP", "AVSS"]
+
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+
+def instances(text):
+    """Instance name and attributes of each component of an xschem file."""
+    return {match.group(2): (match.group(1), match.group(3))
+            for match in re.finditer(r"^C \{([^}]*)\} [-\d. ]+\{name=(\S+)([^}]*)\}", text, re.MULTILINE)}
+
+
+def attribute(attributes, name):
+    match = re.search(rf"\b{name}=(\S+)", attributes)
+    return match.group(1) if match else None
+
+
+def test_schematic_pins_match_the_block(tmp_path):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+    text = xschem_netlist(KIT, "sar_cdac", tmp_path)
+    header = re.search(r"^\.subckt sar_cdac (.*?)\n\*", text, re.MULTILINE | re.DOTALL).group(1)
+    assert header.replace("\n+", " ").split() == cdac.ports(TABLE)
+    assert "IS MISSING" not in text
+    symbol = SCHEMATIC.with_suffix(".sym").read_text()
+    assert re.findall(r"^B 5 [-\d. ]+\{name=(\S+) dir=inout\}", symbol, re.MULTILINE) == cdac.ports(TABLE)
+
+
+def test_schematic_groups_and_switches_follow_the_tables():
+    found = instances(SCHEMATIC.read_text())
+    sizes = {size["cell"]: size for size in load_sizes("sky130", "switch")}
+    dummies = TABLE.rows * TABLE.columns - sum(group.units for group in TABLE.groups)
+    for side in cdac.SIDES:
+        for group in TABLE.groups:
+            symbol, attributes = found[f"XC{side}{group.name}"]
+            assert symbol == "./mim_unit.sym" and attribute(attributes, "m") == str(group.units)
+            symbol, attributes = found[f"XS{side}{group.name}"]
+            size = sizes[group.switch]
+            assert symbol == "./bottom_plate_switch.sym"
+            assert [attribute(attributes, key) for key in ("WP", "NFP", "WN", "NFN", "L")] == [
+                f"{size['p_w']:g}", str(size["p_fingers"]), f"{size['n_w']:g}", str(size["n_fingers"]),
+                f"{size['l']:g}"]
+        assert attribute(found[f"XC{side}D"][1], "m") == str(dummies)
+    ring = (TABLE.rows + 2) * (2 * TABLE.columns + 2) - 2 * TABLE.rows * TABLE.columns
+    assert attribute(found["XCRING"][1], "m") == str(ring)
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def region(layout, cell, layer):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def test_block_labels_every_port_on_its_metal(block):
+    layout, built = block
+    cell = built.cell
+    assert [layout.cell(index).name for index in layout.each_top_cell()] == ["sar_cdac"]
+    found = []
+    for metal, pin_layer in KIT.PIN_LAYERS.items():
+        metal_region = region(layout, cell, KIT.LAYERS[metal])
+        for shape in cell.shapes(layout.layer(*pin_layer)).each():
+            if shape.is_text():
+                found.append(shape.text.string)
+                point = kdb.Point(shape.text.x, shape.text.y)
+                assert any(polygon.inside(point) for polygon in metal_region.each()), shape.text.string
+    assert sorted(set(found)) == sorted(cdac.ports(TABLE))
+    for child in layout.each_cell():
+        if child.name != "sar_cdac":
+            for pin_layer in KIT.PIN_LAYERS.values():
+                assert child.shapes(layout.layer(*pin_layer)).is_empty(), child.name
+
+
+def test_block_holds_every_unit_and_switch(block):
+    layout, built = block
+    cell = built.cell
+    assert region(layout, cell, KIT.LAYERS["capm"]).count() == (TABLE.rows + 2) * (2 * TABLE.columns + 2)
+    side = layout.cell("sar_cdac_side")
+    placed = Counter(layout.cell(instance.cell_index).name for instance in side.each_inst())
+    assert placed == Counter(f"sar_cdac_{group.switch}" for group in TABLE.groups)
+    assert [instance.cell_index for instance in cell.each_inst()].count(side.cell_index()) == 2
+    assert region(layout, cell, KIT.LAYERS["nwell"]).count() == 2 * len(TABLE.groups)
+
+
+def test_block_is_mirror_symmetric(block):
+    layout, built = block
+    cell = built.cell
+    box = cell.bbox()
+    middle = (box.left + box.right) // 2
+    for name in ("capm", "met2", "met3", "met4", "met5", "diff", "poly"):
+        shapes = region(layout, cell, KIT.LAYERS[name])
+        flipped = shapes.transformed(kdb.Trans(kdb.Trans.M90, 2 * middle, 0))
+        assert (flipped ^ shapes).is_empty(), name
+
+
+def test_sampler_rooms_are_empty_above_the_array(block):
+    layout, built = block
+    cell = built.cell
+    for room in built.rooms:
+        box = kdb.DBox(*room).to_itype(layout.dbu)
+        assert box.width() >= 30 / layout.dbu and box.height() >= 30 / layout.dbu
+        for name in ("met1", "met2", "met3", "met4", "met5", "capm"):
+            assert (region(layout, cell, KIT.LAYERS[name]) & kdb.Region(box)).is_empty(), name
+        assert cell.bbox().contains(box.p1) and cell.bbox().contains(box.p2)
+
+
+def test_pins_at_the_block_edges(block):
+    layout, built = block
+    box = built.cell.dbbox()
+    for name in ("TOPP", "TOPN"):
+        assert built.pins[name][4] == pytest.approx(box.top)
+    for side in cdac.SIDES:
+        for group in TABLE.groups:
+            for net in cdac.gate_nets(side, group):
+                assert built.pins[net][2] == pytest.approx(box.bottom), net
+    assert built.pins["VREFP"][2] == pytest.approx(box.bottom)
+
+
+# ------------------------------------------------------------------------------
+# Metal-4 lines
+# ------------------------------------------------------------------------------
+
+def line(name, y_low, y_high, x_low, x_high, preferred, width=0.4):
+    return cdac.Line(name, width, y_low, y_high, x_low, x_high, preferred)
+
+
+def test_lines_that_overlap_keep_apart():
+    first = line("a", 0, 10, 0, 5, 2.0)
+    second = line("b", 5, 20, 0, 5, 2.0)
+    cdac.place_lines([first, second], 0.3, 0.01)
+    assert abs(first.x - second.x) == pytest.approx(0.7)
+
+
+def test_lines_apart_in_height_share_an_x():
+    first = line("a", 0, 10, 0, 5, 2.0)
+    second = line("b", 10.5, 20, 0, 5, 2.0)
+    cdac.place_lines([first, second], 0.3, 0.01)
+    assert first.x == second.x == 2.0
+    third = line("c", 10.2, 20, 0, 5, 2.0)
+    cdac.place_lines([line("a", 0, 10, 0, 5, 2.0), third], 0.3, 0.01)
+    assert third.x != 2.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_room_is_placed_first(order):
+    narrow = line("narrow", 0, 10, 1.8, 2.2, 2.0)
+    wide = line("wide", 0, 10, 0, 5, 2.0)
+    lines = [narrow, wide]
+    cdac.place_lines([lines[index] for index in order], 0.3, 0.01)
+    assert narrow.x == 2.0 and abs(wide.x - 2.0) == pytest.approx(0.7)
+
+
+def test_line_without_room_fails():
+    with pytest.raises(ValueError, match="no room for the metal-4 line b"):
+        cdac.place_lines([line("a", 0, 10, 0, 1, 0.5), line("b", 0, 10, 0, 1, 0.5)], 0.3, 0.01)
+
+
+# ------------------------------------------------------------------------------
+# Channel resistance
+# ------------------------------------------------------------------------------
+
+def route(wires, drop_x=0.0):
+    group = cdac.Group("A", "60A", 30, "VREFP", "switch_30u", 1.0)
+    drop = cdac.Line("drop", 1.0, 0.0, 10.0, 0, 0, 0, x=drop_x)
+    return cdac.Route(group, (9.5, 10.5), 0.14, wires=wires, drop=drop, drop_bottom=-10.0, via3_cuts=4,
+                      out_via2_cuts=10)
+
+
+def test_one_wire_of_two_units():
+    """Drop 20 um of metal 4 at 1 um, a bus of 10 um at 1 um to one wire
+    with two units 14 um and 28 um above the bus."""
+    parts = cdac.path_resistance(route([(10.0, [24.0, 38.0], 2)]))
+    assert parts["drop"] == pytest.approx(0.047 * 20)
+    assert parts["bus"] == pytest.approx(0.047 * 10)
+    assert parts["wires"] == pytest.approx(0.125 / 0.14 * (14 + 14 / 4))
+    assert parts["vias"] == pytest.approx(3.41 * 2 / 4 + 3.41 / 10 + 3.41 / 2 + 3.41 * 2 / 4)
+
+
+@pytest.mark.parametrize("near, far", [(5.0, 10.0), (10.0, 5.0)])
+def test_bus_share_falls_past_each_wire(near, far):
+    wires = [(near, [11.0], 1), (far, [11.0], 1), (-5.0, [11.0], 1), (-5.0 - 5.0, [11.0], 1)]
+    parts = cdac.path_resistance(route(wires))
+    per_um = 0.047
+    assert parts["bus"] == pytest.approx(2 * per_um * (5 * (2 / 4) ** 2 + 5 * (1 / 4) ** 2))
+
+
+def test_route_without_units_fails():
+    with pytest.raises(ValueError, match="no units"):
+        cdac.path_resistance(route([]))
