@@ -11,6 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from raptil.blocks import cdac
+from raptil import build
 from raptil.build import xschem_netlist
 from raptil.kits import get_kit
 from raptil.sizes import SizeTableError, load_sizes, table_path
@@ -158,7 +159,8 @@ def test_column_wires_up_to_the_limit(tmp_path):
     ("[sampler]", "[sampling]", "unknown sections \\['sampling'\\]"),
     ("gate_width = 0.4", "gate_width = 0.4\nlength = 1", "unknown keys \\['length'\\]"),
     ("row_gap    = 1.0\n", "", "missing keys \\['row_gap'\\]"),
-    ("columns      = 16", "columns      = 16.0", "expected int"),
+    ("columns      = 16", "columns      = 16.0", "expected a whole number"),
+    ("unit         = 2.5", "unit         = \"2.5\"", "expected a number"),
     ("rows         = 8", "rows         = -8", "must be positive"),
     ('dummy        = "X"', 'dummy        = "A"', "dummy key 'A' must be one character of its own"),
     ('reset  = "VREFN"', 'reset  = "AVDD"', "resets to 'AVDD'"),
@@ -274,11 +276,14 @@ def test_block_labels_every_port_on_its_metal(block):
     found = []
     for metal, pin_layer in KIT.PIN_LAYERS.items():
         metal_region = region(layout, cell, KIT.LAYERS[metal])
-        for shape in cell.shapes(layout.layer(*pin_layer)).each():
+        pins = cell.shapes(layout.layer(*pin_layer))
+        boxes = kdb.Region([shape.bbox() for shape in pins.each() if not shape.is_text()])
+        assert (boxes - metal_region).is_empty(), metal
+        for shape in pins.each():
             if shape.is_text():
                 found.append(shape.text.string)
                 point = kdb.Point(shape.text.x, shape.text.y)
-                assert any(polygon.inside(point) for polygon in metal_region.each()), shape.text.string
+                assert any(box.inside(point) for box in boxes.each()), shape.text.string
     assert sorted(set(found)) == sorted(cdac.ports(TABLE))
     for child in layout.each_cell():
         if child.name != "sar_cdac":
@@ -402,3 +407,51 @@ def test_bus_share_falls_past_each_wire(near, far):
 def test_route_without_units_fails():
     with pytest.raises(ValueError, match="no units"):
         cdac.path_resistance(route([]))
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+def test_build_writes_the_block_and_its_netlist(tmp_path):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+    assert build.build_block(KIT, "cdac", cdac, tmp_path) == "sar_cdac"
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "sar_cdac.gds"))
+    assert [layout.cell(index).name for index in layout.each_top_cell()] == ["sar_cdac"]
+    text = (tmp_path / "netlist" / "sar_cdac.spice").read_text()
+    assert text.startswith("* sar_cdac: written by raptil.build from xschem/sky130/sar_cdac.sch\n")
+    for subcircuit in ("sar_cdac", "mim_unit", "bottom_plate_switch"):
+        assert re.search(rf"^\.subckt {subcircuit} ", text, re.MULTILINE), subcircuit
+
+
+def test_build_refuses_a_second_top_cell(tmp_path):
+    class Stray:
+        CELL = "sar_cdac"
+
+        @staticmethod
+        def draw(layout, kit):
+            layout.create_cell("stray")
+            return layout.create_cell("sar_cdac")
+
+    with pytest.raises(build.BuildError, match="only top cell must be sar_cdac"):
+        build.build_block(KIT, "stray", Stray, tmp_path)
+
+
+def test_rows_wider_than_the_array_move_the_edge_lines_out():
+    """A row over the side's half of the array, as the spacing-cut fault
+    makes it, still draws: the supply lines move out past the switches."""
+    switches = {**TABLE.switches, "gap": 2.5}
+    table = cdac.Table(TABLE.array, TABLE.sampler, TABLE.channel, switches, TABLE.groups, TABLE.keys)
+    layout = kdb.Layout()
+    layout.dbu = KIT.DBU
+    built = cdac.build(layout, KIT, table)
+    avss, vrefp = built.pins["AVSS"], built.pins["VREFP"]
+    assert vrefp[1] < 0
+    side = layout.cell("sar_cdac_side")
+    left = min(instance.dbbox().left for instance in side.each_inst())
+    assert vrefp[3] + table.switches["gap"] <= left + 1e-6
+    ring = round(cdac.tile_frame(KIT, table).ring_x / layout.dbu)
+    outside = [polygon for polygon in region(layout, side, KIT.LAYERS["met4"]).each() if polygon.bbox().left < ring]
+    assert any(polygon.bbox().right >= ring for polygon in outside)

@@ -14,6 +14,7 @@ import klayout.db as kdb
 from raptil.layout import Drawing, snap, snap_down, snap_up
 from raptil.primitives import mim_tile, switch
 from raptil.sizes import SizeTableError, load_sizes, table_path
+from raptil.sizes import _typed as typed
 
 CELL = "sar_cdac"
 SIDES = ("P", "N")
@@ -96,17 +97,8 @@ class Table:
         return self.array["columns"]
 
 
-def _typed(value, kind, where):
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if isinstance(value, bool) or not isinstance(value, kind):
-        raise SizeTableError(f"{where}: expected {kind.__name__}, not {value!r}")
-    if kind in (int, float) and value <= 0:
-        raise SizeTableError(f"{where}: must be positive, not {value}")
-    return value
-
-
-def _entries(entry, keys, where):
+def read_entries(entry, keys, where):
+    """A table's values checked against {key: type}; numbers must be positive."""
     if not isinstance(entry, dict):
         raise SizeTableError(f"{where}: not a table")
     extra = set(entry) - set(keys)
@@ -115,7 +107,13 @@ def _entries(entry, keys, where):
     missing = [key for key in keys if key not in entry]
     if missing:
         raise SizeTableError(f"{where}: missing keys {missing}")
-    return {key: _typed(entry[key], kind, f"{where}, key '{key}'") for key, kind in keys.items()}
+    values = {}
+    for key, kind in keys.items():
+        value = typed(entry[key], kind, f"{where}, key '{key}'")
+        if kind in (int, float) and value <= 0:
+            raise SizeTableError(f"{where}, key '{key}': must be positive, not {value}")
+        values[key] = value
+    return values
 
 
 def read_groups(entries, where):
@@ -123,7 +121,7 @@ def read_groups(entries, where):
         raise SizeTableError(f"{where}: no [[group]] entries")
     groups = []
     for index, entry in enumerate(entries):
-        values = _entries(entry, GROUP_KEYS, f"{where}: group {index + 1}")
+        values = read_entries(entry, GROUP_KEYS, f"{where}: group {index + 1}")
         if len(values["key"]) != 1:
             raise SizeTableError(f"{where}: group {values['name']} has key '{values['key']}', "
                                  "which is not one character")
@@ -179,7 +177,7 @@ def load_table(kit, path=None):
     if unknown:
         raise SizeTableError(f"{path}: unknown sections {sorted(unknown)}")
 
-    sections = {name: _entries(data.get(name), keys, f"{path}: [{name}]") for name, keys in SECTIONS.items()}
+    sections = {name: read_entries(data.get(name), keys, f"{path}: [{name}]") for name, keys in SECTIONS.items()}
     groups = read_groups(data.get("group"), str(path))
     array = sections["array"]
     if len(array["dummy"]) != 1 or array["dummy"] in {group.key for group in groups}:
@@ -245,6 +243,7 @@ def ports(table):
 
 @dataclass(frozen=True)
 class Port:
+    layer: str
     metal: tuple
     label: tuple
 
@@ -284,7 +283,7 @@ def take_ports(layout, kit, cell):
             if len(under) != 1 or len(labels) != 1:
                 raise ValueError(f"{cell.name}: port {shape.text.string} lies on {len(under)} {metal} shapes "
                                  f"and {len(labels)} pin shapes")
-            port = Port(um_box(under[0].bbox(), layout.dbu), um_box(labels[0], layout.dbu))
+            port = Port(metal, um_box(under[0].bbox(), layout.dbu), um_box(labels[0], layout.dbu))
             ports.setdefault(shape.text.string, []).append(port)
         shapes.clear()
     return ports
@@ -482,17 +481,21 @@ class SideDrawing:
     def rows(self, switches, top):
         options = self.options
         by_name = {group.name: group for group in self.table.groups}
-        x_min = self.vrefp_x + self.edge / 2 + options["gap"]
-        x_max = self.frame.middle - options["gap"] / 2
+        gap = options["gap"]
+        layout = [[switches[by_name[name].switch] for name in names] for names in options["rows"]]
+        widths = [sum(cell.box[2] - cell.box[0] for cell in cells) + gap * (len(cells) - 1) for cells in layout]
+
+        # The rows lie under the side's half of the array. A row that is
+        # wider moves the edge lines out, so that the block still draws.
+        x_max = self.frame.middle - gap / 2
+        x_min = min(self.vrefp_x + self.edge / 2 + gap, x_max - max(widths))
+        self.vrefp_x = min(self.vrefp_x, snap_down(x_min - gap - self.edge / 2, self.grid))
+        self.avss_x = min(self.avss_x, snap_down(self.vrefp_x - self.edge - self.rule["met4_spacing"], self.grid))
+
         rows = []
-        for names in options["rows"]:
-            cells = [switches[by_name[name].switch] for name in names]
+        for names, cells, width in zip(options["rows"], layout, widths):
             tracks = [(cell.ports["VREFP"][1] + cell.ports["VREFP"][3]) / 2 for cell in cells]
             track_y = snap(top - max(cell.box[3] - y for cell, y in zip(cells, tracks)), self.grid)
-            width = sum(cell.box[2] - cell.box[0] for cell in cells) + options["gap"] * (len(cells) - 1)
-            if width > x_max - x_min + 1e-9:
-                raise ValueError(f"switch row {names} is {width:.2f} um wide, over the {x_max - x_min:.2f} um "
-                                 "beside the array")
             x = snap((x_min + x_max) / 2 - width / 2, self.grid)
             placed = []
             for name, cell, y in zip(names, cells, tracks):
@@ -501,7 +504,7 @@ class SideDrawing:
                 ports = {port: (x1 + dx, y1 + dy, x2 + dx, y2 + dy) for port, (x1, y1, x2, y2) in cell.ports.items()}
                 box = (cell.box[0] + dx, cell.box[1] + dy, cell.box[2] + dx, cell.box[3] + dy)
                 placed.append(Placement(by_name[name], box, ports))
-                x = snap(box[2] + options["gap"], self.grid)
+                x = snap(box[2] + gap, self.grid)
             rows.append(self.rails(placed, track_y))
             top = snap(track_y + min(cell.box[1] - y for cell, y in zip(cells, tracks)) - options["row_gap"],
                        self.grid)
@@ -632,8 +635,10 @@ class SideDrawing:
 
     def edges(self, rows, bottom):
         edge = self.edge
-        ring_y = 0.0
+        ring_x, ring_y = self.frame.ring_x, 0.0
         self.drawing.box("met4", self.avss_x - edge / 2, bottom, self.avss_x + edge / 2, ring_y)
+        if self.avss_x < ring_x:
+            self.drawing.box("met4", self.avss_x - edge / 2, ring_y - edge / 2, ring_x, ring_y + edge / 2)
         self.drawing.box("met4", self.vrefp_x - edge / 2, bottom, self.vrefp_x + edge / 2, rows[0].vrefp[1])
         landings = [(self.avss_x, row.avss) for row in rows] + [(self.avss_x, self.routes[self.dummy.key].bus)]
         landings += [(self.vrefp_x, row.vrefp) for row in rows]
@@ -647,10 +652,7 @@ class SideDrawing:
         sampler = self.table.sampler
         right = snap(self.frame.trunk_x - self.frame.flank_outer - sampler["margin"], self.grid)
         low = snap(self.frame.array_top + sampler["margin"], self.grid)
-        room = (snap(right - sampler["width"], self.grid), low, right, snap(low + sampler["height"], self.grid))
-        if room[0] < self.avss_x - self.edge / 2 or room[3] > self.frame.top:
-            raise ValueError(f"the sampler's room {room} does not fit beside the trunk")
-        return room
+        return (snap(right - sampler["width"], self.grid), low, right, snap(low + sampler["height"], self.grid))
 
     def draw(self, switches, wires):
         top = self.buses()
@@ -703,7 +705,8 @@ def build(layout, kit, table=None):
     drawing.cell.insert(kdb.CellInstArray(side.drawing.cell.cell_index(), mirror))
 
     # ports
-    pins = {name: ("met4", *labels[name][0].label) for name in ("TOPP", "TOPN", "AVSS")}
+    pins = {name: ("met4", *next(port.label for port in labels[name] if port.layer == "met4"))
+            for name in ("TOPP", "TOPN", "AVSS")}
     for index, side_name in enumerate(SIDES):
         for group in table.groups:
             found = [(bottom_net(side_name, group), side.pins[(group.name, "BUS")])]
@@ -714,8 +717,14 @@ def build(layout, kit, table=None):
     for name in ports(table):
         drawing.label(*pins[name][:1], name, *pins[name][1:])
     drawing.label(*side.pins["AVSS"][:1], "AVSS", *side.pins["AVSS"][1:])
-    drawing.boundary()
-    return Block(drawing.cell, side.routes, pins, (room, mirrored(room, frame.middle)))
+
+    # The boundary holds the samplers' rooms, should they reach past the metal.
+    rooms = (room, mirrored(room, frame.middle))
+    box = drawing.cell.dbbox()
+    for room_box in rooms:
+        box += kdb.DBox(*room_box)
+    drawing.box("boundary", box.left, box.bottom, box.right, box.top)
+    return Block(drawing.cell, side.routes, pins, rooms)
 
 
 def draw(layout, kit, table=None):
