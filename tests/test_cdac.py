@@ -168,6 +168,7 @@ def test_column_wires_up_to_the_limit(tmp_path):
     ('key    = "J"', 'key    = "I"', "group key I appears twice"),
     ('["16", "8", "5", "3", "2", "1"]', '["16", "8", "5", "3", "2"]', "place every group's switch once"),
     ('["16", "8", "5", "3", "2", "1"]', '["16", "8", "5", "3", "2", "1", "1"]', "place every group's switch once"),
+    ('["16", "8", "5", "3", "2", "1"]', '["16", "8", "5", "3", "2", "1"], 1', "place every group's switch once"),
 ])
 def test_bad_table_fails(tmp_path, old, new, message):
     assert old in TEXT

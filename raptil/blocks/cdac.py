@@ -139,7 +139,8 @@ def read_groups(entries, where):
 
 def read_map(lines, rows, columns, groups, dummy):
     """Map key of each unit, row by row from the switch side. lines is the
-    map as drawn, top row first. Every unit that no group claims is a dummy."""
+    map as drawn, top row first. The dummy key takes the units that the
+    groups leave."""
     if not isinstance(lines, list) or not all(isinstance(line, str) for line in lines):
         raise SizeTableError("the map is not a list of rows")
     if len(lines) != rows:
@@ -190,11 +191,10 @@ def load_table(kit, path=None):
         raise SizeTableError(f"{path}: {error}") from error
     mim_tile.check_wires(kit, CELL, array["unit"], array["rows"], array["columns"], keys)
 
-    placed = [name for row in sections["switches"]["rows"] for name in row]
-    if not all(isinstance(row, list) for row in sections["switches"]["rows"]) or \
-            sorted(placed) != sorted(group.name for group in groups):
-        raise SizeTableError(f"{path}: the switch rows must place every group's switch once, "
-                             f"not {sections['switches']['rows']}")
+    rows = sections["switches"]["rows"]
+    placed = [name for row in rows if isinstance(row, list) for name in row]
+    if not all(isinstance(row, list) for row in rows) or sorted(placed) != sorted(group.name for group in groups):
+        raise SizeTableError(f"{path}: the switch rows must place every group's switch once, not {rows}")
     return Table(groups=groups, keys=keys, **sections)
 
 
