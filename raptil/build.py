@@ -15,6 +15,7 @@ import klayout.db as kdb
 
 from raptil.kits import get_kit
 from raptil.blocks import cdac
+from raptil.benches import cdac_weights
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -29,6 +30,11 @@ PRIMITIVES = {
     "mirror": mirror,
     "switch": switch,
     "sampler": sampler,
+}
+
+# Benches whose decks follow a block's schematic pins
+BLOCK_BENCHES = {
+    "cdac_weights": (cdac_weights, "sar_cdac"),
 }
 
 BLOCKS = {
@@ -164,6 +170,10 @@ def main(argv=None):
         bench_dir.mkdir(parents=True, exist_ok=True)
         for name, module in BENCHES.items():
             (bench_dir / f"{name}.sp").write_text(module.deck(kit, load_sizes(kit.NAME, name)))
+            print(f"bench {name}: {bench_dir / f'{name}.sp'}")
+        for name, (module, cell) in BLOCK_BENCHES.items():
+            netlist = (out / "netlist" / f"{cell}.spice").read_text()
+            (bench_dir / f"{name}.sp").write_text(module.deck(kit, module.subckt_ports(netlist, cell)))
             print(f"bench {name}: {bench_dir / f'{name}.sp'}")
     except (BuildError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)

@@ -27,7 +27,7 @@ def known_record(sky130, cases, tmp_path):
         pytest.fail("ngspice is not on PATH")
     netlist = (cases / "known_cdac.spice").read_text()
     ports = bench.subckt_ports(netlist, "sar_cdac")
-    lines = bench.deck(sky130, ports, "weight bench on a stand-in", "tests").splitlines()
+    lines = bench.deck(sky130, ports).splitlines()
     lines[1:1] = [".param vdd=1.8", f".include {cases / 'known_cdac.spice'}"]
     (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -100,13 +100,13 @@ def test_repeated_net_fails():
 
 def test_deck_refuses_a_cell_without_plate_pins(sky130):
     with pytest.raises(ValueError):
-        bench.deck(sky130, ["TOPP", "TOPN", "VREFP", "AVSS"], "t", "s")
+        bench.deck(sky130, ["TOPP", "TOPN", "VREFP", "AVSS"])
 
 
 def test_deck_refuses_an_unknown_pin(sky130):
     ports = list(PLATE_PINS) + ["TOPP", "TOPN", "VREFP", "AVSS", "MYSTERY"]
     with pytest.raises(ValueError):
-        bench.deck(sky130, ports, "t", "s")
+        bench.deck(sky130, ports)
 
 
 def test_subckt_ports_with_continuation_lines():

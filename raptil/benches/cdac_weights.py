@@ -71,7 +71,7 @@ def subckt_ports(netlist_text, cell):
     raise ValueError(f"the netlist has no .subckt {cell}")
 
 
-def deck(kit, ports, title, source, steps=None):
+def deck(kit, ports, steps=None):
     steps = steps or read_steps()
     plates = plate_pins(steps)
     missing = [pin for pin in plates if pin not in ports]
@@ -80,8 +80,8 @@ def deck(kit, ports, title, source, steps=None):
     nets = [pin.lower() if pin in plates else pin_net(pin) for pin in ports]
     omega = 2 * math.pi * FREQUENCY
     lines = [
-        title,
-        f"* written by raptil.build from {source}",
+        "cdac_weights bench: weight and charge of every bottom-plate net",
+        "* written by raptil.build from the pins of the sar_cdac schematic",
         "",
         "* supplies and off levels",
         f"VVREFP vrefp 0 dc {{{VREFP} + 0}}",
