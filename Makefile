@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 KITS    := sky130
-CONFIGS := signoff/sky130_primitives.toml
+CONFIGS := signoff/sky130_primitives.toml signoff/sky130_slice.toml
 SETUP   := build/.setup
 
 .PHONY: all build test signoff figures datasheet mirror-sweep setup clean
