@@ -47,10 +47,15 @@ figures:
 
 # Tables and plots for doc/, from the last full sign-off run of the configuration
 DATASHEET_PARTS := mim_tile guard_ring pair mirror switch
+SLICE_PARTS     := cdac
 
 datasheet:
 	@for part in $(DATASHEET_PARTS); do \
 	    $(PYTHON) -m raptil.datasheet sky130_primitives $$part > doc/generated/sky130_$$part.rst.new \
+	        && mv doc/generated/sky130_$$part.rst.new doc/generated/sky130_$$part.rst || exit 1; \
+	done
+	@for part in $(SLICE_PARTS); do \
+	    $(PYTHON) -m raptil.datasheet sky130_slice $$part > doc/generated/sky130_$$part.rst.new \
 	        && mv doc/generated/sky130_$$part.rst.new doc/generated/sky130_$$part.rst || exit 1; \
 	done
 	$(PYTHON) -m raptil.plots sky130_primitives pair_sigma doc/generated/sky130_pair_sigma.png

@@ -158,3 +158,48 @@ def test_plot_command_fails_without_a_run(tmp_path, capsys):
     from raptil import plots
     assert plots.main(["no_such_config", "pair_sigma", str(tmp_path / "out.png")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Capacitor DAC table
+# ------------------------------------------------------------------------------
+
+def values_csv(tmp_path, samples=40, skip=None):
+    lines = ["row,where,value,unit,netlist"]
+    for corner in datasheet.CORNERS:
+        for row, value in (("sndr", 48.3), ("cm_swing_reduction", 72.44)):
+            lines.append(f"{row},{corner},{value},dB,layout")
+        for row, low, high in (("dnl", 0.02, 0.06), ("inl", 0.01, 0.05), ("array_gain", 0.951, 0.953),
+                               ("dnl_older_mim_model", 0.3, 0.1)):
+            for sample in range(1, samples + 1):
+                if (row, corner, sample) == skip:
+                    continue
+                value = high if sample == 7 else low
+                lines.append(f"{row},{corner} sample {sample},{value},LSB,layout")
+    (tmp_path / "spec").mkdir(exist_ok=True)
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_cdac_table_takes_the_worst_sample(tmp_path):
+    values_csv(tmp_path)
+    table = datasheet.cdac_table(tmp_path)
+    assert table[0] == ("tt", "0.060", "0.050", "0.9510 to 0.9530", "0.300", "48.30", "72.44")
+
+
+def test_cdac_table_needs_every_sample(tmp_path):
+    values_csv(tmp_path, skip=("inl", "slow_hot", 3))
+    with pytest.raises(MeasurementError, match="inl has 39 values at slow_hot"):
+        datasheet.cdac_table(tmp_path)
+
+
+def test_cdac_table_fails_without_values(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.cdac_table(tmp_path)
+
+
+def test_garbled_values_fail(tmp_path):
+    values_csv(tmp_path)
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text(path.read_text() + "dnl,tt sample 41,oops,LSB,layout\n")
+    with pytest.raises(MeasurementError, match="not understood"):
+        datasheet.cdac_table(tmp_path)
