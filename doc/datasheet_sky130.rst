@@ -407,18 +407,19 @@ The switch's ports are listed below. All are on metal 2.
 5.2 Sizes
 ---------
 
-Each size drives one group of the capacitor DAC, of 1, 8 or 30 units of the 2.5 um MIM
-unit. A group must settle its bottom plate so that the top plate is within 0.1 LSB
-within 1.0 ns at every corner, which allows 100 mV / n of error on the plate of an
-n-unit group and a time constant of 1.0 ns / ln(10 n). The reference leg sets the size.
-Its gate drive is VREFP at every corner, and at fast_cold the PMOS threshold takes more
-of it, so its on-resistance there is 18 to 23 kohm um against 11.7 kohm um at
-slow_hot, and fast_cold is its worst corner. The sizes below carry that, with each step
-settling within 0.8 ns at every corner in the sizing runs. The plan expected about
-20 kohm um at the slow corner and about 50 um of PMOS for the 30-unit group. The slow_hot
-figure alone would ask for 39 um, but the fast_cold figure is near the plan's value and
-sets the 30-unit PMOS at 128 um. That PMOS adds gate charge that the drivers of Release 2
-must supply.
+Each size drives one group of the capacitor DAC, of 1 to 30 units of the 2.5 um MIM
+unit, and ``sar_cdac`` places one per group (``switch_30u`` for each half of the 60
+group and ``switch_16u`` for each half of the 32 group and for the 16 group). A group
+must settle its bottom plate so that the top plate is within 0.1 LSB within 1.0 ns at
+every corner, which allows 100 mV / n of error on the plate of an n-unit group and a
+time constant of 1.0 ns / ln(10 n). The reference leg sets the size. Its gate drive is
+VREFP at every corner, and at fast_cold the PMOS threshold takes more of it, so its
+on-resistance there is 18 to 23 kohm um against 11.7 kohm um at slow_hot, and fast_cold
+is its worst corner. The sizes below carry that, with each step settling within 0.8 ns
+at every corner in the sizing runs. The plan expected about 20 kohm um at the slow
+corner and about 50 um of PMOS for the 30-unit group. The slow_hot figure alone would
+ask for 39 um, but the fast_cold figure is near the plan's value and sets the 30-unit
+PMOS at 128 um. That PMOS adds gate charge that the drivers of Release 2 must supply.
 
 .. list-table:: Bottom-plate switch sizes
    :header-rows: 1
@@ -431,10 +432,26 @@ must supply.
      - 1
      - 2 x 1.0
      - 2 x 0.42
+   * - ``switch_2u``
+     - 2
+     - 6 x 1.0
+     - 2 x 0.42
+   * - ``switch_3u``
+     - 3
+     - 6 x 1.5
+     - 2 x 0.5
+   * - ``switch_5u``
+     - 5
+     - 8 x 2.0
+     - 2 x 0.8
    * - ``switch_8u``
      - 8
      - 14 x 2.0
      - 2 x 1.2
+   * - ``switch_16u``
+     - 16
+     - 32 x 2.0
+     - 4 x 1.5
    * - ``switch_30u``
      - 30
      - 64 x 2.0
