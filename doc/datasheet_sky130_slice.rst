@@ -1,0 +1,228 @@
+==========================================
+RAPTIL SAR slice on SKY130, datasheet
+==========================================
+
+The slice converts a differential input to 8 bits in 9 comparisons with
+splitting-combined monotonic switching. Release 2 part 1 delivers the capacitor DAC
+``sar_cdac``, the SAR state machine ``rtl/sar_logic.v`` and the behavioural loop
+that turns the DAC's extracted weights into the converter's DNL, INL and SNDR. The
+block is signed off by ``signoff/sky130_slice.toml``, whose comparator, reference
+buffer, driver and slice rows stand in ``signoff/pending`` until those cells exist.
+
+1. Conversion
+=============
+
+1.1 Step weights and code
+-------------------------
+
+Each side holds 128 units of the 2.5 um MIM unit: 127 on switched groups and one
+dummy unit at VREFN. One unit moved on one side changes the differential input of
+the comparator by one LSB of the span, which is 2 a (VREFP - VREFN) with a the
+array gain Cs / (Cs + Cp). The step weights below are written once, in
+``rtl/sar_logic.v``, and the behavioural loop reads them from there.
+
+.. list-table:: Step weights
+   :header-rows: 1
+
+   * - Step
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Weight (units)
+     - 60
+     - 32
+     - 16
+     - 8
+     - 5
+     - 3
+     - 2
+     - 1
+   * - Groups a side
+     - 60a + 60b
+     - 32a + 32b
+     - 16
+     - 8
+     - 5
+     - 3
+     - 2
+     - 1
+   * - Redundancy (units)
+     - 8
+     - 4
+     - 4
+     - 4
+     - 2
+     - 1
+     - 0
+     - 0
+
+The first comparison (s0) takes the sign of the sampled input without any
+switching, and decision s(k-1) sets the direction of step k. The code is
+127.5 + 60 s0 + 32 s1 + 16 s2 + 8 s3 + 5 s4 + 3 s5 + 2 s6 + s7 + 0.5 s8 with every
+s equal to +1 or -1, so it runs from 0 to 255.
+
+In reset the "a" half of each split group sits at VREFP and the "b" half at
+VREFN, and every unsplit group sits at VREFP. When the P side is found high, the P
+side's "a" half falls to VREFN and the N side's "b" half rises to VREFP, so a split
+step leaves the common mode in place. An unsplit step lowers the higher side's group
+from VREFP to VREFN. The comparator's common mode therefore moves by the 35 units of
+the unsplit groups only, 72.4 % less than plain monotonic switching of the same
+weights (1 - 35/127), against about 72 % in "A 29mW 5GS/s Time-interleaved SAR ADC
+... Based on Digital-Mixing", section "Calibration Method and the ADC Architecture".
+
+1.2 SAR state machine
+---------------------
+
+``rtl/sar_logic.v`` runs a frame of 12 bit-clock cycles at 300 MHz: 3 cycles of
+tracking and 9 comparisons. The comparator evaluates while ``clk`` is high, and the
+logic reads each decision at the falling edge and moves the bottom plates right
+after it, so that they settle in the low half. Every output changes only after a
+falling edge. Tracking starts at the falling edge that reads s8, which also returns
+the bottom plates to reset, and ends at the falling edge of the third cycle, so the
+sampler opens half a cycle before the sign comparison.
+
+.. list-table:: SAR logic ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - bit clock, comparator evaluates while high
+   * - ``rst``
+     - in
+     - active-high reset to the first tracking cycle
+   * - ``comp``
+     - in
+     - decision, 1 when the P top plate is above the N top plate
+   * - ``track``
+     - out
+     - high for the 3 tracking cycles
+   * - ``boost``
+     - out
+     - high for the last 2 tracking cycles
+   * - ``p_ref[9:0]``, ``n_ref[9:0]``
+     - out
+     - group states of each side, 1 at VREFP, in the order 60a, 60b, 32a, 32b, 16, 8, 5, 3, 2, 1
+   * - ``code[7:0]``
+     - out
+     - code of the last conversion
+   * - ``valid``
+     - out
+     - high for one cycle when a new code is presented
+
+The Icarus testbench ``tests/cases/sar_logic_tb.v`` converts the centre of every
+code with a behavioural comparator, and checks the direction of every group move,
+the common mode of the split steps and the timing of ``track``, ``boost`` and
+``valid``. ``tests/cases/sar_cosim.sp`` runs the same logic in ngspice through
+``d_cosim`` with ``adc_bridge`` and ``dac_bridge`` delays and edges of 20 ps.
+
+2. Capacitor DAC
+================
+
+2.1 Design
+----------
+
+``sar_cdac`` places both arrays side by side in one MIM tile of 34 x 10 units:
+8 rows of 16 units a side, the N side the mirror image of the P side, and one ring
+of dummy units with both plates on AVSS around both. The group map in
+``sizes/sky130/cdac.toml`` places every group in point-symmetric pairs about its
+side's middle. The units of a group that share a column share one metal-2 wire
+under that column, and the generator refuses a map whose column carries more wires
+than fit under a unit. Each side's top plate is a metal-4 ladder over its own
+bottom plates with one trunk, which leaves the array flanked by grounded metal-4
+lines and shielded by metal 5.
+
+Below the array a routing channel gathers each group's column wires on one bus and
+takes it to that group's bottom-plate switch. The switches stand in three rows a
+side, so that the block is no wider than its array. Each group's path from the
+array to its switch adds 2.9 ohm (60a) to 50 ohm (group 1), under 5 % of the
+switch's on-resistance at slow_hot. VREFN is AVSS inside the block.
+
+SAMPLER_DESIGN
+
+2.2 Ports
+---------
+
+PORTS_TABLE
+
+3. Measurements
+===============
+
+3.1 Weight bench
+----------------
+
+The ``linearity`` and ``sar_loop`` rows share one deck on the extracted block.
+Every switch is held off and each bottom-plate pin is driven in turn at 1 MHz with
+the others at AC ground, so one ngspice run gives the weight of every switched net
+on both sides, the capacitance that each switching event charges and the total
+capacitance of each top plate. Each top plate carries the comparator's 60 fF input
+budget until ``sar_comparator`` exists. The array gain a of a side is the sum of its
+switched weights over VREFP times 128/127, because the dummy unit sits on AVSS and
+counts as one mean unit.
+
+``linearity`` builds every step from the nets that switch for its decision, so a
+split step can weigh differently up and down, finds the transitions of the
+behavioural loop without noise, and takes the DNL against the mean code width and
+the INL against the endpoint line, in LSB of the span. Each sample also draws one
+more group mismatch at the reference library's older MIM coefficient, 2.8 % /
+sqrt(area), and prints the DNL of that draw as a stretch row.
+
+``sar_loop`` converts a 4096-point coherent tone (fin = 1901/4096 fs, -0.5 dBFS of
+the span) through the same loop with 1 mV rms of comparator noise, the kT/C noise
+of the extracted top-plate capacitance at the corner's temperature, and a VREFP node
+of 100 pF that each switching event discharges by its extracted charge and that
+recovers with a 16 ns time constant until the reference buffer is measured. It also
+prints the common-mode swing reduction from the extracted weights.
+
+MEASURED
+
+3.2 Checks of the project's own code
+------------------------------------
+
+The checks below compare each kind of figure that signoff does not simulate with a
+hand value or a second implementation.
+
+.. list-table:: Own checks
+   :header-rows: 1
+
+   * - Figure
+     - Test
+     - Compared with
+   * - Codes of the loop
+     - ``tests/test_sar_model.py``
+     - the Icarus run of ``rtl/sar_logic.v`` at the 256 code centres and 1000 seeded inputs
+   * - SNDR
+     - ``tests/test_sar_fft.py``
+     - ideal 8-bit quantizer, 49.4 dB within 0.3 dB at -0.5 dBFS, below 44 dB at +0.5 dBFS
+   * - DNL and INL
+     - ``tests/test_sar_linearity.py``
+     - an array with the N side's 16 group one unit heavy, worked out in the test
+   * - Missing MSB unit
+     - ``tests/test_sar_linearity.py``, ``tests/test_slice_benches.py``
+     - DNL near -1 LSB at mid-scale
+   * - Major-carry codes
+     - ``tests/test_sar_linearity.py``
+     - the codes of the design review, and code 182 turning into 184 with a 6 LSB step-1 shortfall
+   * - Array gain and weights
+     - ``tests/test_cdac_weights.py``
+     - a stand-in netlist with known Cs and Cp on each side
+   * - Common-mode swing reduction
+     - ``tests/test_sar_linearity.py``
+     - 1 - 35/127
+   * - kT/C noise
+     - ``tests/test_sar_model.py``
+     - 64 uV rms differential for 2.0 pF a side at 300 K
+
+4. Runs
+=======
+
+The figures above come from ``signoff run signoff/sky130_slice.toml`` on the commit
+that carries them, and ``make datasheet`` rewrites the generated tables from that
+run.
