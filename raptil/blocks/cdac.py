@@ -6,19 +6,23 @@ import math
 import sys
 import tomllib
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as kdb
 
 from raptil.layout import Drawing, snap, snap_down, snap_up
-from raptil.primitives import mim_tile, switch
+from raptil.primitives import mim_tile, sampler, switch
 from raptil.sizes import SizeTableError, load_sizes, table_path
 from raptil.sizes import _typed as typed
 
 CELL = "sar_cdac"
 SIDES = ("P", "N")
 RESETS = ("VREFP", "VREFN")
+
+# Sampler pins that the block joins to nets of its own. Every other sampler
+# pin is a control, shared by both sides under its own name.
+SAMPLER_NETS = ("IN", "OUT", "AVDD", "AVSS")
 
 # Sheet resistance in ohm a square and via resistance in ohm a cut, from the
 # extraction rules of Magic's sky130A.tech
@@ -39,12 +43,12 @@ SECTIONS = {
         "rail_width":   float,
         "trunk_width":  float,
         "flank_gap":    float,
-        "trunk_length": float,
     },
     "sampler": {
-        "width":  float,
-        "height": float,
-        "margin": float,
+        "cell":         str,
+        "margin":       float,
+        "line_width":   float,
+        "supply_width": float,
     },
     "channel": {
         "spacing":   float,
@@ -226,6 +230,14 @@ def side_nets(table, side):
     return tuple(names[key] for key in side_keys(table, side))
 
 
+def input_net(side):
+    return f"VIN{side}"
+
+
+def sampler_controls():
+    return tuple(name for name in sampler.PORTS if name not in SAMPLER_NETS)
+
+
 def ports(table):
     """Ports in the order of the schematic's pins."""
     names = ["TOPP", "TOPN"]
@@ -234,7 +246,8 @@ def ports(table):
     for side in SIDES:
         for group in table.groups:
             names += gate_nets(side, group)
-    return names + ["VREFP", "AVSS"]
+    names += [input_net(side) for side in SIDES]
+    return names + list(sampler_controls()) + ["AVDD", "VREFP", "AVSS"]
 
 
 # ------------------------------------------------------------------------------
@@ -310,14 +323,17 @@ def draw_switches(layout, kit, table):
 @dataclass(frozen=True)
 class Frame:
     """Positions of the array tile that the P side's routing starts from,
-    in um of the block."""
+    in um of the block. top is the block's top edge, where the trunks end,
+    and is known once the sampler is planned."""
     pad: float
     bottom_edge: float
     capm_bottom: float
     ring_x: float
     middle: float
     trunk_x: float
+    flank_inner: float
     flank_outer: float
+    capm_top: float
     array_top: float
     top: float
 
@@ -334,10 +350,174 @@ def tile_frame(kit, table):
         ring_x=0.0,
         middle=round((table.columns + 0.5) * geometry.pitch_x, 6),
         trunk_x=round((table.columns / 2 + 0.5) * geometry.pitch_x, 6),
-        flank_outer=array["trunk_width"] / 2 + array["flank_gap"] + geometry.flank,
+        flank_inner=round(array["trunk_width"] / 2 + array["flank_gap"], 6),
+        flank_outer=round(array["trunk_width"] / 2 + array["flank_gap"] + geometry.flank, 6),
+        capm_top=round(array_top - geometry.plate_enclosure, 6),
         array_top=round(array_top, 6),
-        top=round(array_top + array["trunk_length"], 6),
+        top=round(array_top, 6),
     )
+
+
+# ------------------------------------------------------------------------------
+# Sampler
+# ------------------------------------------------------------------------------
+# The P side's sampler sits left of its trunk, turned so that OUT faces the
+# trunk. OUT drops to a metal-3 leg that passes under the trunk's flank and
+# lands on the trunk with via3. The other ports rise to metal-2 lines above
+# the cell, which cross the trunks under a grounded metal-3 patch, and the
+# ports of the block end at the top edge.
+
+@dataclass(frozen=True)
+class SamplerCell:
+    cell: object
+    box: tuple
+    ports: dict
+
+
+@dataclass(frozen=True)
+class SamplerPlan:
+    """The P side's sampler and its wiring, in um of the block."""
+    cell: object
+    flip: bool
+    dx: float
+    dy: float
+    box: tuple
+    drop: tuple
+    leg: tuple
+    straps: dict
+    lines: dict
+    vias: tuple
+    patch: tuple
+    pins: dict
+    top: float
+
+
+def read_sampler(layout, kit, cell):
+    """The sampler's ports, read from its labels. Each must be on metal 3,
+    OUT reaching the cell's lowest metal 3 and every other port its highest."""
+    found = take_ports(layout, kit, cell)
+    if sorted(found) != sorted(sampler.PORTS):
+        raise ValueError(f"{cell.name}: labels {sorted(found)} do not match the ports {sorted(sampler.PORTS)}")
+    repeated = sorted(name for name, seen in found.items() if len(seen) != 1)
+    if repeated:
+        raise ValueError(f"{cell.name}: ports {repeated} are labelled more than once")
+    ports = {name: seen[0] for name, seen in found.items()}
+    wrong = [f"{name} on {port.layer}" for name, port in ports.items() if port.layer != "met3"]
+    if wrong:
+        raise ValueError(f"{cell.name}: the block joins metal-3 ports only, not {', '.join(sorted(wrong))}")
+
+    met3 = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["met3"]))).bbox()
+    low, high = round(met3.bottom * layout.dbu, 6), round(met3.top * layout.dbu, 6)
+    if ports["OUT"].metal[1] != low:
+        raise ValueError(f"{cell.name}: OUT does not reach the cell's lowest metal 3 at {low} um")
+    away = sorted(name for name, port in ports.items() if name != "OUT" and port.metal[3] != high)
+    if away:
+        raise ValueError(f"{cell.name}: ports {away} do not reach the cell's highest metal 3 at {high} um")
+    return SamplerCell(cell, um_box(cell.bbox(), layout.dbu), ports)
+
+
+def draw_sampler(layout, kit, table):
+    name = table.sampler["cell"]
+    sizes = {size["cell"]: size for size in load_sizes(kit.NAME, "sampler")}
+    if name not in sizes:
+        raise SizeTableError(f"[sampler]: no sampler size '{name}' in the sampler table")
+    cell = sampler.draw(layout, kit, {**sizes[name], "cell": f"{CELL}_sampler"})
+    return read_sampler(layout, kit, cell)
+
+
+def placed_box(box, flip, dx, dy):
+    x1, y1, x2, y2 = box
+    if flip:
+        x1, x2 = -x2, -x1
+    return (round(x1 + dx, 6), round(y1 + dy, 6), round(x2 + dx, 6), round(y2 + dy, 6))
+
+
+def lowest(region, x1, x2, dbu):
+    """Lowest edge in um of a region within x1 to x2, or None."""
+    if region.is_empty():
+        return None
+    extent = region.bbox()
+    inside = region & kdb.Region(kdb.Box(round(x1 / dbu), extent.bottom, round(x2 / dbu), extent.top))
+    return None if inside.is_empty() else round(inside.bbox().bottom * dbu, 6)
+
+
+def plan_sampler(kit, table, frame, found):
+    rule, grid, dbu = kit.RULES, kit.GRID, kit.DBU
+    options = table.sampler
+    trunk = table.array["trunk_width"]
+    via2_reach = rule["via2_size"] / 2 + rule["met2_enclosure_via2_end"]
+    for key in ("line_width", "supply_width"):
+        if options[key] < rule["via2_size"] + 2 * rule["met2_enclosure_via2"]:
+            raise SizeTableError(f"[sampler] {key} of {options[key]} um cannot hold a via2")
+
+    # across: OUT on the side nearer the trunk, the cell a margin from the flank
+    left, _, right, _ = found.box
+    out = found.ports["OUT"].metal
+    centre = (out[0] + out[2]) / 2
+    flip = centre - left < right - centre
+    edge = snap_down(frame.trunk_x - frame.flank_outer - options["margin"], grid)
+    dx = snap(edge + left if flip else edge - right, grid)
+
+    # up: the leg keeps Magic's capm distance from the array's plates, and the
+    # sampler's metal 3 and plates keep theirs from the leg and the array
+    layout = found.cell.layout()
+    trans = kdb.Trans(kdb.Trans.M90 if flip else kdb.Trans.R0, round(dx / dbu), 0)
+    shapes = {name: kdb.Region(found.cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).transformed(trans)
+              for name in ("met3", "capm")}
+    leg_width = snap_up(max(rule["met3_width"], rule["via3_size"] + 2 * rule["met3_enclosure_via3_end"]), 2 * grid)
+    leg_x1 = placed_box(out, flip, dx, 0)[0]
+    leg_x2 = frame.trunk_x + trunk / 2
+    leg_bottom = snap_up(frame.capm_top + rule["capm_spacing_met3"], grid)
+    leg_top = leg_bottom + leg_width
+    capm_gap = rule["capm_spacing_met3"]
+    needs = [leg_top + rule["met3_spacing"] - lowest(shapes["met3"], leg_x1 - rule["met3_spacing"],
+                                                     leg_x2 + rule["met3_spacing"], dbu),
+             frame.capm_top + capm_gap - shapes["met3"].bbox().bottom * dbu]
+    plate = lowest(shapes["capm"], leg_x1 - capm_gap, leg_x2 + capm_gap, dbu)
+    if plate is not None:
+        needs.append(leg_top + capm_gap - plate)
+    if not shapes["capm"].is_empty():
+        needs.append(frame.array_top + capm_gap - shapes["capm"].bbox().bottom * dbu)
+    dy = snap_up(max(needs), grid)
+
+    box = placed_box(found.box, flip, dx, dy)
+    metal = {name: placed_box(port.metal, flip, dx, dy) for name, port in found.ports.items()}
+    drop = (metal["OUT"][0], leg_bottom, metal["OUT"][2], metal["OUT"][1])
+    leg = (leg_x1, leg_bottom, round(leg_x2, 6), round(leg_top, 6))
+
+    # lines above the cell: AVSS lowest, ending under the patch, and the
+    # others on to the middle, where the N side's mirror image meets them
+    avss_x = snap(frame.trunk_x - (trunk / 2 + frame.flank_inner) / 2, grid)
+    y = snap_up(box[3] + rule["met2_spacing"], grid)
+    lines, vias = {}, []
+    for name in ("AVSS", "AVDD") + sampler_controls():
+        width = options["supply_width"] if name in SAMPLER_NETS else options["line_width"]
+        x = snap((metal[name][0] + metal[name][2]) / 2, grid)
+        end = avss_x + via2_reach if name == "AVSS" else frame.middle
+        lines[name] = (round(x - via2_reach, 6), y, end, round(y + width, 6))
+        vias.append((x, snap(y + width / 2, grid)))
+        y = snap_up(y + width + rule["met2_spacing"], grid)
+    vias.append((avss_x, vias[0][1]))
+
+    # The patch runs one line pitch past the outer lines to screen their
+    # fringe field from the trunk.
+    reach = options["line_width"] + rule["met2_spacing"]
+    first, last = lines["AVSS"][1], max(line[3] for line in lines.values())
+    patch = (round(frame.trunk_x - frame.flank_outer, 6), snap_down(first - reach, grid),
+             round(frame.trunk_x + frame.flank_outer, 6), snap_up(last + reach, grid))
+    top = patch[3]
+
+    straps, pins = {}, {}
+    for name, (x1, _, x2, y2) in metal.items():
+        if name == "OUT":
+            continue
+        if name == "AVSS":
+            end = max(lines[name][3], vias[0][1] + rule["via2_size"] / 2 + rule["met3_enclosure_via2"])
+        else:
+            end = top
+            pins[name] = (x1, round(top - (x2 - x1), 6), x2, top)
+        straps[name] = (x1, y2, x2, round(end, 6))
+    return SamplerPlan(found.cell, flip, dx, dy, box, drop, leg, straps, lines, tuple(vias), patch, pins, top)
 
 
 # ------------------------------------------------------------------------------
@@ -647,21 +827,43 @@ class SideDrawing:
         for name, x in (("AVSS", self.avss_x), ("VREFP", self.vrefp_x)):
             self.pins[name] = ("met4", x - edge / 2, bottom, x + edge / 2, bottom + edge)
 
-    def room(self):
-        """The box beside the trunk where the sampler will be placed."""
-        sampler = self.table.sampler
-        right = snap(self.frame.trunk_x - self.frame.flank_outer - sampler["margin"], self.grid)
-        low = snap(self.frame.array_top + sampler["margin"], self.grid)
-        return (snap(right - sampler["width"], self.grid), low, right, snap(low + sampler["height"], self.grid))
+    # --------------------------------------------------------------------------
+    # Sampler
+    # --------------------------------------------------------------------------
 
-    def draw(self, switches, wires):
+    def sampler(self, plan):
+        drawing, frame = self.drawing, self.frame
+        orientation = kdb.Trans.M90 if plan.flip else kdb.Trans.R0
+        trans = kdb.Trans(orientation, drawing.dbu(plan.dx), drawing.dbu(plan.dy))
+        drawing.cell.insert(kdb.CellInstArray(plan.cell.cell_index(), trans))
+
+        # OUT to the trunk
+        trunk = self.table.array["trunk_width"]
+        drawing.box("met3", *plan.drop)
+        drawing.box("met3", *plan.leg)
+        self.via3(frame.trunk_x - trunk / 2, plan.leg[1], frame.trunk_x + trunk / 2, plan.leg[3])
+
+        # ports up to their lines, lines across under the patch
+        for box in plan.straps.values():
+            drawing.box("met3", *box)
+        for box in plan.lines.values():
+            drawing.box("met2", *box)
+        size = self.rule["via2_size"]
+        for x, y in plan.vias:
+            drawing.centred_box("via2", x, y, size, size)
+        drawing.box("met3", *plan.patch)
+        for sign in (-1, 1):
+            inner, outer = frame.trunk_x + sign * frame.flank_inner, frame.trunk_x + sign * frame.flank_outer
+            self.via3(min(inner, outer), plan.patch[1], max(inner, outer), plan.patch[3])
+
+    def draw(self, switches, wires, plan):
         top = self.buses()
         rows, bottom = self.rows(switches, top - self.table.channel["clearance"])
         self.lines(rows, bottom)
         self.wires(wires)
         self.edges(rows, bottom)
+        self.sampler(plan)
         self.drawing.boundary()
-        return self.room()
 
 
 # ------------------------------------------------------------------------------
@@ -673,7 +875,8 @@ class Block:
     cell: object
     routes: dict
     pins: dict
-    rooms: tuple
+    plan: SamplerPlan
+    samplers: tuple
 
 
 def mirrored(box, middle):
@@ -683,20 +886,22 @@ def mirrored(box, middle):
 
 def build(layout, kit, table=None):
     """Draw the block. Returns its cell with the P side's routes, every pin
-    box by port and the sampler's room on each side."""
+    box by port, the P side's sampler plan and each sampler's extent."""
     table = table or load_table(kit)
     array = table.array
     frame = tile_frame(kit, table)
+    plan = plan_sampler(kit, table, frame, draw_sampler(layout, kit, table))
+    frame = replace(frame, top=plan.top)
 
     sides = (mim_tile.Side("TOPP", side_nets(table, "P")), mim_tile.Side("TOPN", side_nets(table, "N"), True))
     tile = mim_tile.draw_mim_tile(layout, kit, f"{CELL}_array", array["unit"], table.rows, table.columns,
                                   True, True, array["rail_width"], array["trunk_width"], array["flank_gap"],
-                                  array["trunk_length"], sides)
+                                  round(frame.top - frame.array_top, 6), sides)
     labels = take_ports(layout, kit, tile)
     wires = mim_tile.bottom_plate_wires(kit, array["unit"], table.rows, table.columns, sides[:1], 1)
     switches = draw_switches(layout, kit, table)
     side = SideDrawing(layout, kit, table, frame)
-    room = side.draw(switches, wires)
+    side.draw(switches, wires, plan)
 
     drawing = Drawing(layout, kit, CELL)
     drawing.place(tile, 0, 0)
@@ -713,18 +918,16 @@ def build(layout, kit, table=None):
             found += zip(gate_nets(side_name, group), (side.pins[(group.name, "GP")], side.pins[(group.name, "GN")]))
             for net, (metal, *box) in found:
                 pins[net] = (metal, *(mirrored(box, frame.middle) if index else box))
+        pins[input_net(side_name)] = ("met3", *(mirrored(plan.pins["IN"], frame.middle) if index
+                                                else plan.pins["IN"]))
+    for name in sampler_controls() + ("AVDD",):
+        pins[name] = ("met3", *plan.pins[name])
     pins["VREFP"] = side.pins["VREFP"]
     for name in ports(table):
         drawing.label(*pins[name][:1], name, *pins[name][1:])
     drawing.label(*side.pins["AVSS"][:1], "AVSS", *side.pins["AVSS"][1:])
-
-    # The boundary holds the samplers' rooms, should they reach past the metal.
-    rooms = (room, mirrored(room, frame.middle))
-    box = drawing.cell.dbbox()
-    for room_box in rooms:
-        box += kdb.DBox(*room_box)
-    drawing.box("boundary", box.left, box.bottom, box.right, box.top)
-    return Block(drawing.cell, side.routes, pins, rooms)
+    drawing.boundary()
+    return Block(drawing.cell, side.routes, pins, plan, (plan.box, mirrored(plan.box, frame.middle)))
 
 
 def draw(layout, kit, table=None):
@@ -786,8 +989,12 @@ def main(argv=None):
     try:
         block = build(layout, kit)
         box = block.cell.dbbox()
+        plan = block.plan
+        leg = plan.leg[2] - plan.leg[0] + plan.drop[3] - plan.drop[1]
         lines = [f"{CELL}: {box.width():.2f} um x {box.height():.2f} um, from ({box.left:g}, {box.bottom:g}) "
                  f"to ({box.right:g}, {box.top:g})",
+                 f"sampler: P side from ({plan.box[0]:g}, {plan.box[1]:g}) to ({plan.box[2]:g}, {plan.box[3]:g}), "
+                 f"{'mirrored, ' if plan.flip else ''}OUT to the trunk over {leg:.2f} um of metal 3",
                  f"{'group':<6} {'units':>5} {'drop':>7} {'bus':>7} {'wires':>7} {'vias':>7} {'total':>7}"]
         for route in block.routes.values():
             if route.drop is None:
