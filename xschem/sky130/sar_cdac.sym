@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 640 120 640 {}
-L 4 -120 -20 -120 640 {}
-L 4 120 -20 120 640 {}
+L 4 -120 760 120 760 {}
+L 4 -120 -20 -120 760 {}
+L 4 120 -20 120 760 {}
 L 4 -140 0 -120 0 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=TOPP dir=inout}
 T {TOPP} -115 -5 0 0 0.15 0.15 {}
@@ -199,10 +199,28 @@ L 4 120 580 140 580 {}
 B 5 137.5 577.5 142.5 582.5 {name=N1_GN dir=inout}
 T {N1_GN} 115 575 0 1 0.15 0.15 {}
 L 4 120 600 140 600 {}
-B 5 137.5 597.5 142.5 602.5 {name=VREFP dir=inout}
-T {VREFP} 115 595 0 1 0.15 0.15 {}
+B 5 137.5 597.5 142.5 602.5 {name=VINP dir=inout}
+T {VINP} 115 595 0 1 0.15 0.15 {}
 L 4 120 620 140 620 {}
-B 5 137.5 617.5 142.5 622.5 {name=AVSS dir=inout}
-T {AVSS} 115 615 0 1 0.15 0.15 {}
+B 5 137.5 617.5 142.5 622.5 {name=VINN dir=inout}
+T {VINN} 115 615 0 1 0.15 0.15 {}
+L 4 120 640 140 640 {}
+B 5 137.5 637.5 142.5 642.5 {name=BOOST dir=inout}
+T {BOOST} 115 635 0 1 0.15 0.15 {}
+L 4 120 660 140 660 {}
+B 5 137.5 657.5 142.5 662.5 {name=BOOST_B dir=inout}
+T {BOOST_B} 115 655 0 1 0.15 0.15 {}
+L 4 120 680 140 680 {}
+B 5 137.5 677.5 142.5 682.5 {name=TRACK_B dir=inout}
+T {TRACK_B} 115 675 0 1 0.15 0.15 {}
+L 4 120 700 140 700 {}
+B 5 137.5 697.5 142.5 702.5 {name=AVDD dir=inout}
+T {AVDD} 115 695 0 1 0.15 0.15 {}
+L 4 120 720 140 720 {}
+B 5 137.5 717.5 142.5 722.5 {name=VREFP dir=inout}
+T {VREFP} 115 715 0 1 0.15 0.15 {}
+L 4 120 740 140 740 {}
+B 5 137.5 737.5 142.5 742.5 {name=AVSS dir=inout}
+T {AVSS} 115 735 0 1 0.15 0.15 {}
 T {@name} -120 -40 0 0 0.2 0.2 {}
 T {sar_cdac} -40 -40 0 0 0.2 0.2 {}
