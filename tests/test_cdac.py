@@ -14,6 +14,7 @@ from raptil.blocks import cdac
 from raptil import build
 from raptil.build import xschem_netlist
 from raptil.kits import get_kit
+from raptil.primitives import sampler
 from raptil.sizes import SizeTableError, load_sizes, table_path
 
 KIT = get_kit("sky130")
@@ -157,6 +158,10 @@ def test_column_wires_up_to_the_limit(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("[sampler]", "[sampling]", "unknown sections \\['sampling'\\]"),
+    ("margin       = 1.0", "margin       = 1.0\nheight       = 30.0", "unknown keys \\['height'\\]"),
+    ("supply_width = 0.6\n", "", "missing keys \\['supply_width'\\]"),
+    ("line_width   = 0.3", "line_width   = 0", "must be positive"),
+    ('cell         = "sampler_2p0"', "cell         = 2", "expected"),
     ("gate_width = 0.4", "gate_width = 0.4\nlength = 1", "unknown keys \\['length'\\]"),
     ("row_gap    = 1.0\n", "", "missing keys \\['row_gap'\\]"),
     ("columns      = 16", "columns      = 16.0", "expected a whole number"),
@@ -210,11 +215,14 @@ def test_n_side_is_the_mirror_image():
 
 def test_ports():
     ports = cdac.ports(TABLE)
-    assert len(ports) == len(set(ports)) == 64
+    controls = [name for name in sampler.PORTS if name not in ("IN", "OUT", "AVDD", "AVSS")]
+    assert list(cdac.sampler_controls()) == controls
+    assert len(ports) == len(set(ports)) == 67 + len(controls)
     assert ports[:4] == ["TOPP", "TOPN", "BP60A", "BP60B"]
     assert ports[11:14] == ["BP1", "BN60A", "BN60B"]
     assert ports[22:24] == ["P60A_GP", "P60A_GN"]
-    assert ports[-4:] == ["N1_GP", "N1_GN", "VREFP", "AVSS"]
+    assert ports[60:64] == ["N1_GP", "N1_GN", "VINP", "VINN"]
+    assert ports[64:] == controls + ["AVDD", "VREFP", "AVSS"]
 
 
 # ------------------------------------------------------------------------------
@@ -262,6 +270,27 @@ def test_schematic_groups_and_switches_follow_the_tables():
     assert attribute(found["XCRING"][1], "m") == str(ring)
 
 
+def test_schematic_samplers_follow_the_sampler_table():
+    found = instances(SCHEMATIC.read_text())
+    size = next(size for size in load_sizes("sky130", "sampler") if size["cell"] == TABLE.sampler["cell"])
+    for side in cdac.SIDES:
+        symbol, attributes = found[f"XSAMP{side}"]
+        assert symbol == "./bootstrap_switch.sym"
+        for name, key in sampler.PARAMETERS:
+            assert attribute(attributes, name) == f"{size[key]:g}", (side, name)
+
+
+def test_schematic_joins_each_sampler_to_its_side(tmp_path):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+    text = xschem_netlist(KIT, "sar_cdac", tmp_path)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("XSAMP")}
+    for side in cdac.SIDES:
+        nets = dict(zip(sampler.PORTS, lines[f"XSAMP{side}"][1:1 + len(sampler.PORTS)]))
+        assert nets.pop("IN") == f"VIN{side}" and nets.pop("OUT") == f"TOP{side}"
+        assert nets == {name: name for name in sampler.PORTS if name not in ("IN", "OUT")}
+
+
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
@@ -295,12 +324,15 @@ def test_block_labels_every_port_on_its_metal(block):
 def test_block_holds_every_unit_and_switch(block):
     layout, built = block
     cell = built.cell
-    assert region(layout, cell, KIT.LAYERS["capm"]).count() == (TABLE.rows + 2) * (2 * TABLE.columns + 2)
+    plates = region(layout, layout.cell("sar_cdac_sampler"), KIT.LAYERS["capm"]).count()
+    units = (TABLE.rows + 2) * (2 * TABLE.columns + 2)
+    assert region(layout, cell, KIT.LAYERS["capm"]).count() == units + 2 * plates
     side = layout.cell("sar_cdac_side")
     placed = Counter(layout.cell(instance.cell_index).name for instance in side.each_inst())
-    assert placed == Counter(f"sar_cdac_{group.switch}" for group in TABLE.groups)
+    assert placed == Counter([f"sar_cdac_{group.switch}" for group in TABLE.groups] + ["sar_cdac_sampler"])
     assert [instance.cell_index for instance in cell.each_inst()].count(side.cell_index()) == 2
-    assert region(layout, cell, KIT.LAYERS["nwell"]).count() == 2 * len(TABLE.groups)
+    wells = region(layout, layout.cell("sar_cdac_sampler"), KIT.LAYERS["nwell"]).count()
+    assert region(layout, cell, KIT.LAYERS["nwell"]).count() == 2 * (len(TABLE.groups) + wells)
 
 
 def test_block_is_mirror_symmetric(block):
@@ -314,27 +346,201 @@ def test_block_is_mirror_symmetric(block):
         assert (flipped ^ shapes).is_empty(), name
 
 
-def test_sampler_rooms_are_empty_above_the_array(block):
-    layout, built = block
-    cell = built.cell
-    for room in built.rooms:
-        box = kdb.DBox(*room).to_itype(layout.dbu)
-        assert box.width() >= 30 / layout.dbu and box.height() >= 30 / layout.dbu
-        for name in ("met1", "met2", "met3", "met4", "met5", "capm"):
-            assert (region(layout, cell, KIT.LAYERS[name]) & kdb.Region(box)).is_empty(), name
-        assert cell.bbox().contains(box.p1) and cell.bbox().contains(box.p2)
-
-
 def test_pins_at_the_block_edges(block):
     layout, built = block
     box = built.cell.dbbox()
-    for name in ("TOPP", "TOPN"):
-        assert built.pins[name][4] == pytest.approx(box.top)
+    for name in ("TOPP", "TOPN", "VINP", "VINN", "AVDD") + cdac.sampler_controls():
+        assert built.pins[name][4] == pytest.approx(box.top), name
     for side in cdac.SIDES:
         for group in TABLE.groups:
             for net in cdac.gate_nets(side, group):
                 assert built.pins[net][2] == pytest.approx(box.bottom), net
     assert built.pins["VREFP"][2] == pytest.approx(box.bottom)
+    frame = cdac.tile_frame(KIT, TABLE)
+    assert built.pins["VINN"][1:] == cdac.mirrored(built.pins["VINP"][1:], frame.middle)
+    assert built.pins["VINP"][3] < frame.trunk_x
+
+
+# ------------------------------------------------------------------------------
+# Sampler
+# ------------------------------------------------------------------------------
+
+def um_region(layout, boxes):
+    return kdb.Region([kdb.DBox(*box).to_itype(layout.dbu) for box in boxes])
+
+
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = KIT.DBU
+    return layout
+
+
+def test_samplers_sit_outside_the_flanks_above_the_array(block):
+    layout, built = block
+    frame = cdac.tile_frame(KIT, TABLE)
+    extent = built.cell.dbbox()
+    (p_left, p_bottom, p_right, p_top), (n_left, n_bottom, n_right, n_top) = built.samplers
+    flank = frame.flank_outer + TABLE.sampler["margin"]
+    assert p_right == pytest.approx(frame.trunk_x - flank)
+    assert n_left == pytest.approx(2 * frame.middle - frame.trunk_x + flank)
+    assert p_left >= extent.left and n_right <= extent.right
+    assert min(p_bottom, n_bottom) > frame.array_top and max(p_top, n_top) < extent.top
+
+    # OUT faces the trunk
+    side = layout.cell("sar_cdac_side")
+    instance = next(instance for instance in side.each_inst() if instance.cell_index == built.plan.cell.cell_index())
+    assert instance.cell_inst.trans.is_mirror() == built.plan.flip
+    assert built.plan.drop[0] > (p_left + p_right) / 2
+
+
+def test_out_lands_on_the_trunk_alone(block):
+    """The metal 3 under the sampler's OUT reaches, through via3, exactly
+    one metal-4 shape: the one that carries the TOPP label."""
+    layout, built = block
+    cell = built.cell
+    met3 = region(layout, cell, KIT.LAYERS["met3"])
+    via3 = region(layout, cell, KIT.LAYERS["via3"])
+    met4 = region(layout, cell, KIT.LAYERS["met4"])
+    joined = met3.interacting(um_region(layout, [built.plan.drop]))
+    assert joined.count() == 1
+    reached = met4.interacting(via3.interacting(joined))
+    assert reached.count() == 1
+    label = built.pins["TOPP"][1:]
+    point = kdb.DPoint((label[0] + label[2]) / 2, (label[1] + label[3]) / 2).to_itype(layout.dbu)
+    assert next(reached.each()).inside(point)
+
+
+def test_lines_cross_the_trunks_only_under_the_patch(block):
+    """Above the array, the band between a trunk's outer flank edges holds
+    metal 2 only under the grounded patch, and metal 3 only as the patch
+    and OUT's leg."""
+    layout, built = block
+    cell = built.cell
+    frame = cdac.tile_frame(KIT, TABLE)
+    plan = built.plan
+    band = (frame.trunk_x - frame.flank_outer, frame.array_top, frame.trunk_x + frame.flank_outer,
+            cell.dbbox().top)
+    for boxes in ((band, plan.patch, plan.leg), tuple(cdac.mirrored(box, frame.middle)
+                                                      for box in (band, plan.patch, plan.leg))):
+        window, patch, leg = (um_region(layout, [box]) for box in boxes)
+        met2 = region(layout, cell, KIT.LAYERS["met2"]) & window
+        met3 = region(layout, cell, KIT.LAYERS["met3"]) & window
+        assert met2.count() == len(plan.lines)
+        assert (met2 - patch).is_empty()
+        assert (met3 - patch - leg).is_empty()
+        flanks = region(layout, cell, KIT.LAYERS["met4"]).interacting(patch) - um_region(layout, [
+            (frame.trunk_x - 0.5, frame.array_top, frame.trunk_x + 0.5, cell.dbbox().top),
+            (2 * frame.middle - frame.trunk_x - 0.5, frame.array_top, 2 * frame.middle - frame.trunk_x + 0.5,
+             cell.dbbox().top)])
+        assert (region(layout, cell, KIT.LAYERS["via3"]) & patch & flanks).count() >= 2
+
+
+def test_leg_keeps_the_least_distances(block):
+    layout, built = block
+    frame = cdac.tile_frame(KIT, TABLE)
+    rule = KIT.RULES
+    plan = built.plan
+    assert plan.leg[1] - frame.capm_top == pytest.approx(rule["capm_spacing_met3"])
+    met3 = kdb.Region(plan.cell.begin_shapes_rec(layout.layer(*KIT.LAYERS["met3"]))).bbox()
+    assert plan.dy + met3.bottom * layout.dbu - plan.leg[3] == pytest.approx(rule["met3_spacing"])
+
+
+def fake_sampler(layout, out_x, labels=None, out_on_top=False):
+    """A 10 um cell of metal-3 straps, one a port, OUT's from the bottom
+    edge and the others' from the top edge, and a metal-3 plate at the
+    bottom edge."""
+    cell = layout.create_cell("fake")
+    met3 = layout.layer(*KIT.LAYERS["met3"])
+    pin = layout.layer(*KIT.PIN_LAYERS["met3"])
+    cell.shapes(met3).insert(kdb.DBox(9.4, 0.0, 9.8, 2.0).to_itype(layout.dbu))
+    for index, name in enumerate(labels or sampler.PORTS):
+        x = out_x if name == "OUT" else 3.0 + 0.8 * index
+        low, high = (0.0, 2.0) if name == "OUT" and not out_on_top else (3.0, 10.0)
+        cell.shapes(met3).insert(kdb.DBox(x, low, x + 0.4, high).to_itype(layout.dbu))
+        mark = kdb.DBox(x, low, x + 0.4, low + 0.4) if name == "OUT" and not out_on_top \
+            else kdb.DBox(x, high - 0.4, x + 0.4, high)
+        mark = mark.to_itype(layout.dbu)
+        cell.shapes(pin).insert(mark)
+        cell.shapes(pin).insert(kdb.Text(name, kdb.Trans(mark.center().x, mark.center().y)))
+    cell.shapes(layout.layer(*KIT.LAYERS["boundary"])).insert(kdb.DBox(0, 0, 10, 10).to_itype(layout.dbu))
+    return cell
+
+
+@pytest.mark.parametrize("out_x, flip", [(1.0, True), (8.6, False)])
+def test_out_is_turned_towards_the_trunk(out_x, flip):
+    layout = new_layout()
+    frame = cdac.tile_frame(KIT, TABLE)
+    found = cdac.read_sampler(layout, KIT, fake_sampler(layout, out_x))
+    plan = cdac.plan_sampler(KIT, TABLE, frame, found)
+    assert plan.flip == flip
+    assert plan.box[2] == pytest.approx(frame.trunk_x - frame.flank_outer - TABLE.sampler["margin"])
+    assert plan.box[2] - plan.drop[2] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lowest_takes_the_lowest_shape_in_the_window(order):
+    layout = new_layout()
+    boxes = [kdb.DBox(0, 2, 1, 3), kdb.DBox(2, 1, 3, 3)]
+    shapes = kdb.Region([boxes[index].to_itype(layout.dbu) for index in order])
+    shapes.insert(kdb.DBox(5, 0, 6, 3).to_itype(layout.dbu))
+    assert cdac.lowest(shapes, 0, 4, layout.dbu) == 1.0
+    assert cdac.lowest(shapes, 0, 1, layout.dbu) == 2.0
+    assert cdac.lowest(shapes, 7, 8, layout.dbu) is None
+    assert cdac.lowest(kdb.Region(), 0, 8, layout.dbu) is None
+
+
+@pytest.mark.parametrize("labels, message", [
+    ([name for name in sampler.PORTS if name != "AVDD"], "do not match the ports"),
+    ([name if name != "AVDD" else "VDD" for name in sampler.PORTS], "do not match the ports"),
+    (list(sampler.PORTS) + ["AVDD"], "labelled more than once"),
+])
+def test_garbled_sampler_labels_fail(labels, message):
+    layout = new_layout()
+    with pytest.raises(ValueError, match=message):
+        cdac.read_sampler(layout, KIT, fake_sampler(layout, 1.0, labels))
+
+
+def test_sampler_out_away_from_the_bottom_fails():
+    layout = new_layout()
+    with pytest.raises(ValueError, match="OUT does not reach the cell's lowest metal 3"):
+        cdac.read_sampler(layout, KIT, fake_sampler(layout, 1.0, out_on_top=True))
+
+
+def test_sampler_port_off_metal_3_fails():
+    layout = new_layout()
+    cell = fake_sampler(layout, 1.0)
+    pins = cell.shapes(layout.layer(*KIT.PIN_LAYERS["met3"]))
+    text = next(shape for shape in pins.each() if shape.is_text() and shape.text.string == "AVDD")
+    point = kdb.Point(text.text.x, text.text.y)
+    mark = next(shape for shape in pins.each() if not shape.is_text() and shape.bbox().contains(point))
+    box = mark.bbox()
+    pins.erase(text)
+    pins.erase(mark)
+    cell.shapes(layout.layer(*KIT.LAYERS["met4"])).insert(box)
+    met4_pins = cell.shapes(layout.layer(*KIT.PIN_LAYERS["met4"]))
+    met4_pins.insert(box)
+    met4_pins.insert(kdb.Text("AVDD", kdb.Trans(box.center().x, box.center().y)))
+    with pytest.raises(ValueError, match="metal-3 ports only, not AVDD on met4"):
+        cdac.read_sampler(layout, KIT, cell)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("cell", "sampler_9p9", "no sampler size 'sampler_9p9'"),
+    ("line_width", 0.275, "line_width of 0.275 um cannot hold a via2"),
+    ("supply_width", 0.275, "supply_width of 0.275 um cannot hold a via2"),
+])
+def test_bad_sampler_entry_fails(key, value, message):
+    table = cdac.Table(TABLE.array, {**TABLE.sampler, key: value}, TABLE.channel, TABLE.switches, TABLE.groups,
+                       TABLE.keys)
+    with pytest.raises(SizeTableError, match=message):
+        cdac.build(new_layout(), KIT, table)
+
+
+def test_lines_at_the_via2_limit_draw():
+    table = cdac.Table(TABLE.array, {**TABLE.sampler, "line_width": 0.28, "supply_width": 0.28}, TABLE.channel,
+                       TABLE.switches, TABLE.groups, TABLE.keys)
+    built = cdac.build(new_layout(), KIT, table)
+    assert all(line[3] - line[1] == pytest.approx(0.28) for line in built.plan.lines.values())
 
 
 # ------------------------------------------------------------------------------
@@ -423,7 +629,7 @@ def test_build_writes_the_block_and_its_netlist(tmp_path):
     assert [layout.cell(index).name for index in layout.each_top_cell()] == ["sar_cdac"]
     text = (tmp_path / "netlist" / "sar_cdac.spice").read_text()
     assert text.startswith("* sar_cdac: written by raptil.build from xschem/sky130/sar_cdac.sch\n")
-    for subcircuit in ("sar_cdac", "mim_unit", "bottom_plate_switch"):
+    for subcircuit in ("sar_cdac", "mim_unit", "bottom_plate_switch", "bootstrap_switch"):
         assert re.search(rf"^\.subckt {subcircuit} ", text, re.MULTILINE), subcircuit
 
 
