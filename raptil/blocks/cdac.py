@@ -81,6 +81,11 @@ class Group:
     reset: str
     switch: str
     wire: float
+    units_n: int = None
+
+    def side_units(self, side):
+        """Units on one side. units alone holds for both sides."""
+        return self.units if side == "P" or self.units_n is None else self.units_n
 
 
 @dataclass(frozen=True)
@@ -91,6 +96,7 @@ class Table:
     switches: dict
     groups: tuple
     keys: tuple
+    keys_n: tuple = None
 
     @property
     def rows(self):
@@ -125,7 +131,17 @@ def read_groups(entries, where):
         raise SizeTableError(f"{where}: no [[group]] entries")
     groups = []
     for index, entry in enumerate(entries):
+        # units may give the P and N sides apart, as [P, N]
+        sides = entry.get("units") if isinstance(entry, dict) else None
+        if isinstance(sides, list):
+            if len(sides) != 2:
+                raise SizeTableError(f"{where}: group {index + 1} gives units {sides}, not [P, N]")
+            entry = {**entry, "units": sides[0]}
         values = read_entries(entry, GROUP_KEYS, f"{where}: group {index + 1}")
+        if isinstance(sides, list):
+            values["units_n"] = typed(sides[1], int, f"{where}: group {index + 1}, N side's units")
+            if values["units_n"] <= 0:
+                raise SizeTableError(f"{where}: group {index + 1}, N side's units must be positive")
         if len(values["key"]) != 1:
             raise SizeTableError(f"{where}: group {values['name']} has key '{values['key']}', "
                                  "which is not one character")
@@ -141,7 +157,7 @@ def read_groups(entries, where):
     return tuple(groups)
 
 
-def read_map(lines, rows, columns, groups, dummy):
+def read_map(lines, rows, columns, groups, dummy, side="P"):
     """Map key of each unit, row by row from the switch side. lines is the
     map as drawn, top row first. The dummy key takes the units that the
     groups leave."""
@@ -158,7 +174,7 @@ def read_map(lines, rows, columns, groups, dummy):
             raise SizeTableError(f"map row {number} holds unknown keys {''.join(unknown)}: {line!r}")
 
     counts = Counter("".join(lines))
-    wanted = {group.key: group.units for group in groups}
+    wanted = {group.key: group.side_units(side) for group in groups}
     total = sum(wanted.values())
     if total > rows * columns:
         raise SizeTableError(f"the groups hold {total} units, over the {rows * columns} of a side")
@@ -168,6 +184,23 @@ def read_map(lines, rows, columns, groups, dummy):
     if wrong:
         raise SizeTableError(f"the map's unit counts are wrong: {'; '.join(wrong)}")
     return tuple("".join(reversed(lines)))
+
+
+def mirror_keys(keys, rows, columns):
+    return tuple(keys[row * columns + columns - 1 - column] for row in range(rows) for column in range(columns))
+
+
+def check_mirror(keys, keys_n, rows, columns):
+    """The channel and switches of the N side are the P side's mirrored, so
+    an N map drawn apart must carry the same wires in the same order in every
+    column as the mirror image of the P map, whichever units they reach."""
+    image = mirror_keys(keys, rows, columns)
+    for column in range(columns):
+        wanted = mim_tile.column_nets(image, rows, columns, column)
+        found = mim_tile.column_nets(keys_n, rows, columns, column)
+        if wanted != found:
+            raise SizeTableError(f"N map column {column + 1} carries the wires {''.join(found)}, "
+                                 f"not {''.join(wanted)} as the P map's mirror image does")
 
 
 def load_table(kit, path=None):
@@ -187,19 +220,25 @@ def load_table(kit, path=None):
     array = sections["array"]
     if len(array["dummy"]) != 1 or array["dummy"] in {group.key for group in groups}:
         raise SizeTableError(f"{path}: the dummy key '{array['dummy']}' must be one character of its own")
-    if "map" not in data or not isinstance(data["map"], dict) or set(data["map"]) != {"rows"}:
-        raise SizeTableError(f"{path}: [map] must hold rows and nothing else")
+    if "map" not in data or not isinstance(data["map"], dict) or not {"rows"} <= set(data["map"]) <= {"rows", "n_rows"}:
+        raise SizeTableError(f"{path}: [map] must hold rows, and n_rows only where the N side is drawn apart")
     try:
         keys = read_map(data["map"]["rows"], array["rows"], array["columns"], groups, array["dummy"])
+        keys_n = None
+        if "n_rows" in data["map"]:
+            keys_n = read_map(data["map"]["n_rows"], array["rows"], array["columns"], groups, array["dummy"], "N")
+            check_mirror(keys, keys_n, array["rows"], array["columns"])
     except SizeTableError as error:
         raise SizeTableError(f"{path}: {error}") from error
-    mim_tile.check_wires(kit, CELL, array["unit"], array["rows"], array["columns"], keys)
+    for side_map in (keys, keys_n):
+        if side_map:
+            mim_tile.check_wires(kit, CELL, array["unit"], array["rows"], array["columns"], side_map)
 
     rows = sections["switches"]["rows"]
     placed = [name for row in rows if isinstance(row, list) for name in row]
     if not all(isinstance(row, list) for row in rows) or sorted(placed) != sorted(group.name for group in groups):
         raise SizeTableError(f"{path}: the switch rows must place every group's switch once, not {rows}")
-    return Table(groups=groups, keys=keys, **sections)
+    return Table(groups=groups, keys=keys, keys_n=keys_n, **sections)
 
 
 # ------------------------------------------------------------------------------
@@ -208,12 +247,12 @@ def load_table(kit, path=None):
 
 def side_keys(table, side):
     """Map keys of one side, row by row from the switch side. The N side is
-    the mirror image of the P side."""
+    the mirror image of the P side unless the table draws it apart."""
     if side == "P":
         return table.keys
-    rows, columns = table.rows, table.columns
-    return tuple(table.keys[row * columns + columns - 1 - column]
-                 for row in range(rows) for column in range(columns))
+    if table.keys_n is not None:
+        return table.keys_n
+    return mirror_keys(table.keys, table.rows, table.columns)
 
 
 def bottom_net(side, group):
