@@ -662,3 +662,71 @@ def test_rows_wider_than_the_array_move_the_edge_lines_out():
     ring = round(cdac.tile_frame(KIT, table).ring_x / layout.dbu)
     outside = [polygon for polygon in region(layout, side, KIT.LAYERS["met4"]).each() if polygon.bbox().left < ring]
     assert any(polygon.bbox().right >= ring for polygon in outside)
+
+
+# ------------------------------------------------------------------------------
+# N side drawn apart
+# ------------------------------------------------------------------------------
+
+def with_sides(p_lines, n_lines, units='units  = 30'):
+    text = with_map(p_lines) + "n_rows = [\n" + "".join(f'    "{line}",\n' for line in n_lines) + "]\n"
+    return text.replace('name   = "60A"\nunits  = 30', f'name   = "60A"\n{units}')
+
+
+def p_unit_to_dummy(lines):
+    """The P map with the 60A unit in the dummy's column, top row, moved to
+    the dummy key, which keeps that column's wires and their order."""
+    column = next(line.index("X") for line in lines if "X" in line)
+    assert lines[0][column] == "A"
+    return [lines[0][:column] + "X" + lines[0][column + 1:]] + lines[1:]
+
+
+def test_n_side_drawn_apart_keeps_its_own_units(tmp_path):
+    lines = map_lines()
+    mirrored = [line[::-1] for line in lines]
+    table = cdac.load_table(KIT, write(tmp_path, with_sides(p_unit_to_dummy(lines), mirrored, "units  = [29, 30]")))
+    assert Counter(cdac.side_keys(table, "P"))["A"] == 29
+    assert Counter(cdac.side_keys(table, "N"))["A"] == 30
+    assert Counter(cdac.side_nets(table, "P"))["AVSS"] == 2
+    assert Counter(cdac.side_nets(table, "N"))["AVSS"] == 1
+
+
+def test_n_side_equal_to_the_mirror_changes_nothing(tmp_path):
+    lines = map_lines()
+    table = cdac.load_table(KIT, write(tmp_path, with_sides(lines, [line[::-1] for line in lines])))
+    assert cdac.side_keys(table, "N") == cdac.side_keys(TABLE, "N")
+
+
+def test_side_counts_must_match_their_own_map(tmp_path):
+    lines = map_lines()
+    mirrored = [line[::-1] for line in lines]
+    with pytest.raises(SizeTableError, match="A has 30 units, not 29"):
+        cdac.load_table(KIT, write(tmp_path, with_sides(lines, mirrored, "units  = [29, 30]")))
+    with pytest.raises(SizeTableError, match="A has 30 units, not 29"):
+        cdac.load_table(KIT, write(tmp_path, with_sides(mirrored[::-1], lines, "units  = [30, 29]")))
+
+
+def test_n_side_with_other_column_wires_fails(tmp_path):
+    lines = map_lines()
+    mirrored = [line[::-1] for line in lines]
+    swapped_n = swapped(mirrored, (7, 0), (7, 1))
+    with pytest.raises(SizeTableError, match="N map column"):
+        cdac.load_table(KIT, write(tmp_path, with_sides(lines, swapped_n)))
+
+
+@pytest.mark.parametrize("units, message", [
+    ("units  = [29]", "not \\[P, N\\]"),
+    ("units  = [29, 30, 31]", "not \\[P, N\\]"),
+    ("units  = [30, 0]", "must be positive"),
+    ('units  = [30, "x"]', "N side's units"),
+])
+def test_garbled_side_units_fail(tmp_path, units, message):
+    lines = map_lines()
+    with pytest.raises(SizeTableError, match=message):
+        cdac.load_table(KIT, write(tmp_path, with_sides(lines, [line[::-1] for line in lines], units)))
+
+
+def test_map_with_unknown_entry_fails(tmp_path):
+    text = with_map(map_lines()) + 'p_rows = ["A"]\n'
+    with pytest.raises(SizeTableError, match="\\[map\\] must hold rows"):
+        cdac.load_table(KIT, write(tmp_path, text))
