@@ -15,7 +15,7 @@ import klayout.db as kdb
 
 from raptil.kits import get_kit
 from raptil.blocks import cdac
-from raptil.benches import cdac_weights
+from raptil.benches import cdac_sampler, cdac_weights
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -35,6 +35,7 @@ PRIMITIVES = {
 # Benches whose decks follow a block's schematic pins
 BLOCK_BENCHES = {
     "cdac_weights": (cdac_weights, "sar_cdac"),
+    "sampler": (cdac_sampler, "sar_cdac"),
 }
 
 BLOCKS = {
@@ -173,7 +174,7 @@ def main(argv=None):
             print(f"bench {name}: {bench_dir / f'{name}.sp'}")
         for name, (module, cell) in BLOCK_BENCHES.items():
             netlist = (out / "netlist" / f"{cell}.spice").read_text()
-            (bench_dir / f"{name}.sp").write_text(module.deck(kit, module.subckt_ports(netlist, cell)))
+            (bench_dir / f"{name}.sp").write_text(module.deck(kit, cdac_weights.subckt_ports(netlist, cell)))
             print(f"bench {name}: {bench_dir / f'{name}.sp'}")
     except (BuildError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
