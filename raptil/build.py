@@ -94,11 +94,13 @@ def xschem_netlist(kit, cell, out_dir):
 
 
 def symbol_defaults(symbol):
-    """Parameter defaults from a symbol's template, without its name."""
+    """Parameter defaults from a symbol's template, without its name and its
+    multiplicity m, which multiplies an instance and is no parameter."""
     match = re.search(r'template="([^"]*)"', symbol.read_text())
     if not match:
         return ""
-    return " ".join(item for item in match.group(1).split() if not item.lower().startswith("name="))
+    return " ".join(item for item in match.group(1).split()
+                    if not item.lower().startswith(("name=", "m=")))
 
 
 # ------------------------------------------------------------------------------

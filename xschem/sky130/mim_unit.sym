@@ -2,8 +2,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname W=@W L=@L"
-template="name=X1 W=2.5 L=2.5"
+format="@name @pinlist @symname W=@W L=@L m=@m"
+template="name=X1 W=2.5 L=2.5 m=1"
 }
 V {}
 S {}

@@ -10,8 +10,6 @@ S {}
 E {}
 T {Capacitor DAC: two arrays of 128 units, one bottom-plate switch per group, one sampler per side} 200 -300 0 0 0.5 0.5 {}
 T {Group counts are literal here, apart from the layout's map, so that LVS compares two descriptions.
-Each mim_unit instance passes its multiplicity m through its own format string,
-because the symbol's format does not print m.
 XCPD and XCND are the array's VREFN units, XCRING the dummy ring around both sides.
 The samplers' sizes are those of sampler_2p0 in sizes/sky130/sampler.toml.} 200 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 1 {name=p1 lab=TOPP}
@@ -84,140 +82,117 @@ C {iopin.sym} 0 160 0 1 {name=p67 lab=TRACK_B}
 C {iopin.sym} 0 200 0 1 {name=p68 lab=AVDD}
 C {iopin.sym} 0 240 0 1 {name=p69 lab=VREFP}
 C {iopin.sym} 0 280 0 1 {name=p70 lab=AVSS}
-C {./mim_unit.sym} 200 0 0 0 {name=XCP60A W=2.5 L=2.5 m=30
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 200 0 0 0 {name=XCP60A W=2.5 L=2.5 m=30}
 N 200 -30 200 -60 {lab=TOPP}
 C {lab_pin.sym} 200 -60 3 0 {name=l1 sig_type=std_logic lab=TOPP}
 N 200 30 200 60 {lab=BP60A}
 C {lab_pin.sym} 200 60 1 0 {name=l2 sig_type=std_logic lab=BP60A}
-C {./mim_unit.sym} 360 0 0 0 {name=XCP60B W=2.5 L=2.5 m=30
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 360 0 0 0 {name=XCP60B W=2.5 L=2.5 m=30}
 N 360 -30 360 -60 {lab=TOPP}
 C {lab_pin.sym} 360 -60 3 0 {name=l3 sig_type=std_logic lab=TOPP}
 N 360 30 360 60 {lab=BP60B}
 C {lab_pin.sym} 360 60 1 0 {name=l4 sig_type=std_logic lab=BP60B}
-C {./mim_unit.sym} 520 0 0 0 {name=XCP32A W=2.5 L=2.5 m=16
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 520 0 0 0 {name=XCP32A W=2.5 L=2.5 m=16}
 N 520 -30 520 -60 {lab=TOPP}
 C {lab_pin.sym} 520 -60 3 0 {name=l5 sig_type=std_logic lab=TOPP}
 N 520 30 520 60 {lab=BP32A}
 C {lab_pin.sym} 520 60 1 0 {name=l6 sig_type=std_logic lab=BP32A}
-C {./mim_unit.sym} 680 0 0 0 {name=XCP32B W=2.5 L=2.5 m=16
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 680 0 0 0 {name=XCP32B W=2.5 L=2.5 m=16}
 N 680 -30 680 -60 {lab=TOPP}
 C {lab_pin.sym} 680 -60 3 0 {name=l7 sig_type=std_logic lab=TOPP}
 N 680 30 680 60 {lab=BP32B}
 C {lab_pin.sym} 680 60 1 0 {name=l8 sig_type=std_logic lab=BP32B}
-C {./mim_unit.sym} 840 0 0 0 {name=XCP16 W=2.5 L=2.5 m=16
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 840 0 0 0 {name=XCP16 W=2.5 L=2.5 m=16}
 N 840 -30 840 -60 {lab=TOPP}
 C {lab_pin.sym} 840 -60 3 0 {name=l9 sig_type=std_logic lab=TOPP}
 N 840 30 840 60 {lab=BP16}
 C {lab_pin.sym} 840 60 1 0 {name=l10 sig_type=std_logic lab=BP16}
-C {./mim_unit.sym} 1000 0 0 0 {name=XCP8 W=2.5 L=2.5 m=8
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1000 0 0 0 {name=XCP8 W=2.5 L=2.5 m=8}
 N 1000 -30 1000 -60 {lab=TOPP}
 C {lab_pin.sym} 1000 -60 3 0 {name=l11 sig_type=std_logic lab=TOPP}
 N 1000 30 1000 60 {lab=BP8}
 C {lab_pin.sym} 1000 60 1 0 {name=l12 sig_type=std_logic lab=BP8}
-C {./mim_unit.sym} 1160 0 0 0 {name=XCP5 W=2.5 L=2.5 m=5
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1160 0 0 0 {name=XCP5 W=2.5 L=2.5 m=5}
 N 1160 -30 1160 -60 {lab=TOPP}
 C {lab_pin.sym} 1160 -60 3 0 {name=l13 sig_type=std_logic lab=TOPP}
 N 1160 30 1160 60 {lab=BP5}
 C {lab_pin.sym} 1160 60 1 0 {name=l14 sig_type=std_logic lab=BP5}
-C {./mim_unit.sym} 1320 0 0 0 {name=XCP3 W=2.5 L=2.5 m=3
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1320 0 0 0 {name=XCP3 W=2.5 L=2.5 m=3}
 N 1320 -30 1320 -60 {lab=TOPP}
 C {lab_pin.sym} 1320 -60 3 0 {name=l15 sig_type=std_logic lab=TOPP}
 N 1320 30 1320 60 {lab=BP3}
 C {lab_pin.sym} 1320 60 1 0 {name=l16 sig_type=std_logic lab=BP3}
-C {./mim_unit.sym} 1480 0 0 0 {name=XCP2 W=2.5 L=2.5 m=2
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1480 0 0 0 {name=XCP2 W=2.5 L=2.5 m=2}
 N 1480 -30 1480 -60 {lab=TOPP}
 C {lab_pin.sym} 1480 -60 3 0 {name=l17 sig_type=std_logic lab=TOPP}
 N 1480 30 1480 60 {lab=BP2}
 C {lab_pin.sym} 1480 60 1 0 {name=l18 sig_type=std_logic lab=BP2}
-C {./mim_unit.sym} 1640 0 0 0 {name=XCP1 W=2.5 L=2.5 m=1
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1640 0 0 0 {name=XCP1 W=2.5 L=2.5 m=1}
 N 1640 -30 1640 -60 {lab=TOPP}
 C {lab_pin.sym} 1640 -60 3 0 {name=l19 sig_type=std_logic lab=TOPP}
 N 1640 30 1640 60 {lab=BP1}
 C {lab_pin.sym} 1640 60 1 0 {name=l20 sig_type=std_logic lab=BP1}
-C {./mim_unit.sym} 1800 0 0 0 {name=XCPD W=2.5 L=2.5 m=1
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1800 0 0 0 {name=XCPD W=2.5 L=2.5 m=1}
 N 1800 -30 1800 -60 {lab=TOPP}
 C {lab_pin.sym} 1800 -60 3 0 {name=l21 sig_type=std_logic lab=TOPP}
 N 1800 30 1800 60 {lab=AVSS}
 C {lab_pin.sym} 1800 60 1 0 {name=l22 sig_type=std_logic lab=AVSS}
-C {./mim_unit.sym} 200 200 0 0 {name=XCN60A W=2.5 L=2.5 m=30
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 200 200 0 0 {name=XCN60A W=2.5 L=2.5 m=30}
 N 200 170 200 140 {lab=TOPN}
 C {lab_pin.sym} 200 140 3 0 {name=l23 sig_type=std_logic lab=TOPN}
 N 200 230 200 260 {lab=BN60A}
 C {lab_pin.sym} 200 260 1 0 {name=l24 sig_type=std_logic lab=BN60A}
-C {./mim_unit.sym} 360 200 0 0 {name=XCN60B W=2.5 L=2.5 m=30
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 360 200 0 0 {name=XCN60B W=2.5 L=2.5 m=30}
 N 360 170 360 140 {lab=TOPN}
 C {lab_pin.sym} 360 140 3 0 {name=l25 sig_type=std_logic lab=TOPN}
 N 360 230 360 260 {lab=BN60B}
 C {lab_pin.sym} 360 260 1 0 {name=l26 sig_type=std_logic lab=BN60B}
-C {./mim_unit.sym} 520 200 0 0 {name=XCN32A W=2.5 L=2.5 m=16
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 520 200 0 0 {name=XCN32A W=2.5 L=2.5 m=16}
 N 520 170 520 140 {lab=TOPN}
 C {lab_pin.sym} 520 140 3 0 {name=l27 sig_type=std_logic lab=TOPN}
 N 520 230 520 260 {lab=BN32A}
 C {lab_pin.sym} 520 260 1 0 {name=l28 sig_type=std_logic lab=BN32A}
-C {./mim_unit.sym} 680 200 0 0 {name=XCN32B W=2.5 L=2.5 m=16
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 680 200 0 0 {name=XCN32B W=2.5 L=2.5 m=16}
 N 680 170 680 140 {lab=TOPN}
 C {lab_pin.sym} 680 140 3 0 {name=l29 sig_type=std_logic lab=TOPN}
 N 680 230 680 260 {lab=BN32B}
 C {lab_pin.sym} 680 260 1 0 {name=l30 sig_type=std_logic lab=BN32B}
-C {./mim_unit.sym} 840 200 0 0 {name=XCN16 W=2.5 L=2.5 m=16
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 840 200 0 0 {name=XCN16 W=2.5 L=2.5 m=16}
 N 840 170 840 140 {lab=TOPN}
 C {lab_pin.sym} 840 140 3 0 {name=l31 sig_type=std_logic lab=TOPN}
 N 840 230 840 260 {lab=BN16}
 C {lab_pin.sym} 840 260 1 0 {name=l32 sig_type=std_logic lab=BN16}
-C {./mim_unit.sym} 1000 200 0 0 {name=XCN8 W=2.5 L=2.5 m=8
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1000 200 0 0 {name=XCN8 W=2.5 L=2.5 m=8}
 N 1000 170 1000 140 {lab=TOPN}
 C {lab_pin.sym} 1000 140 3 0 {name=l33 sig_type=std_logic lab=TOPN}
 N 1000 230 1000 260 {lab=BN8}
 C {lab_pin.sym} 1000 260 1 0 {name=l34 sig_type=std_logic lab=BN8}
-C {./mim_unit.sym} 1160 200 0 0 {name=XCN5 W=2.5 L=2.5 m=5
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1160 200 0 0 {name=XCN5 W=2.5 L=2.5 m=5}
 N 1160 170 1160 140 {lab=TOPN}
 C {lab_pin.sym} 1160 140 3 0 {name=l35 sig_type=std_logic lab=TOPN}
 N 1160 230 1160 260 {lab=BN5}
 C {lab_pin.sym} 1160 260 1 0 {name=l36 sig_type=std_logic lab=BN5}
-C {./mim_unit.sym} 1320 200 0 0 {name=XCN3 W=2.5 L=2.5 m=3
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1320 200 0 0 {name=XCN3 W=2.5 L=2.5 m=3}
 N 1320 170 1320 140 {lab=TOPN}
 C {lab_pin.sym} 1320 140 3 0 {name=l37 sig_type=std_logic lab=TOPN}
 N 1320 230 1320 260 {lab=BN3}
 C {lab_pin.sym} 1320 260 1 0 {name=l38 sig_type=std_logic lab=BN3}
-C {./mim_unit.sym} 1480 200 0 0 {name=XCN2 W=2.5 L=2.5 m=2
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1480 200 0 0 {name=XCN2 W=2.5 L=2.5 m=2}
 N 1480 170 1480 140 {lab=TOPN}
 C {lab_pin.sym} 1480 140 3 0 {name=l39 sig_type=std_logic lab=TOPN}
 N 1480 230 1480 260 {lab=BN2}
 C {lab_pin.sym} 1480 260 1 0 {name=l40 sig_type=std_logic lab=BN2}
-C {./mim_unit.sym} 1640 200 0 0 {name=XCN1 W=2.5 L=2.5 m=1
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1640 200 0 0 {name=XCN1 W=2.5 L=2.5 m=1}
 N 1640 170 1640 140 {lab=TOPN}
 C {lab_pin.sym} 1640 140 3 0 {name=l41 sig_type=std_logic lab=TOPN}
 N 1640 230 1640 260 {lab=BN1}
 C {lab_pin.sym} 1640 260 1 0 {name=l42 sig_type=std_logic lab=BN1}
-C {./mim_unit.sym} 1800 200 0 0 {name=XCND W=2.5 L=2.5 m=1
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1800 200 0 0 {name=XCND W=2.5 L=2.5 m=1}
 N 1800 170 1800 140 {lab=TOPN}
 C {lab_pin.sym} 1800 140 3 0 {name=l43 sig_type=std_logic lab=TOPN}
 N 1800 230 1800 260 {lab=AVSS}
 C {lab_pin.sym} 1800 260 1 0 {name=l44 sig_type=std_logic lab=AVSS}
-C {./mim_unit.sym} 1960 0 0 0 {name=XCRING W=2.5 L=2.5 m=84
-format="@name @pinlist @symname W=@W L=@L m=@m"}
+C {./mim_unit.sym} 1960 0 0 0 {name=XCRING W=2.5 L=2.5 m=84}
 N 1960 -30 1960 -60 {lab=AVSS}
 C {lab_pin.sym} 1960 -60 3 0 {name=l45 sig_type=std_logic lab=AVSS}
 N 1960 30 1960 60 {lab=AVSS}
