@@ -8,9 +8,13 @@ the project's own parameterised primitives on SKY130 and later on SG13G2.
 
 Release 1 is the primitive library: the MIM capacitor tile, the guard ring, the
 common-centroid matched pair, the cascode current mirror and the bottom-plate
-switch, each at three sizes and signed off on SKY130. The slice of Release 2 and
-the SG13G2 releases follow, and `signoff/pending` lists every part of the plan
-that is not built yet. The primitives' datasheet is `doc/datasheet_sky130.rst`.
+switch, signed off on SKY130. Release 2 builds the slice. Its first part is the
+capacitor DAC `sar_cdac` with its bootstrapped samplers, the SAR state machine
+`rtl/sar_logic.v` and the behavioural loop that gives DNL, INL and SNDR from the
+DAC's extracted weights. The comparator, the reference buffer, the drivers and
+the slice layout follow, and `signoff/pending` lists every part of the plan that
+is not built yet. The datasheets are `doc/datasheet_sky130.rst` (primitives) and
+`doc/datasheet_sky130_slice.rst` (slice).
 
 ## 1. Commands
 
@@ -32,7 +36,7 @@ datasheet's compliance plot.
 ## 2. Sign-off
 
 The project needs the `signoff` command that this machine provides, with
-ngspice, Magic, Netgen, KLayout and xschem, and the SKY130 kit under
+ngspice, Magic, Netgen, KLayout, xschem and Icarus Verilog, and the SKY130 kit under
 `$PDK_ROOT`. `signoff run signoff/NAME.toml` judges one configuration, and only
 a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending` with its reason.
@@ -43,14 +47,15 @@ configuration, copied from the project's shared lock.
 | configuration | cells | state |
 |---|---|---|
 | `sky130_primitives` | MIM tiles, guard rings, matched pairs, cascode mirrors, bottom-plate switches | signed off |
-| `sky130_slice` | slice blocks | not started |
+| `sky130_slice` | `sar_cdac`; the other slice cells are pending | open (see `signoff/pending`) |
 | `sg13g2_primitives`, `sg13g2_slice` | SG13G2 | not started |
 
 ## 3. Layout
 
 | folder | contents |
 |---|---|
-| `raptil/` | kit tables, primitive generators, bench decks and measurements |
+| `raptil/` | kit tables, primitive generators, block assembly, bench decks and measurements |
+| `rtl/` | the SAR state machine, for Icarus and ngspice's `d_cosim` |
 | `sizes/` | one TOML size table per primitive and kit |
 | `xschem/` | schematic cells by kit |
 | `signoff/` | configurations, locked limits, `pending` |
