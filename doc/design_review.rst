@@ -5,9 +5,10 @@ RAPTIL slice design review findings
 The RAPTIL slice converts with a differential 8-bit capacitor DAC of 128 units a
 side, a StrongARM comparator and a two-stage reference buffer, and its unit size,
 parasitic budget, compensation, clocking and bench set were shaped by the
-findings below. The tables keep the findings of the first review of the plan and
-of a second review, each with its failing case, severity, the fix (or the reason
-there is none) and the test or run that covers it. The status column names the
+findings below. The tables keep the findings of the first review of the plan, of
+a second review and of a third round on the Release 2 work, each with its failing
+case, severity, the fix (or the reason there is none) and the test or run that
+covers it. The status column names the
 project part that brings the covering test.
 
 1. First review of the plan
@@ -33,7 +34,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - Top-plate sampling scales every DAC step by a = Cs/(Cs + Cp) while the input keeps its size. The planned 0.72 pF side with 60 to 130 fF of comparator input and about 1 fF of shield a unit gave a of 0.75 to 0.87, so a -0.5 dBFS tone of 2.0 Vpp (which needs a of at least 0.944) clipped to an SNDR of 23 to 35 dB.
      - The locked file defines full scale as 2 a (VREFP - VREFN). Cp is held to 6.5% of Cs (a at least 0.94), the unit grows to 2.5 um, shields stay on the trunk and at crossings, the weights are taken on ``sar_slice`` with the comparator input present, the tone is -0.5 dBFS of that span, and INL is taken against the endpoint line.
      - ``linearity`` prints a at every corner, ``sar_loop`` uses weights in volts, ``major_carry`` converts codes 1, 223 to 225 and 254 and ramps to codes 0 and 255, and a unit test checks a on a netlist with known Cs and Cp.
-     - Comes with Release 2. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
+     - Release 2 part 1 on ``sar_cdac``: ``linearity`` prints a (stretch row ``array_gain``) at every corner and sample with the comparator's 60 fF budget in the bench, ``sar_loop`` converts with weights in volts, and ``tests/test_cdac_weights.py`` reads a back from a stand-in netlist with known Cs and Cp. ``major_carry`` comes with ``sar_slice``. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
    * - DR2
      - Plain Miller compensation cannot reach 40 dB PSRR at 1 MHz
      - high
@@ -47,7 +48,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - With the reference library's 2.8% / sqrt(area in um2) a 1.5 um unit has a sigma of 1.9%, and the planned array fails the 40-sample DNL row with a probability of 64 to 98%. Sign-off simulates the combined library (0.47% / sqrt(area), ``sw_mm_cmim`` = 4.7e-3), where this case does not arise.
      - The design must not depend on which model set is right, so the unit grows to 2.5 um (0.18% in the combined model, 1.1% in the older one) and holds the DNL row under either. The linearity report gives the worst DNL of 40 draws at the older coefficient as a sensitivity figure.
      - ``linearity`` at three corners with 40 samples each, and the MIM tile's stretch row ``unit_mismatch`` compared with the hand value 0.47% / sqrt(area in um2) of the combined library.
-     - The unit mismatch row comes with ``mim_tile`` in Release 1 part 1. The DNL part comes with Release 2.
+     - ``linearity`` runs 40 samples at each of the three corners on ``sar_cdac`` (Release 2 part 1), and its stretch row ``dnl_older_mim_model`` gives the DNL of one draw a sample at 2.8 % / sqrt(area). The unit mismatch row comes with ``mim_tile`` in Release 1 part 1.
    * - DR4
      - CI time over budget on 2 cores
      - high
@@ -61,7 +62,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - At the start of tracking up to 81 units a side return to VREFP (0.46 pC at 5.6 fF units), and a conversion draws another 0.13 to 0.30 pC. On the planned 30 pF this is a droop of 4 to 15 mV against a 2 mV target, and with larger units a static model gave DNL 0.63 and INL 1.29 LSB, which the static weights of ``linearity`` and ``sar_loop`` cannot show.
      - The decoupling is at least 100 pF and is sized with a VREFP node in the behavioural loop (decoupling, charge per switching event, the buffer's measured recovery) so that the reference adds at most 0.3 LSB of INL.
      - ``major_carry`` at tt with VREFP printed at each comparison and codes ordered to alternate far codes, compared code by code with the behavioural loop.
-     - Comes with Release 2.
+     - The behavioural loop carries the VREFP node (Release 2 part 1), and ``sar_loop`` converts with 100 pF, the extracted charge of every switching event and a 16 ns recovery that stays a parameter until the buffer is measured. ``major_carry`` comes with ``sar_slice`` and is listed in ``signoff/pending``.
    * - DR6
      - Bridge defaults and the half-cycle budget make decisions late
      - medium
@@ -75,7 +76,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - An ideal 8-bit quantizer reads 49.49 dB at -0.5 dBFS with 4096 points and 1901 cycles, so a check of 49.9 dB within 0.3 dB fails a correct FFT. No case covered clipping, which is how DR1 shows itself.
      - The check expects 49.4 dB within 0.3 dB at -0.5 dBFS, and a +0.5 dBFS case must read below 44 dB.
      - Unit tests of the behavioural loop and FFT with an ideal quantizer at -0.5 dBFS and +0.5 dBFS.
-     - Comes with Release 2.
+     - Release 2 part 1: ``tests/test_sar_fft.py`` reads 49.49 dB for the ideal quantizer at -0.5 dBFS and 32.5 dB at +0.5 dBFS.
    * - DR8
      - No valid bias for the comparator noise analysis
      - medium
@@ -93,13 +94,13 @@ benches to SG13G2.
 2. Second review
 ================
 
-The second review found the two cases below. The parts that they concern are not
-built yet. S1 was checked with a short behavioural calculation of the plan's
-weights and code formula, in which step 1 reaches the second comparison 6 LSB
-short and settles fully afterwards. Codes 72, 73, 182 and 183 then convert
-wrong (182 becomes 184), and none of the 13 listed codes does, so the case
-holds. The calculation was run outside the repository and is not kept. S2 needs
-the buffer's transistor-level loop and has not been simulated.
+The second review found the two cases below. S1 was first checked with a short
+behavioural calculation of the plan's weights and code formula, in which step 1
+reaches the second comparison 6 LSB short and settles fully afterwards. Codes 72,
+73, 182 and 183 then convert wrong (182 becomes 184), and none of the 13 listed
+codes does, so the case holds. The behavioural loop of Release 2 part 1 repeats
+that case in ``tests/test_sar_linearity.py``. S2 needs the buffer's
+transistor-level loop and has not been simulated.
 
 .. list-table:: Findings of the second review
    :header-rows: 1
@@ -118,7 +119,7 @@ the buffer's transistor-level loop and has not been simulated.
      - With step weights 60, 32, 16, 8, 5, 3, 2 and 1 after the sign decision, the second decision switches at codes 67/68 and 187/188, not at 63/64 and 191/192. If step 1 settles 6 LSB short at slow_hot, code 182 (54.5 LSB above mid-scale) shows +0.5 LSB instead of -5.5 LSB at the second comparison, the later steps take back only 35 LSB and 184 comes out, while every listed code still converts correctly and neither ``linearity`` nor ``sar_loop`` models switch settling.
      - The bench derives its test codes from the weights. For each early decision threshold it converts the two adjoining codes and the codes just beyond that step's redundancy on both sides. For the 187/188 threshold, whose step has a redundancy of 4 units, these are 187, 188, 183 and 192.
      - ``major_carry`` with the derived code list at three corners, slow_hot included.
-     - Not built yet, and listed in ``signoff/pending`` as ``raptil:major_carry_codes``.
+     - Release 2 part 1: ``major_carry_codes`` in ``raptil/analysis/sar_linearity.py`` derives the list from the weights of ``rtl/sar_logic.v``, and ``tests/test_sar_linearity.py`` checks it against the codes above and converts 182 into 184 with a 6 LSB step-1 shortfall. The transistor-level bench comes with ``sar_slice``.
    * - S2
      - Phase margin read at the first unity-gain crossing only
      - high
@@ -126,3 +127,57 @@ the buffer's transistor-level loop and has not been simulated.
      - ``buffer_loop`` reports the smallest phase margin over all unity-gain crossings and fails below 10 dB of gain margin. A load-step transient on VREFP confirms the damping.
      - ``buffer_loop`` at three corners with every crossing listed, and the VREFP load-step transient.
      - Not built yet, and listed in ``signoff/pending`` as ``raptil:buffer_loop_crossings``.
+
+3. Third round: the Release 2 work
+==================================
+
+A third round read the plan and the three Release 2 work orders before they were
+started, looking for faults between the parts. Its five findings are listed
+below.
+
+.. list-table:: Findings of the third round
+   :header-rows: 1
+   :widths: 5 14 7 26 24 16 12
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - A 1 LSB ``major_carry`` limit lets a missing code through
+     - high
+     - With step 1 s LSB short at the second comparison, inputs between 60 - s and 56.5 LSB above mid-scale land on code 184. Code 183 reads one code off for s above 4.5 and meets the 1 LSB limit, while codes 182 and 181 move by two and were not in the list.
+     - The list also holds the second code beyond each redundancy (62, 73, 182 and 193 for the second decision), so a shortfall above 5.5 LSB reads two codes off. The settling error of each step at each corner feeds ``linearity``, so a smaller shortfall shows as a DNL of -1.
+     - A 6 LSB step-1 shortfall in the behavioural loop that must push the code error over the list beyond 1 LSB, and ``major_carry`` at three corners.
+     - The behavioural case is in ``tests/test_sar_linearity.py`` (Release 2 part 1). The per-step settling error needs the timing run of ``raptil:half_cycle_timing``, so ``linearity`` takes no shortfall until then.
+   * - R2
+     - The MSB-unit fault depended on how the split halves were modelled
+     - high
+     - With one unit gone from one 30-unit half, step 1 weighs 59 units one way and 60 the other. A loop with one weight a step read a DNL of exactly 0.500 with nominal weights and caught the fault only through mismatch noise in 26 of 40 draws.
+     - ``linearity`` measures every switched bottom-plate net on both sides, the loop builds each step from the nets that switch for its decision, and the fault names the P side's VREFP half.
+     - One unit missing from that half must read a DNL near -1 LSB at mid-scale, and the fault ``msb_unit_removed`` must fail the ``dnl`` row.
+     - Release 2 part 1: ``tests/test_sar_linearity.py`` and ``tests/test_slice_benches.py`` read -1.00 LSB at code 128, and ``msb_unit_removed`` is a fault of ``signoff/sky130_slice.toml``.
+   * - R3
+     - The bootstrapped sampler is overstressed every sample
+     - high
+     - At fast_cold a boost of about 0.9 AVDD puts the gate at Vin + 1.8 V. When tracking starts the top plate still holds the previous sample, up to 0.93 V away on a side with a 1901/4096 tone, so the gate-drain voltage reaches about 2.7 V for part of every tracking phase.
+     - ``sampler`` prints the largest gate-source, gate-drain and drain-source voltage of every device in the sampling path, and a row of the project's configuration holds them below the corner's AVDD. The switch turns on with its gate at AVDD and boosts once the top plate has followed.
+     - ``sampler`` on ``sar_cdac`` at three corners with the binding row ``sampler_stress``.
+     - R3_STATUS
+   * - R4
+     - The decision time was taken at the wrong common mode
+     - medium
+     - The unsplit groups always switch on one side, so the comparator's common mode at comparisons 6 to 8, which have no redundancy left, is 117 to 128 mV below VCM. At slow_hot the input pair's overdrive falls from about 0.3 V to 0.2 V there, and integration slows by a third to a half.
+     - ``decision_ns`` is timed at VCM - 130 mV to the SR latch's output and held against 1.2 ns at every corner by a row of the project's configuration.
+     - ``comparator_offset`` at three corners.
+     - Comes with Release 2 part 2.
+   * - R5
+     - The buffer's loop could not be probed after extraction
+     - high
+     - A follower closed inside the cell makes the inverting input and VREFP one net after extraction, and a bench reaches only the cell's pins, so neither the loop-gain probe nor the broken-loop check can be inserted.
+     - The inverting input is its own pin (VFB), ``sar_slice`` closes the follower, and the benches place the probe between VREFP and VFB with the decoupling and the CDAC load on VREFP.
+     - ``buffer_loop`` at three corners.
+     - Comes with Release 2 part 3.
