@@ -83,24 +83,37 @@ def test_missing_key_fails(tmp_path):
         load_sizes("sky130", "sampler", path)
 
 
-def test_switch_drain_track_is_nearest_its_row():
-    (group,) = [devices for key, devices in sampler.rows(SIZES[0]) if "switch" in [d.name for d in devices]]
-    below, above = sampler.row_nets(group, SIZES[0])
-    assert below[0] == "OUT"
-    assert set(above) == {"BOOST_B", "BOOST", "N", "G"}
-
-
-def test_rows_group_by_kind_width_and_length():
+def test_switch_has_a_row_of_its_own_with_its_drain_track_nearest():
     groups = sampler.rows(SIZES[0])
-    assert [key for key, _ in groups] == [("nfet", 2.0, 0.15), ("nfet", 0.42, 0.5), ("nfet", 0.42, 0.3),
-                                          ("pfet", 2.0, 0.15), ("pfet", 0.42, 0.15)]
-    assert [device.name for device in groups[0][1]] == ["bottom_reset", "bottom_pass_n", "gate_reset", "switch"]
+    key, devices = groups[0]
+    assert [device.name for device in devices] == ["switch"]
+    below, above = sampler.row_nets(devices, SIZES[0])
+    assert below == ["OUT", "IN"]
+    assert above == ["G"]
+
+
+def test_rows_group_by_kind_body_width_and_length():
+    groups = sampler.rows(SIZES[0])
+    assert [key[-4:] for key, _ in groups] == [
+        ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 0.42, 0.5),
+        ("nfet", "AVSS", 0.42, 0.3), ("nfet", "AVSS", 0.42, 0.15), ("pfet", "CT", 2.0, 0.15),
+        ("pfet", "CT", 0.42, 0.15), ("pfet", "AVDD", 2.0, 0.15), ("pfet", "AVDD", 0.42, 0.15)]
+    assert [device.name for device in groups[1][1]] == ["bottom_reset", "bottom_pass_n", "gate_reset"]
+
+
+def test_wells_put_the_boosted_pfets_apart_from_the_logic():
+    found = {body: [device.name for _, devices in groups for device in devices]
+             for body, groups in sampler.wells(SIZES[0])}
+    assert list(found) == ["CT", "AVDD"]
+    assert found["AVDD"] == ["track_p", "boost_p", "pass_p", "pass_b_p"]
+    assert all(device.body == "AVSS" for device in sampler.DEVICES if device.kind == "nfet")
 
 
 @pytest.mark.parametrize("name, contacts", [
     ("switch", ("IN", "OUT", "IN", "OUT", "IN", "OUT", "IN")),
     ("gate_reset", ("CB", "G", "CB")),
-    ("node_drive", ("TRACK_B", "N")),
+    ("node_drive", ("TB", "N")),
+    ("track_n", ("AVSS", "TB", "AVSS")),
 ])
 def test_islands_put_drains_between_sources(name, contacts):
     (device,) = [device for device in sampler.DEVICES if device.name == name]
@@ -141,7 +154,7 @@ def test_ports_are_apart_and_plates_reach_their_nets(sky130):
         by_top.setdefault(net_of("met4", centre), []).append(net_of("met3", centre))
     assert by_top.get(ports["AVSS"]) is not None
     assert by_top.get(ports["AVSS"])[0] not in ports.values()
-    assert any(bottom == ports["TRACK_B"] for bottoms in by_top.values() for bottom in bottoms)
+    assert sum(bottom == ports["AVSS"] for bottoms in by_top.values() for bottom in bottoms) == 3
     assert any(bottom == ports["IN"] for bottoms in by_top.values() for bottom in bottoms)
 
 
@@ -151,13 +164,23 @@ def test_rings_close_around_the_devices(sky130):
     p_tap = tap & region(layout, cell, sky130, "psdm")
     n_tap = tap & region(layout, cell, sky130, "nsdm")
     assert [polygon.holes() for polygon in p_tap.each()] == [1]
-    assert [polygon.holes() for polygon in n_tap.each()] == [1]
+    assert [polygon.holes() for polygon in n_tap.each()] == [1, 1]
     (ring,) = p_tap.each()
     inside = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
     assert (region(layout, cell, sky130, "diff") - inside).is_empty()
     well = region(layout, cell, sky130, "nwell")
     p_diff = region(layout, cell, sky130, "diff") & region(layout, cell, sky130, "psdm")
-    assert well.count() == 1 and (p_diff - well).is_empty()
+    assert well.count() == 2 and (p_diff - well).is_empty()
+
+
+def test_out_drops_from_the_switch_to_the_bottom_edge(sky130):
+    layout, cell = draw(sky130, SIZES[0])
+    out = labels(layout, cell, sky130, "met3")["OUT"]
+    ring = region(layout, cell, sky130, "tap") & region(layout, cell, sky130, "psdm")
+    assert ring.bbox().left < out.x < ring.bbox().right
+    metal = region(layout, cell, sky130, "met3")
+    (drop,) = [polygon for polygon in metal.each() if polygon.bbox().contains(kdb.Point(out.x, out.y))]
+    assert drop.bbox().height() < 3000
 
 
 def test_switch_row_holds_the_switch_fingers(sky130):
@@ -175,9 +198,9 @@ def test_switch_row_holds_the_switch_fingers(sky130):
 
 def test_size_netlist(sky130):
     header, device, end = sampler.size_netlist(sky130, SIZES[0]).splitlines()
-    assert header == ".subckt sampler_2p0 IN OUT BOOST BOOST_B TRACK_B AVDD AVSS"
-    assert device.startswith("X0 IN OUT BOOST BOOST_B TRACK_B AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 NS=6 ")
-    assert device.endswith("SB=13 SD=12 SN=4 SK=6 SI=3")
+    assert header == ".subckt sampler_2p0 IN OUT TRACK BOOST AVDD AVSS"
+    assert device.startswith("X0 IN OUT TRACK BOOST AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 NS=6 ")
+    assert device.endswith("SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5")
     assert end == ".ends"
 
 
@@ -193,5 +216,5 @@ def test_xschem_cell_matches_the_device_table(sky130, tmp_path):
             found.add((match[5] + "fet", *match.group(1, 2, 3, 4)))
     expected = {(device.kind, device.drain, device.gate, device.source, device.body) for device in sampler.DEVICES}
     assert found == expected
-    capacitors = set(re.findall(r"^XC\d+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1", text, re.MULTILINE))
-    assert capacitors == {(top, bottom) for _, top, bottom, _ in sampler.CAPACITORS}
+    capacitors = re.findall(r"^XC\d+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1", text, re.MULTILINE)
+    assert sorted(capacitors) == sorted((top, bottom) for _, top, bottom, _, _ in sampler.CAPACITORS)

@@ -10,7 +10,7 @@ import pytest
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.benches import sampler as bench
-from raptil.primitives.sampler import DEVICES
+from raptil.primitives.sampler import DEVICES, INNER_NETS
 from raptil.sizes import load_sizes
 
 SIZES = load_sizes("sky130", "sampler")
@@ -63,8 +63,8 @@ def test_deck_of_the_project_size(sky130):
     assert lines[0].startswith("sampler bench")
     assert "set num_threads=1" in lines
     assert "VAVDD avdd 0 dc {vdd}" in lines
-    assert "XP in_p out_p boost boost_b track_b avdd 0 sampler_2p0" in lines
-    assert "XN in_n out_n boost boost_b track_b avdd 0 sampler_2p0" in lines
+    assert "XP in_p out_p track boost avdd 0 sampler_2p0" in lines
+    assert "XN in_n out_n track boost avdd 0 sampler_2p0" in lines
     assert "XLP out_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=128" in lines
     assert ".ic v(out_p)=0.43" in lines and ".ic v(out_n)=1.37" in lines
     assert any(line.startswith("let vgs = vecmax(abs(v(xp.x0.g) - v(in_p)))") for line in lines)
@@ -77,13 +77,22 @@ def test_deck_takes_another_device_under_test(sky130):
     probes = {}
     for side in bench.SIDES:
         probes[side] = {**nets, "IN": f"in_{side}", "OUT": f"xdut.top_{side}",
-                        **{net: f"xdut.xs{side}.x0.{net.lower()}" for net in ("G", "CT", "CB", "N")}}
-    dut = bench.Harness(["XDUT in_p in_n boost boost_b track_b avdd 0 sar_cdac"], probes)
+                        **{net: f"xdut.xs{side}.x0.{net.lower()}" for net in INNER_NETS}}
+    dut = bench.Harness(["XDUT in_p in_n track boost avdd 0 sar_cdac"], probes)
     text = bench.deck(sky130, [], dut)
-    assert "XDUT in_p in_n boost boost_b track_b avdd 0 sar_cdac" in text
+    assert "XDUT in_p in_n track boost avdd 0 sar_cdac" in text
     assert "let held = v(xdut.top_p) - v(xdut.top_n)" in text
     assert "v(xdut.xsn.x0.ct)" in text
     assert "voff" not in text.lower()
+
+
+def test_controls_follow_the_logic_polarity(sky130):
+    track, boost = bench.controls()
+    assert track.startswith("VTRACK track 0 pulse({vdd} 0 1e-08 ")
+    assert boost.startswith("VBOOST boost 0 pulse(0 {vdd} 3.33333e-09 ")
+    # Both fall at the sampling edge.
+    boost_fall = bench.CLOCK + bench.EDGE + 2 * bench.CLOCK - bench.EDGE
+    assert boost_fall == pytest.approx(bench.sampling_edge(0))
 
 
 def test_deck_needs_one_size(sky130):

@@ -97,7 +97,7 @@ class Harness:
     cells: list = field(default_factory=list)
 
 
-BENCH_NETS = {"BOOST": "boost", "BOOST_B": "boost_b", "TRACK_B": "track_b", "AVDD": "avdd", "AVSS": "0"}
+BENCH_NETS = {"TRACK": "track", "BOOST": "boost", "AVDD": "avdd", "AVSS": "0"}
 
 
 def harness(cell):
@@ -143,12 +143,11 @@ def level_source(side):
 
 
 def controls():
-    """TRACK_B, BOOST and BOOST_B of a period that starts with tracking."""
-    low = 9 * CLOCK - EDGE
+    """TRACK and BOOST in the logic's polarity, for a period that starts
+    with tracking. Both fall at the sampling edge."""
     return [
-        f"VTRACKB track_b 0 pulse(0 {{vdd}} {3 * CLOCK:.6g} {EDGE:g} {EDGE:g} {low:.6g} {PERIOD:g})",
-        f"VBOOST  boost 0 pulse(0 {{vdd}} {CLOCK:.6g} {EDGE:g} {EDGE:g} {2 * CLOCK - EDGE:.6g} {PERIOD:g})",
-        f"VBOOSTB boost_b 0 pulse({{vdd}} 0 {CLOCK:.6g} {EDGE:g} {EDGE:g} {2 * CLOCK - EDGE:.6g} {PERIOD:g})",
+        f"VTRACK track 0 pulse({{vdd}} 0 {3 * CLOCK:.6g} {EDGE:g} {EDGE:g} {9 * CLOCK - EDGE:.6g} {PERIOD:g})",
+        f"VBOOST boost 0 pulse(0 {{vdd}} {CLOCK:.6g} {EDGE:g} {EDGE:g} {2 * CLOCK - EDGE:.6g} {PERIOD:g})",
     ]
 
 

@@ -10,8 +10,8 @@ from raptil.primitives.guard_ring import extent, ring_around
 from raptil.primitives.mim_tile import tile_geometry
 from raptil.sizes import SizeTableError
 
-PORTS = ("IN", "OUT", "BOOST", "BOOST_B", "TRACK_B", "AVDD", "AVSS")
-INNER_NETS = ("G", "CT", "CB", "N")
+PORTS = ("IN", "OUT", "TRACK", "BOOST", "AVDD", "AVSS")
+INNER_NETS = ("G", "CT", "CB", "N", "TB", "BB", "PASS", "PASS_B")
 
 
 # m4.5ab: metal 4 wider than 3 um keeps 0.4 um to other metal 4
@@ -32,29 +32,46 @@ class Device:
 
 
 # Every MOS of the cell. CB is the boost capacitor's bottom plate, CT its top
-# plate and the N-well of every pfet, G the switch gate and N the gate of the
-# floating inverter that drives G.
+# plate and the N-well of the pfets in the boosted domain, G the switch gate
+# and N the gate of the floating inverter that drives G. TB and BB are the
+# complements of TRACK and BOOST, and PASS and PASS_B the slowed gates of the
+# bottom plate's transmission gate.
 DEVICES = (
-    Device("top_charge",    "pfet", "AVDD", "G",       "CT",      "CT",   "finger_w", "top_charge_fingers",    "l"),
-    Device("bottom_reset",  "nfet", "CB",   "BOOST_B", "AVSS",    "AVSS", "finger_w", "bottom_reset_fingers",  "l"),
-    Device("bottom_pass_n", "nfet", "CB",   "BOOST",   "IN",      "AVSS", "finger_w", "bottom_pass_n_fingers", "l"),
-    Device("bottom_pass_p", "pfet", "CB",   "BOOST_B", "IN",      "CT",   "finger_w", "bottom_pass_p_fingers", "l"),
-    Device("gate_pass",     "pfet", "G",    "N",       "CT",      "CT",   "finger_w", "gate_pass_fingers",     "l"),
-    Device("gate_reset",    "nfet", "G",    "N",       "CB",      "AVSS", "finger_w", "gate_reset_fingers",    "l"),
-    Device("switch",        "nfet", "OUT",  "G",       "IN",      "AVSS", "finger_w", "switch_fingers",        "l"),
-    Device("node_drive",    "nfet", "N",    "BOOST_B", "TRACK_B", "AVSS", "narrow_w", "",                      "node_drive_l"),
-    Device("node_restore",  "pfet", "N",    "G",       "CT",      "CT",   "narrow_w", "",                      "l"),
-    Device("node_keep",     "nfet", "N",    "G",       "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
+    Device("switch",        "nfet", "OUT",    "G",      "IN",      "AVSS", "finger_w", "switch_fingers",        "l"),
+    Device("top_charge",    "pfet", "AVDD",   "G",      "CT",      "CT",   "finger_w", "top_charge_fingers",    "l"),
+    Device("bottom_reset",  "nfet", "CB",     "BB",     "AVSS",    "AVSS", "finger_w", "bottom_reset_fingers",  "l"),
+    Device("bottom_pass_n", "nfet", "CB",     "PASS",   "IN",      "AVSS", "finger_w", "bottom_pass_n_fingers", "l"),
+    Device("bottom_pass_p", "pfet", "CB",     "PASS_B", "IN",      "CT",   "finger_w", "bottom_pass_p_fingers", "l"),
+    Device("gate_pass",     "pfet", "G",      "N",      "CT",      "CT",   "finger_w", "gate_pass_fingers",     "l"),
+    Device("gate_reset",    "nfet", "G",      "N",      "CB",      "AVSS", "finger_w", "gate_reset_fingers",    "l"),
+    Device("node_drive",    "nfet", "N",      "BB",     "TB",      "AVSS", "narrow_w", "",                      "node_drive_l"),
+    Device("node_restore",  "pfet", "N",      "G",      "CT",      "CT",   "narrow_w", "",                      "l"),
+    Device("node_keep",     "nfet", "N",      "G",      "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
+    Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("track_p",       "pfet", "TB",     "TRACK",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
+    Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("boost_p",       "pfet", "BB",     "BOOST",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
+    Device("pass_n",        "nfet", "PASS",   "BB",     "AVSS",    "AVSS", "narrow_w", "",                      "l"),
+    Device("pass_p",        "pfet", "PASS",   "BB",     "AVDD",    "AVDD", "narrow_w", "",                      "l"),
+    Device("pass_b_n",      "nfet", "PASS_B", "PASS",   "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("pass_b_p",      "pfet", "PASS_B", "PASS",   "AVDD",    "AVDD", "narrow_w", "",                      "l"),
 )
 
-# MIM capacitors: (name, top plate, bottom plate, size key of the side).
-# The first three share one bottom plate on CB.
+# Metal-3 straps from left to right. Each switching net has a neighbour that
+# moves with it or a supply, so no edge couples a net past a rail.
+CHANNEL = ("TRACK", "BOOST", "IN", "G", "CT", "CB", "N", "TB", "AVDD", "BB", "PASS_B", "AVSS", "PASS")
+
+# MIM capacitors: (name, top plate, bottom plate, size key of the width,
+# size key of the length). Capacitors on one bottom plate share its metal 3.
 CAPACITORS = (
-    ("boost",     "CT",   "CB",      "boost_side"),
-    ("damping",   "AVSS", "CB",      "damping_side"),
-    ("node_hold", "N",    "CB",      "node_hold_side"),
-    ("node_kick", "N",    "TRACK_B", "node_kick_side"),
-    ("gate_hold", "G",    "IN",      "gate_hold_side"),
+    ("boost",       "CT",     "CB",      "boost_w",        "boost_l"),
+    ("damping",     "AVSS",   "CB",      "damping_w",      "damping_l"),
+    ("node_hold",   "N",      "CB",      "node_hold_side", "node_hold_side"),
+    ("node_kick",   "N",      "TB",      "node_kick_side", "node_kick_side"),
+    ("gate_hold",   "G",      "IN",      "gate_hold_side", "gate_hold_side"),
+    ("boost_load",  "BB",     "AVSS",    "load_side",      "load_side"),
+    ("pass_load",   "PASS",   "AVSS",    "load_side",      "load_side"),
+    ("pass_b_load", "PASS_B", "AVSS",    "load_side",      "load_side"),
 )
 
 
@@ -76,7 +93,7 @@ def check_size(kit, size):
     for key in ("l", "node_drive_l", "node_keep_l"):
         if size[key] < rule["poly_width"]:
             raise SizeTableError(f"{cell}: {key} {size[key]} um is under the {rule['poly_width']} um poly rule")
-    for _, _, _, key in CAPACITORS:
+    for key in sorted({key for entry in CAPACITORS for key in entry[3:]}):
         if size[key] < rule["capm_width"]:
             raise SizeTableError(f"{cell}: {key} {size[key]} um is under the {rule['capm_width']} um capm rule")
     return size
@@ -87,13 +104,25 @@ def device_width(device, size):
 
 
 def rows(size):
-    """Devices grouped into rows of one kind, finger width and length, nfet
-    rows first, in the order of DEVICES."""
+    """Devices grouped into rows of one kind, body, finger width and length,
+    in the order of DEVICES. The switch has a row of its own, the first, so
+    that its drain track carries nothing else."""
     grouped = {}
     for device in DEVICES:
-        key = (device.kind, size[device.width], size[device.length])
+        key = (device.kind, device.body, size[device.width], size[device.length])
+        if device.name == "switch":
+            key = ("switch",) + key
         grouped.setdefault(key, []).append(device)
-    return sorted(grouped.items(), key=lambda item: item[0][0] != "nfet")
+    return sorted(grouped.items(), key=lambda item: (item[0][0] != "switch", item[1][0].kind != "nfet"))
+
+
+def wells(size):
+    """pfet rows by the net of their N-well, the boosted well first."""
+    found = {}
+    for key, devices in rows(size):
+        if devices[0].kind == "pfet":
+            found.setdefault(devices[0].body, []).append((key, devices))
+    return sorted(found.items(), key=lambda item: item[0] != "CT")
 
 
 def island(device, size):
@@ -132,7 +161,8 @@ def draw_stack(drawing, kit, groups, size, y):
     pitch = track_pitch(kit, width)
     tracks = {}
     top = None
-    for (kind, w, l), devices in groups:
+    for _, devices in groups:
+        kind, w, l = devices[0].kind, size[devices[0].width], size[devices[0].length]
         below, above = row_nets(devices, size)
         row_y = y if top is None else snap_up(
             top + pitch + rule["met1_spacing"] + lower_track_depth(kit, len(below), width) + w / 2, 2 * kit.GRID)
@@ -196,19 +226,34 @@ def via3_at(drawing, kit, x, y):
 # Capacitors
 # ------------------------------------------------------------------------------
 
-def draw_plate(drawing, kit, x, y, side):
-    """One capm of the given side with its top plate on metal 4, the box's
-    lower left corner at (x, y)."""
+def draw_plate(drawing, kit, x, y, width, length):
+    """One capm with its top plate on metal 4, the box's lower left corner at
+    (x, y)."""
     rule = kit.RULES
-    drawing.box("capm", x, y, x + side, y + side)
-    drawing.cut_array("via3", x, y, x + side, y + side, rule["via3_size"], rule["via3_spacing"],
+    drawing.box("capm", x, y, x + width, y + length)
+    drawing.cut_array("via3", x, y, x + width, y + length, rule["via3_size"], rule["via3_spacing"],
                       rule["capm_enclosure_via3"])
-    drawing.box("met4", x, y, x + side, y + side)
+    drawing.box("met4", x, y, x + width, y + length)
 
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
+
+def draw_well(layout, kit, name, groups, size):
+    """pfet rows in their own N-well with an N+ ring on the well's net."""
+    rule = kit.RULES
+    width = size["track_width"]
+    body = groups[0][1][0].body
+    drawing = Drawing(layout, kit, name)
+    tracks = draw_stack(drawing, kit, groups, size, 0)
+    ring = ring_around(drawing, kit, "n", size["ring_width"])
+    well = rule["nwell_enclosure_ntap"]
+    drawing.box("nwell", ring[0] - well, ring[1] - well, ring[2] + well, ring[3] + well)
+    body_track = max(tracks[body], key=lambda track: track[0])
+    land_on_ring(drawing, kit, body_track, ring, size["ring_width"], width)
+    return drawing, tracks
+
 
 def draw(layout, kit, size):
     check_size(kit, size)
@@ -217,53 +262,57 @@ def draw(layout, kit, size):
     cell = size["cell"]
     width = size["track_width"]
     ring_width = size["ring_width"]
-    groups = rows(size)
-    nfet_groups = [group for group in groups if group[0][0] == "nfet"]
-    pfet_groups = [group for group in groups if group[0][0] == "pfet"]
+    nfet_groups = [group for group in rows(size) if group[1][0].kind == "nfet"]
 
-    # pfet rows in their N-well, with the N+ body ring on CT
-    pfet = Drawing(layout, kit, f"{cell}_pfet")
-    p_tracks = draw_stack(pfet, kit, pfet_groups, size, 0)
-    n_ring = ring_around(pfet, kit, "n", ring_width)
-    well = rule["nwell_enclosure_ntap"]
-    pfet.box("nwell", n_ring[0] - well, n_ring[1] - well, n_ring[2] + well, n_ring[3] + well)
-    ct_track = max(p_tracks["CT"], key=lambda track: track[0])
-    land_on_ring(pfet, kit, ct_track, n_ring, ring_width, width)
-
-    # nfet rows, with the pfet cell above them past the well spacing
+    # nfet rows from the switch upwards
     drawing = Drawing(layout, kit, cell)
-    n_tracks = draw_stack(drawing, kit, nfet_groups, size, 0)
-    n_top = extent(drawing)[3]
-    p_left, p_bottom, p_right, _ = extent(pfet)
-    n_left, _, n_right, _ = extent(drawing)
-    dx = snap(n_left - p_left, grid)
-    dy = snap_up(n_top + rule["nwell_spacing_ndiff"] + rule["met1_spacing"] - p_bottom, grid)
-    drawing.place(pfet.cell, dx, dy)
+    tracks = draw_stack(drawing, kit, nfet_groups, size, 0)
+    n_left = extent(drawing)[0]
+    top = extent(drawing)[3] + rule["nwell_spacing_ndiff"] + rule["met1_spacing"]
+
+    # one N-well a body net above them, the boosted well first
+    for body, groups in wells(size):
+        well, well_tracks = draw_well(layout, kit, f"{cell}_{body.lower()}_well", groups, size)
+        left, bottom, _, well_top = extent(well)
+        dx = snap(n_left - left, grid)
+        dy = snap_up(top - bottom, grid)
+        drawing.place(well.cell, dx, dy)
+        for net, found in moved(well_tracks, dx, dy).items():
+            tracks.setdefault(net, []).extend(found)
+        top = dy + well_top + rule["nwell_spacing"]
     drawing.cell.flatten(-1, True)
-    tracks = dict(n_tracks)
-    for net, found in moved(p_tracks, dx, dy).items():
-        tracks.setdefault(net, []).extend(found)
 
     # substrate ring on AVSS around every device
     p_ring = ring_around(drawing, kit, "p", ring_width)
     avss_track = min(tracks["AVSS"], key=lambda track: track[0])
     land_on_ring(drawing, kit, avss_track, p_ring, ring_width, width)
+    cell_bottom = p_ring[1]
+    cell_top = p_ring[3]
+
+    # --------------------------------------------------------------------------
+    # OUT: straight down from the switch's drain track to the bottom edge
+    # --------------------------------------------------------------------------
+
+    strap = strap_width(kit)
+    (out_track,) = tracks.pop("OUT")
+    out_y, out_x1, out_x2 = out_track
+    out_x = snap((out_x1 + out_x2) / 2, grid)
+    via2_on_track(drawing, kit, out_x, out_y, width)
+    drawing.box("met3", out_x - strap / 2, cell_bottom, out_x + strap / 2, out_y + strap / 2)
+    drawing.label("met3", "OUT", out_x - strap / 2, cell_bottom, out_x + strap / 2, cell_bottom + strap)
 
     # --------------------------------------------------------------------------
     # Channel: one metal-3 strap a net, right of the ring
     # --------------------------------------------------------------------------
 
-    nets = list(PORTS) + list(INNER_NETS)
-    strap = strap_width(kit)
+    nets = list(CHANNEL)
     pitch = strap_pitch(kit)
     first_x = snap_up(p_ring[2] + rule["met2_spacing"] + strap / 2 + 0.5, 2 * grid)
     strap_x = {net: snap(first_x + index * pitch, grid) for index, net in enumerate(nets)}
-    cell_bottom = p_ring[1]
-    cell_top = p_ring[3]
 
-    # capacitors right of the channel, in one column from the bottom
-    geometry = tile_geometry(kit, size["boost_side"])
-    enclosure = geometry.plate_enclosure
+    # capacitors right of the channel in one column from the bottom, those
+    # on one bottom plate together
+    enclosure = tile_geometry(kit, size["load_side"]).plate_enclosure
     clearance = rule["capm_spacing_met3"] + enclosure
     cap_x = snap_up(strap_x[nets[-1]] + strap / 2 + clearance, grid)
     spans = {net: [] for net in nets}
@@ -271,17 +320,18 @@ def draw(layout, kit, size):
     bottom_gap = max(rule["capm_bottom_spacing"], rule["capm_spacing_met3"]) + 2 * enclosure
     cap_y = cell_bottom + enclosure
     plates = {}
-    shared = [entry for entry in CAPACITORS if entry[2] == "CB"]
-    single = [entry for entry in CAPACITORS if entry[2] != "CB"]
-    for group in [shared] + [[entry] for entry in single]:
-        sides = [size[key] for _, _, _, key in group]
-        plate_width = max(sides)
+    groups = {}
+    for entry in CAPACITORS:
+        groups.setdefault(entry[2], []).append(entry)
+    for group in groups.values():
+        plate_width = max(size[entry[3]] for entry in group)
         group_bottom = cap_y
         y = cap_y
-        for (name, top, bottom, key), side in zip(group, sides):
-            draw_plate(drawing, kit, cap_x, y, side)
-            plates[name] = (cap_x, y, cap_x + side, y + side)
-            y = snap_up(y + side + plate_gap, grid)
+        for name, top_net, bottom_net, width_key, length_key in group:
+            plate_w, plate_l = size[width_key], size[length_key]
+            draw_plate(drawing, kit, cap_x, y, plate_w, plate_l)
+            plates[name] = (cap_x, y, cap_x + plate_w, y + plate_l)
+            y = snap_up(y + plate_l + plate_gap, grid)
         group_top = y - plate_gap
         drawing.box("met3", cap_x - enclosure, group_bottom - enclosure,
                     cap_x + plate_width + enclosure, group_top + enclosure)
@@ -296,9 +346,9 @@ def draw(layout, kit, size):
         drawing.box("met3", tab_x - reach, tab_y - strap / 2, cap_x, tab_y + strap / 2)
         via3_at(drawing, kit, tab_x, tab_y)
         spans[group[0][2]].append(("met4", tab_y, tab_x))
-        for name, top, _, _ in group:
+        for name, top_net, _, _, _ in group:
             x1, y1, x2, y2 = plates[name]
-            spans[top].append(("met4", snap(y1 + (y2 - y1) * 0.7, grid), x1))
+            spans[top_net].append(("met4", snap(y1 + (y2 - y1) * 0.7, grid), x1))
         cap_y = snap_up(group_top + enclosure + bottom_gap, grid)
     cell_top = max(cell_top, cap_y)
 
@@ -319,22 +369,17 @@ def draw(layout, kit, size):
             spans[net].append(("met2", track[0], x))
 
     # Straps run from their lowest to their highest landing, and a port's
-    # strap on to the cell's top edge. OUT ends at the bottom edge instead, next
-    # to the switch row, which keeps the top plate's wiring short.
+    # strap on to the cell's top edge.
     for net in nets:
         ys = [y for _, y, _ in spans[net]]
         if not ys:
             raise ValueError(f"{cell}: net {net} reaches no device")
         x = strap_x[net]
         bottom, top = min(ys) - strap / 2, max(ys) + strap / 2
-        if net == "OUT":
-            bottom = cell_bottom
-        elif net in PORTS:
+        if net in PORTS:
             top = cell_top
         drawing.box("met3", x - strap / 2, bottom, x + strap / 2, top)
-        if net == "OUT":
-            drawing.label("met3", net, x - strap / 2, bottom, x + strap / 2, bottom + strap)
-        elif net in PORTS:
+        if net in PORTS:
             drawing.label("met3", net, x - strap / 2, top - strap, x + strap / 2, top)
     drawing.boundary()
     return drawing.cell
@@ -358,13 +403,18 @@ PARAMETERS = (
     ("NTP", "bottom_pass_p_fingers"),
     ("NP",  "gate_pass_fingers"),
     ("ND",  "gate_reset_fingers"),
+    ("NI",  "inverter_n_fingers"),
+    ("NIP", "inverter_p_fingers"),
     ("LND", "node_drive_l"),
     ("LK",  "node_keep_l"),
-    ("SB",  "boost_side"),
-    ("SD",  "damping_side"),
+    ("SBW", "boost_w"),
+    ("SBL", "boost_l"),
+    ("SDW", "damping_w"),
+    ("SDL", "damping_l"),
     ("SN",  "node_hold_side"),
     ("SK",  "node_kick_side"),
     ("SI",  "gate_hold_side"),
+    ("SL",  "load_side"),
 )
 
 

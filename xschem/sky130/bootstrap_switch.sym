@@ -2,8 +2,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname WF=@WF WN=@WN L=@L NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND LND=@LND LK=@LK SB=@SB SD=@SD SN=@SN SK=@SK SI=@SI"
-template="name=X1 WF=2 WN=0.42 L=0.15 NS=6 NC=1 NB=1 NTN=1 NTP=2 NP=1 ND=2 LND=1 LK=0.3 SB=10 SD=12 SN=4 SK=6 SI=3"
+format="@name @pinlist @symname WF=@WF WN=@WN L=@L NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SN=@SN SK=@SK SI=@SI SL=@SL"
+template="name=X1 WF=2 WN=0.42 L=0.15 NS=6 NC=1 NB=1 NTN=1 NTP=2 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.3 SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5"
 }
 V {}
 S {}
@@ -19,14 +19,11 @@ L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=inout}
 T {OUT} 30 -5 0 0 0.15 0.15 {}
 L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=BOOST dir=inout}
-T {BOOST} -55 -25 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=TRACK dir=inout}
+T {TRACK} -55 -25 0 0 0.15 0.15 {}
 L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=BOOST_B dir=inout}
-T {BOOST_B} -55 15 0 0 0.15 0.15 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=TRACK_B dir=inout}
-T {TRACK_B} -55 55 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=BOOST dir=inout}
+T {BOOST} -55 15 0 0 0.15 0.15 {}
 L 4 0 -100 0 -80 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=AVDD dir=inout}
 T {AVDD} 5 -75 0 0 0.15 0.15 {}
