@@ -66,6 +66,7 @@ SCHEMAS = {
     "sampler": {
         "cell":                  (str, True),
         "l":                     (float, True),
+        "switch_w":              (float, True),
         "finger_w":              (float, True),
         "narrow_w":              (float, True),
         "switch_fingers":        (int, True),

@@ -60,10 +60,11 @@ def connectivity(layout, cell, kit):
 def test_project_table_holds_the_two_picofarad_side():
     (size,) = SIZES
     assert size["cell"] == "sampler_2p0"
-    assert size["switch_fingers"] * size["finger_w"] == 12.0
+    assert size["switch_fingers"] * size["switch_w"] == pytest.approx(10.8)
 
 
 @pytest.mark.parametrize("key, value, message", [
+    ("switch_w", 0.41, "switch_w 0.41 um is under"),
     ("finger_w", 0.41, "finger_w 0.41 um is under"),
     ("narrow_w", 0.3, "narrow_w 0.3 um is under"),
     ("node_keep_l", 0.1, "node_keep_l 0.1 um is under"),
@@ -72,8 +73,8 @@ def test_project_table_holds_the_two_picofarad_side():
 def test_sizes_under_a_rule_fail(sky130, key, value, message):
     with pytest.raises(SizeTableError, match=message):
         sampler.check_size(sky130, {**SIZES[0], key: value})
-    assert sampler.check_size(sky130, {**SIZES[0], key: {"finger_w": 0.42, "narrow_w": 0.42, "node_keep_l": 0.15,
-                                                           "gate_hold_side": 1.0}[key]})
+    least = {"switch_w": 0.42, "finger_w": 0.42, "narrow_w": 0.42, "node_keep_l": 0.15, "gate_hold_side": 1.0}
+    assert sampler.check_size(sky130, {**SIZES[0], key: least[key]})
 
 
 def test_missing_key_fails(tmp_path):
@@ -95,7 +96,7 @@ def test_switch_has_a_row_of_its_own_with_its_drain_track_nearest():
 def test_rows_group_by_kind_body_width_and_length():
     groups = sampler.rows(SIZES[0])
     assert [key[-4:] for key, _ in groups] == [
-        ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 0.42, 0.5),
+        ("nfet", "AVSS", 1.8, 0.15), ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 0.42, 0.5),
         ("nfet", "AVSS", 0.42, 0.3), ("nfet", "AVSS", 0.42, 0.15), ("pfet", "CT", 2.0, 0.15),
         ("pfet", "CT", 0.42, 0.15), ("pfet", "AVDD", 2.0, 0.15), ("pfet", "AVDD", 0.42, 0.15)]
     assert [device.name for device in groups[1][1]] == ["bottom_reset", "bottom_pass_n", "gate_reset"]
@@ -199,7 +200,7 @@ def test_switch_row_holds_the_switch_fingers(sky130):
 def test_size_netlist(sky130):
     header, device, end = sampler.size_netlist(sky130, SIZES[0]).splitlines()
     assert header == ".subckt sampler_2p0 IN OUT TRACK BOOST AVDD AVSS"
-    assert device.startswith("X0 IN OUT TRACK BOOST AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 NS=6 ")
+    assert device.startswith("X0 IN OUT TRACK BOOST AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 ")
     assert device.endswith("SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5")
     assert end == ".ends"
 

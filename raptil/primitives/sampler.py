@@ -37,7 +37,7 @@ class Device:
 # complements of TRACK and BOOST, and PASS and PASS_B the slowed gates of the
 # bottom plate's transmission gate.
 DEVICES = (
-    Device("switch",        "nfet", "OUT",    "G",      "IN",      "AVSS", "finger_w", "switch_fingers",        "l"),
+    Device("switch",        "nfet", "OUT",    "G",      "IN",      "AVSS", "switch_w", "switch_fingers",        "l"),
     Device("top_charge",    "pfet", "AVDD",   "G",      "CT",      "CT",   "finger_w", "top_charge_fingers",    "l"),
     Device("bottom_reset",  "nfet", "CB",     "BB",     "AVSS",    "AVSS", "finger_w", "bottom_reset_fingers",  "l"),
     Device("bottom_pass_n", "nfet", "CB",     "PASS",   "IN",      "AVSS", "finger_w", "bottom_pass_n_fingers", "l"),
@@ -86,7 +86,7 @@ def fingers(device, size):
 def check_size(kit, size):
     cell = size["cell"]
     rule = kit.RULES
-    for key in ("finger_w", "narrow_w"):
+    for key in ("switch_w", "finger_w", "narrow_w"):
         if size[key] < rule["gate_diff_width"]:
             raise SizeTableError(f"{cell}: {key} {size[key]} um is under the {rule['gate_diff_width']} um "
                                  "gate width rule")
@@ -396,6 +396,7 @@ PARAMETERS = (
     ("WF",  "finger_w"),
     ("WN",  "narrow_w"),
     ("L",   "l"),
+    ("WS",  "switch_w"),
     ("NS",  "switch_fingers"),
     ("NC",  "top_charge_fingers"),
     ("NB",  "bottom_reset_fingers"),
