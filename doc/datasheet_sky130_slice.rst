@@ -150,7 +150,41 @@ SAMPLER_DESIGN
 2.2 Ports
 ---------
 
-PORTS_TABLE
+The block's pins are listed below in the order of its schematic. Every pin is a
+label on metal in the top cell. The top plates, the inputs, the sampler's controls
+and AVDD leave at the top edge, toward the comparator, and the gates, VREFP and AVSS
+at the bottom edge, toward the drivers.
+
+.. list-table:: sar_cdac pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Function
+   * - ``TOPP``, ``TOPN``
+     - metal 4
+     - top plates, to the comparator's inputs
+   * - ``BP60A`` ... ``BP1``, ``BN60A`` ... ``BN1``
+     - metal 3
+     - bottom plates of the P and N groups, for probing and timing runs
+   * - ``P60A_GP`` ... ``N1_GN``
+     - metal 4
+     - gates of each group's switch, GP low connects VREFP, GN high connects VREFN
+   * - ``VINP``, ``VINN``
+     - metal 3
+     - inputs of the samplers
+   * - CONTROL_PINS
+     - metal 3
+     - CONTROL_TEXT
+   * - ``AVDD``
+     - metal 3
+     - supply of the samplers
+   * - ``VREFP``
+     - metal 4
+     - reference from the buffer
+   * - ``AVSS``
+     - metal 4
+     - ground, VREFN and substrate
 
 3. Measurements
 ===============

@@ -76,9 +76,8 @@ C {iopin.sym} -200 1120 0 1 {name=p61 lab=N1_GP}
 C {iopin.sym} -200 1160 0 1 {name=p62 lab=N1_GN}
 C {iopin.sym} 0 0 0 1 {name=p63 lab=VINP}
 C {iopin.sym} 0 40 0 1 {name=p64 lab=VINN}
-C {iopin.sym} 0 80 0 1 {name=p65 lab=BOOST}
-C {iopin.sym} 0 120 0 1 {name=p66 lab=BOOST_B}
-C {iopin.sym} 0 160 0 1 {name=p67 lab=TRACK_B}
+C {iopin.sym} 0 80 0 1 {name=p65 lab=TRACK}
+C {iopin.sym} 0 120 0 1 {name=p66 lab=BOOST}
 C {iopin.sym} 0 200 0 1 {name=p68 lab=AVDD}
 C {iopin.sym} 0 240 0 1 {name=p69 lab=VREFP}
 C {iopin.sym} 0 280 0 1 {name=p70 lab=AVSS}
@@ -417,32 +416,28 @@ N 2640 700 2640 670 {lab=VREFP}
 C {lab_pin.sym} 2640 670 3 0 {name=l145 sig_type=std_logic lab=VREFP}
 N 2640 820 2640 850 {lab=AVSS}
 C {lab_pin.sym} 2640 850 1 0 {name=l146 sig_type=std_logic lab=AVSS}
-C {./bootstrap_switch.sym} 300 1100 0 0 {name=XSAMPP WF=2 WN=0.42 L=0.15 NS=6 NC=1 NB=1 NTN=1 NTP=2 NP=1 ND=2 LND=0.5 LK=0.3 SB=13 SD=12 SN=4 SK=6 SI=3}
+C {./bootstrap_switch.sym} 300 1100 0 0 {name=XSAMPP WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=1 NTP=2 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.3 SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5}
 N 220 1040 180 1040 {lab=VINP}
 C {lab_pin.sym} 180 1040 0 0 {name=l147 sig_type=std_logic lab=VINP}
 N 380 1100 420 1100 {lab=TOPP}
 C {lab_pin.sym} 420 1100 2 1 {name=l148 sig_type=std_logic lab=TOPP}
-N 220 1080 180 1080 {lab=BOOST}
-C {lab_pin.sym} 180 1080 0 0 {name=l149 sig_type=std_logic lab=BOOST}
-N 220 1120 180 1120 {lab=BOOST_B}
-C {lab_pin.sym} 180 1120 0 0 {name=l150 sig_type=std_logic lab=BOOST_B}
-N 220 1160 180 1160 {lab=TRACK_B}
-C {lab_pin.sym} 180 1160 0 0 {name=l151 sig_type=std_logic lab=TRACK_B}
+N 220 1080 180 1080 {lab=TRACK}
+C {lab_pin.sym} 180 1080 0 0 {name=l149 sig_type=std_logic lab=TRACK}
+N 220 1120 180 1120 {lab=BOOST}
+C {lab_pin.sym} 180 1120 0 0 {name=l150 sig_type=std_logic lab=BOOST}
 N 300 1000 300 970 {lab=AVDD}
 C {lab_pin.sym} 300 970 3 0 {name=l152 sig_type=std_logic lab=AVDD}
 N 300 1200 300 1230 {lab=AVSS}
 C {lab_pin.sym} 300 1230 1 0 {name=l153 sig_type=std_logic lab=AVSS}
-C {./bootstrap_switch.sym} 700 1100 0 0 {name=XSAMPN WF=2 WN=0.42 L=0.15 NS=6 NC=1 NB=1 NTN=1 NTP=2 NP=1 ND=2 LND=0.5 LK=0.3 SB=13 SD=12 SN=4 SK=6 SI=3}
+C {./bootstrap_switch.sym} 700 1100 0 0 {name=XSAMPN WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=1 NTP=2 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.3 SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5}
 N 620 1040 580 1040 {lab=VINN}
 C {lab_pin.sym} 580 1040 0 0 {name=l154 sig_type=std_logic lab=VINN}
 N 780 1100 820 1100 {lab=TOPN}
 C {lab_pin.sym} 820 1100 2 1 {name=l155 sig_type=std_logic lab=TOPN}
-N 620 1080 580 1080 {lab=BOOST}
-C {lab_pin.sym} 580 1080 0 0 {name=l156 sig_type=std_logic lab=BOOST}
-N 620 1120 580 1120 {lab=BOOST_B}
-C {lab_pin.sym} 580 1120 0 0 {name=l157 sig_type=std_logic lab=BOOST_B}
-N 620 1160 580 1160 {lab=TRACK_B}
-C {lab_pin.sym} 580 1160 0 0 {name=l158 sig_type=std_logic lab=TRACK_B}
+N 620 1080 580 1080 {lab=TRACK}
+C {lab_pin.sym} 580 1080 0 0 {name=l156 sig_type=std_logic lab=TRACK}
+N 620 1120 580 1120 {lab=BOOST}
+C {lab_pin.sym} 580 1120 0 0 {name=l157 sig_type=std_logic lab=BOOST}
 N 700 1000 700 970 {lab=AVDD}
 C {lab_pin.sym} 700 970 3 0 {name=l159 sig_type=std_logic lab=AVDD}
 N 700 1200 700 1230 {lab=AVSS}

@@ -205,14 +205,11 @@ L 4 120 620 140 620 {}
 B 5 137.5 617.5 142.5 622.5 {name=VINN dir=inout}
 T {VINN} 115 615 0 1 0.15 0.15 {}
 L 4 120 640 140 640 {}
-B 5 137.5 637.5 142.5 642.5 {name=BOOST dir=inout}
-T {BOOST} 115 635 0 1 0.15 0.15 {}
+B 5 137.5 637.5 142.5 642.5 {name=TRACK dir=inout}
+T {TRACK} 115 635 0 1 0.15 0.15 {}
 L 4 120 660 140 660 {}
-B 5 137.5 657.5 142.5 662.5 {name=BOOST_B dir=inout}
-T {BOOST_B} 115 655 0 1 0.15 0.15 {}
-L 4 120 680 140 680 {}
-B 5 137.5 677.5 142.5 682.5 {name=TRACK_B dir=inout}
-T {TRACK_B} 115 675 0 1 0.15 0.15 {}
+B 5 137.5 657.5 142.5 662.5 {name=BOOST dir=inout}
+T {BOOST} 115 655 0 1 0.15 0.15 {}
 L 4 120 700 140 700 {}
 B 5 137.5 697.5 142.5 702.5 {name=AVDD dir=inout}
 T {AVDD} 115 695 0 1 0.15 0.15 {}
