@@ -145,7 +145,17 @@ side, so that the block is no wider than its array. Each group's path from the
 array to its switch adds 2.9 ohm (60a) to 50 ohm (group 1), under 5 % of the
 switch's on-resistance at slow_hot. VREFN is AVSS inside the block.
 
-SAMPLER_DESIGN
+Each side's top plate samples its input through a bootstrapped NMOS switch,
+``sampler_2p0``, placed above the array beside the side's trunk. Its boost capacitor
+is charged to AVDD during the conversion. When tracking starts the switch's gate is
+joined to the capacitor's top plate while the bottom plate stays on AVSS, so the
+gate sits near AVDD and the top plate follows the input without a boosted gate
+over the previous sample (third-round finding R3 of the design review). When
+``BOOST`` rises, a transmission gate takes the capacitor's bottom plate to the
+input, which lifts the gate to about the input plus 0.9 AVDD. The gate is driven by
+an inverter that floats on the capacitor, so it discharges into the bottom plate
+and never sees AVSS while it is boosted. ``TRACK`` and ``BOOST`` come from the SAR
+logic in its own polarity, and the cell makes their complements.
 
 2.2 Ports
 ---------
@@ -173,9 +183,9 @@ at the bottom edge, toward the drivers.
    * - ``VINP``, ``VINN``
      - metal 3
      - inputs of the samplers
-   * - CONTROL_PINS
+   * - ``TRACK``, ``BOOST``
      - metal 3
-     - CONTROL_TEXT
+     - sampler controls from the SAR logic, high while tracking and while boosting
    * - ``AVDD``
      - metal 3
      - supply of the samplers
@@ -215,9 +225,26 @@ of 100 pF that each switching event discharges by its extracted charge and that
 recovers with a 16 ns time constant until the reference buffer is measured. It also
 prints the common-mode swing reduction from the extracted weights.
 
-MEASURED
+``sampler`` runs the extracted block with its own switches holding the bottom plates
+at their reset levels and the comparator's budget on each top plate. It tracks five
+DC levels that step across the full range, so that consecutive samples lie up to
+0.93 V apart on a side, and then 64 samples of a full-scale tone at 29/64 of the
+sample rate. It prints the SNDR of the held differential samples, the tracking time
+constant, and the largest gate-source, gate-drain and drain-source voltage of every
+device of both samplers.
 
-3.2 Checks of the project's own code
+.. include:: generated/sky130_cdac.rst
+
+The ``msb_unit_removed`` fault moves one unit of the P side's 60a half to AVSS in
+the map and in the schematic alike, so LVS still passes, and the ``dnl`` row must
+fail. With nominal weights the behavioural loop reads -1.00 LSB at code 128 for it.
+
+3.2 Sampler stress
+------------------
+
+SAMPLER_STRESS
+
+3.3 Checks of the project's own code
 ------------------------------------
 
 The checks below compare each kind of figure that signoff does not simulate with a

@@ -167,7 +167,8 @@ def test_plot_command_fails_without_a_run(tmp_path, capsys):
 def values_csv(tmp_path, samples=40, skip=None):
     lines = ["row,where,value,unit,netlist"]
     for corner in datasheet.CORNERS:
-        for row, value in (("sndr", 48.3), ("cm_swing_reduction", 72.44)):
+        for row, value in (("sndr", 48.3), ("cm_swing_reduction", 72.44), ("sampler_stress", -0.157),
+                           ("sampler_sndr", 70.8)):
             lines.append(f"{row},{corner},{value},dB,layout")
         for row, low, high in (("dnl", 0.02, 0.06), ("inl", 0.01, 0.05), ("array_gain", 0.951, 0.953),
                                ("dnl_older_mim_model", 0.3, 0.1)):
@@ -203,3 +204,17 @@ def test_garbled_values_fail(tmp_path):
     path.write_text(path.read_text() + "dnl,tt sample 41,oops,LSB,layout\n")
     with pytest.raises(MeasurementError, match="not understood"):
         datasheet.cdac_table(tmp_path)
+
+
+def test_sampler_table_reads_each_corner(tmp_path):
+    values_csv(tmp_path)
+    assert datasheet.sampler_table(tmp_path)[1] == ("slow_hot", "-0.157", "70.8")
+
+
+def test_sampler_table_needs_its_rows(tmp_path):
+    values_csv(tmp_path)
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("sampler_sndr,fast_cold")) + "\n")
+    with pytest.raises(MeasurementError, match="sampler_sndr has 0 values at fast_cold"):
+        datasheet.sampler_table(tmp_path)
