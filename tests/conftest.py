@@ -2,6 +2,8 @@
 # conftest.py   Shared fixtures
 # ------------------------------------------------------------------------------
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -22,3 +24,16 @@ def sky130():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+def run_deck(folder, deck, includes=(), params=()):
+    """Run a bench deck in ngspice with its title line first, then the
+    given parameter lines and includes, and fail on any error."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = deck.splitlines()
+    lines[1:1] = [f".param {param}" for param in params] + [f".include {path}" for path in includes]
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run

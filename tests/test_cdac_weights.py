@@ -2,14 +2,12 @@
 # test_cdac_weights.py   Capacitor DAC weight deck and record
 # ------------------------------------------------------------------------------
 
-import shutil
-import subprocess
-
 import pytest
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.sar import read_steps
 from raptil.benches import cdac_weights as bench
+from tests.conftest import run_deck
 
 PLATE_PINS = bench.plate_pins(read_steps())
 
@@ -23,16 +21,9 @@ GAIN = {"P": 1920 / 2100, "N": 1920 / 2060}
 
 
 def known_record(sky130, cases, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     netlist = (cases / "known_cdac.spice").read_text()
-    ports = bench.subckt_ports(netlist, "sar_cdac")
-    lines = bench.deck(sky130, ports).splitlines()
-    lines[1:1] = [".param vdd=1.8", f".include {cases / 'known_cdac.spice'}"]
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+    deck = bench.deck(sky130, bench.subckt_ports(netlist, "sar_cdac"))
+    run_deck(tmp_path, deck, [cases / "known_cdac.spice"], ["vdd=1.8"])
     return (tmp_path / bench.RECORD).read_text()
 
 

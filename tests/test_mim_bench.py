@@ -2,13 +2,11 @@
 # test_mim_bench.py   MIM tile bench deck and record
 # ------------------------------------------------------------------------------
 
-import shutil
-import subprocess
-
 import pytest
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.benches import mim_tile as bench
+from tests.conftest import run_deck
 
 KNOWN = {"cell": "known_tile", "unit": 2.5, "rows": 2, "columns": 2, "dummy_ring": True, "shield": False}
 
@@ -22,14 +20,7 @@ end
 
 
 def run_known_tile(sky130, cases, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    lines = bench.deck(sky130, [KNOWN]).splitlines()
-    lines.insert(1, f".include {cases / 'known_tile.spice'}")
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_deck(tmp_path, bench.deck(sky130, [KNOWN]), [cases / "known_tile.spice"])
     return (tmp_path / bench.RECORD).read_text()
 
 

@@ -11,6 +11,7 @@ import pytest
 from raptil.benches import mirror as bench
 from raptil.primitives import mirror
 from raptil.sizes import ROOT, SizeTableError, load_sizes
+from tests.conftest import run_deck
 
 SIZES = load_sizes("sky130", "mirror")
 
@@ -200,14 +201,8 @@ def test_deck_feeds_every_size(sky130):
 def test_known_mirror_against_hand_values(sky130, cases, tmp_path):
     """The stand-in copies 4.04 times its input and has 10 Mohm across its
     output, so at 1 V out it sinks 40.4 + 0.1 uA for 10 uA in."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    lines = bench.deck(sky130, [size(cell="known_mirror")]).splitlines()
-    lines[1:1] = [".param vdd=1.8", f".include {cases / 'known_mirror.spice'}"]
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_deck(tmp_path, bench.deck(sky130, [size(cell="known_mirror")]), [cases / "known_mirror.spice"],
+             ["vdd=1.8"])
 
     text = bench.report((tmp_path / bench.RECORD).read_text(), {"known_mirror": 4.0})
     values = dict(line.split(" = ") for line in text.splitlines() if " = " in line)

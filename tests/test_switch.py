@@ -4,7 +4,6 @@
 
 import math
 import shutil
-import subprocess
 
 import klayout.db as kdb
 import pytest
@@ -14,6 +13,7 @@ from raptil.benches import switch as bench
 from raptil.build import xschem_netlist
 from raptil.primitives import switch
 from raptil.sizes import SizeTableError, load_sizes
+from tests.conftest import run_deck
 
 SIZES = load_sizes("sky130", "switch")
 
@@ -260,15 +260,8 @@ def test_settle_band(units, band):
 
 
 def test_known_switch_against_hand_values(sky130, cases, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     sizes = [{"cell": cell, "units": units} for cell, units in KNOWN.items()]
-    lines = bench.deck(sky130, sizes).splitlines()
-    lines.insert(1, f".include {cases / 'known_switch.spice'}")
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_deck(tmp_path, bench.deck(sky130, sizes), [cases / "known_switch.spice"])
 
     found = bench.figures((tmp_path / bench.RECORD).read_text(), KNOWN)
     assert [(cell, leg) for cell, leg, _, _ in found] == [
