@@ -97,7 +97,7 @@ def test_rows_group_by_kind_body_width_and_length():
     groups = sampler.rows(SIZES[0])
     assert [key[-4:] for key, _ in groups] == [
         ("nfet", "AVSS", 1.8, 0.15), ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 0.42, 0.5),
-        ("nfet", "AVSS", 0.42, 0.3), ("nfet", "AVSS", 0.42, 0.15), ("pfet", "CT", 2.0, 0.15),
+        ("nfet", "AVSS", 0.42, 0.15), ("pfet", "CT", 2.0, 0.15), ("pfet", "IN", 2.0, 0.15),
         ("pfet", "CT", 0.42, 0.15), ("pfet", "AVDD", 2.0, 0.15), ("pfet", "AVDD", 0.42, 0.15)]
     assert [device.name for device in groups[1][1]] == ["bottom_reset", "bottom_pass_n", "gate_reset"]
 
@@ -105,7 +105,8 @@ def test_rows_group_by_kind_body_width_and_length():
 def test_wells_put_the_boosted_pfets_apart_from_the_logic():
     found = {body: [device.name for _, devices in groups for device in devices]
              for body, groups in sampler.wells(SIZES[0])}
-    assert list(found) == ["CT", "AVDD"]
+    assert list(found) == ["CT", "IN", "AVDD"]
+    assert found["IN"] == ["bottom_pass_p"]
     assert found["AVDD"] == ["track_p", "boost_p", "pass_p", "pass_b_p"]
     assert all(device.body == "AVSS" for device in sampler.DEVICES if device.kind == "nfet")
 
@@ -165,13 +166,13 @@ def test_rings_close_around_the_devices(sky130):
     p_tap = tap & region(layout, cell, sky130, "psdm")
     n_tap = tap & region(layout, cell, sky130, "nsdm")
     assert [polygon.holes() for polygon in p_tap.each()] == [1]
-    assert [polygon.holes() for polygon in n_tap.each()] == [1, 1]
+    assert [polygon.holes() for polygon in n_tap.each()] == [1, 1, 1]
     (ring,) = p_tap.each()
     inside = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
     assert (region(layout, cell, sky130, "diff") - inside).is_empty()
     well = region(layout, cell, sky130, "nwell")
     p_diff = region(layout, cell, sky130, "diff") & region(layout, cell, sky130, "psdm")
-    assert well.count() == 2 and (p_diff - well).is_empty()
+    assert well.count() == 3 and (p_diff - well).is_empty()
 
 
 def test_out_drops_from_the_switch_to_the_bottom_edge(sky130):

@@ -36,17 +36,24 @@ class Device:
 # and N the gate of the floating inverter that drives G. TB and BB are the
 # complements of TRACK and BOOST, and PASS and PASS_B the slowed gates of the
 # bottom plate's transmission gate.
+#
+# bottom_pass_p sits in a well of its own on IN, because a well on CT raised
+# its threshold at mid-scale and CB trailed IN at the sampling edge.
+# node_lift pulls N to TB while CB is low. Without it node_drive lost to
+# node_keep and TRACK and BOOST held low had a second operating point with
+# the switch on.
 DEVICES = (
     Device("switch",        "nfet", "OUT",    "G",      "IN",      "AVSS", "switch_w", "switch_fingers",        "l"),
     Device("top_charge",    "pfet", "AVDD",   "G",      "CT",      "CT",   "finger_w", "top_charge_fingers",    "l"),
     Device("bottom_reset",  "nfet", "CB",     "BB",     "AVSS",    "AVSS", "finger_w", "bottom_reset_fingers",  "l"),
     Device("bottom_pass_n", "nfet", "CB",     "PASS",   "IN",      "AVSS", "finger_w", "bottom_pass_n_fingers", "l"),
-    Device("bottom_pass_p", "pfet", "CB",     "PASS_B", "IN",      "CT",   "finger_w", "bottom_pass_p_fingers", "l"),
+    Device("bottom_pass_p", "pfet", "CB",     "PASS_B", "IN",      "IN",   "finger_w", "bottom_pass_p_fingers", "l"),
     Device("gate_pass",     "pfet", "G",      "N",      "CT",      "CT",   "finger_w", "gate_pass_fingers",     "l"),
     Device("gate_reset",    "nfet", "G",      "N",      "CB",      "AVSS", "finger_w", "gate_reset_fingers",    "l"),
     Device("node_drive",    "nfet", "N",      "BB",     "TB",      "AVSS", "narrow_w", "",                      "node_drive_l"),
     Device("node_restore",  "pfet", "N",      "G",      "CT",      "CT",   "narrow_w", "",                      "l"),
     Device("node_keep",     "nfet", "N",      "G",      "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
+    Device("node_lift",     "pfet", "N",      "CB",     "TB",      "CT",   "narrow_w", "",                      "l"),
     Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
     Device("track_p",       "pfet", "TB",     "TRACK",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),

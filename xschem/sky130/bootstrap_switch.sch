@@ -3,7 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname WF=@WF WN=@WN L=@L WS=@WS NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SN=@SN SK=@SK SI=@SI SL=@SL"
-template="name=X1 WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=1 NTP=2 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.3 SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5"
+template="name=X1 WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.15 SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5"
 }
 V {}
 S {}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 900 0 0 0 {name=l4G sig_type=std_logic lab=PASS_B}
 N 980 30 1020 30 {lab=CB}
 C {lab_pin.sym} 1020 30 0 1 {name=l4D sig_type=std_logic lab=CB}
 N 980 0 1020 0 {lab=CT}
-C {lab_pin.sym} 1020 0 0 1 {name=l4B sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1020 0 0 1 {name=l4B sig_type=std_logic lab=IN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6
 W=WF
 L=L
@@ -404,6 +404,28 @@ N 500 630 540 630 {lab=PASS_B}
 C {lab_pin.sym} 540 630 0 1 {name=l17D sig_type=std_logic lab=PASS_B}
 N 500 600 540 600 {lab=AVDD}
 C {lab_pin.sym} 540 600 0 1 {name=l17B sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M19
+W=WN
+L=L
+nf=1
+mult=1
+ad="'WN * 0.29'"
+pd="'2 * (WN + 0.29)'"
+as="'WN * 0.29'"
+ps="'2 * (WN + 0.29)'"
+nrd="'0.29 / WN'" nrs="'0.29 / WN'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 740 570 780 570 {lab=TB}
+C {lab_pin.sym} 780 570 0 1 {name=l18S sig_type=std_logic lab=TB}
+N 700 600 660 600 {lab=PASS}
+C {lab_pin.sym} 660 600 0 0 {name=l18G sig_type=std_logic lab=CB}
+N 740 630 780 630 {lab=N}
+C {lab_pin.sym} 780 630 0 1 {name=l18D sig_type=std_logic lab=N}
+N 740 600 780 600 {lab=CT}
+C {lab_pin.sym} 780 600 0 1 {name=l18B sig_type=std_logic lab=CT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=SBW L=SBL MF=1 spiceprefix=X}
 N 0 870 0 840 {lab=CT}
 C {lab_pin.sym} 0 840 0 0 {name=lc0t sig_type=std_logic lab=CT}
