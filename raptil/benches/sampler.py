@@ -436,28 +436,130 @@ def report(text):
     return "\n".join(lines)
 
 
+
+# ------------------------------------------------------------------------------
+# Hold state
+# ------------------------------------------------------------------------------
+
+HOLD_RECORD = "sampler_hold.txt"
+HOLD_LEVELS = (VCM - AMPLITUDE, VCM, VCM + AMPLITUDE)
+STARTS      = ("free", "on")
+
+# A gate above this level counts as a switch left on. The hold state puts G
+# at CB, which sits at AVSS.
+GATE_ON = 0.2
+
+
+def hold_deck(kit, sizes, cell=None):
+    """Operating point with TRACK and BOOST low: one copy of the cell at each
+    input level without a nodeset, and one started from the switch-on state."""
+    if cell is None:
+        if len(sizes) != 1:
+            raise ValueError(f"the hold bench drives one size, not {len(sizes)}")
+        cell = sizes[0]["cell"]
+    written = f"sizes/{kit.NAME}/sampler.toml" if sizes else "its harness"
+    lines = [
+        "sampler hold bench: operating point of the sampler with its controls low",
+        f"* written by raptil.benches.sampler from {written}",
+        "",
+        "* supply and controls",
+        "VAVDD avdd 0 dc {vdd}",
+        "VTRACK track 0 dc 0",
+        "VBOOST boost 0 dc 0",
+    ]
+    nodesets, gates = [], []
+    for level_index, level in enumerate(HOLD_LEVELS):
+        lines += ["", f"* input at {level:g} V", f"VIN{level_index} in{level_index} 0 dc {level:g}"]
+        for start in STARTS:
+            name = f"x{start}{level_index}"
+            lines += [f"{name.upper()} in{level_index} out_{start}{level_index} track boost avdd 0 {cell}",
+                      f"R{name[1:].upper()} out_{start}{level_index} in{level_index} 1e9"]
+            gates.append((start, level, f"{name}.x0.g"))
+            if start == "on":
+                nodesets += [f"v({name}.x0.g)={{vdd}}", f"v({name}.x0.ct)={{vdd}}",
+                             f"v({name}.x0.n)=0", f"v({name}.x0.cb)=0"]
+    lines += ["", "* switch-on state as the start of the second copy", ".nodeset " + " ".join(nodesets)]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"shell rm -f {HOLD_RECORD}",
+        "op",
+        "let supply = v(avdd)",
+        "let current = -i(vavdd)",
+        f'echo "supply $&supply $&current" >> {HOLD_RECORD}',
+    ]
+    for start, level, node in gates:
+        lines += [f"let gate = v({node})", f'echo "gate {start} {level:g} $&gate" >> {HOLD_RECORD}']
+    lines += [f'echo "end" >> {HOLD_RECORD}', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_report(text):
+    supply = current = None
+    found = {}
+    for number, words, line in record_lines(text):
+        where = f"line {number} of the record"
+        try:
+            if words[0] == "supply" and len(words) == 3:
+                supply, current = finite(words[1:], where)
+                continue
+            if words[0] == "gate" and len(words) == 4 and words[1] in STARTS:
+                key = (words[1], float(words[2]))
+                if key in found:
+                    raise MeasurementError(f"{where}: the gate from {key[0]} at {key[1]:g} V appears twice")
+                (found[key],) = finite(words[3:], where)
+                continue
+        except ValueError as error:
+            if isinstance(error, MeasurementError):
+                raise
+        raise MeasurementError(f"{where} is not understood: {line!r}")
+    if not supply or supply <= 0:
+        raise MeasurementError("the record gives no supply")
+    expected = {(start, float(f"{level:g}")) for start in STARTS for level in HOLD_LEVELS}
+    missing = sorted(expected - set(found))
+    if missing:
+        raise MeasurementError(f"the record holds no gate from {missing[0][0]} at {missing[0][1]:g} V")
+    extra = sorted(set(found) - expected)
+    if extra:
+        raise MeasurementError(f"the record holds a gate from {extra[0][0]} at {extra[0][1]:g} V, "
+                               "which the bench does not set")
+    lines = [f"* gate from {start:<4} at {level:.2f} V: {value:.4f} V"
+             for (start, level), value in sorted(found.items())]
+    lines += [
+        f"hold_gate_v = {max(found.values()):.4f}",
+        f"hold_supply_na = {current * 1e9:.6g}",
+        f"switch_on_count = {sum(value > GATE_ON for value in found.values())}",
+    ]
+    return "\n".join(lines)
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-USAGE = "usage: python3 -m raptil.benches.sampler deck [KIT] | post [RECORD]"
+USAGE = ("usage: python3 -m raptil.benches.sampler deck [KIT] | post [RECORD] | hold-deck [KIT] | "
+         "hold-post [RECORD]")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["deck"]:
+    writers = {"deck": ("sampler", deck), "hold-deck": ("sampler_hold", hold_deck)}
+    if argv[:1] and argv[0] in writers:
         from raptil.kits import get_kit
         from raptil.sizes import ROOT, load_sizes
 
+        name, writer = writers[argv[0]]
         kit = get_kit(argv[1] if len(argv) > 1 else "sky130")
         folder = ROOT / "build" / kit.NAME / "benches"
         folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "sampler.sp"
-        path.write_text(deck(kit, load_sizes(kit.NAME, "sampler")))
-        print(f"bench sampler: {path}")
+        path = folder / f"{name}.sp"
+        path.write_text(writer(kit, load_sizes(kit.NAME, "sampler")))
+        print(f"bench {name}: {path}")
         return 0
     if argv[:1] == ["post"]:
         return post("sampler", RECORD, argv[1:], report)
+    if argv[:1] == ["hold-post"]:
+        return post("sampler_hold", HOLD_RECORD, argv[1:], hold_report)
     print(USAGE, file=sys.stderr)
     return 1
 

@@ -405,15 +405,15 @@ C {lab_pin.sym} 540 630 0 1 {name=l17D sig_type=std_logic lab=PASS_B}
 N 500 600 540 600 {lab=AVDD}
 C {lab_pin.sym} 540 600 0 1 {name=l17B sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M19
-W=WN
+W=WF
 L=L
 nf=1
 mult=1
-ad="'WN * 0.29'"
-pd="'2 * (WN + 0.29)'"
-as="'WN * 0.29'"
-ps="'2 * (WN + 0.29)'"
-nrd="'0.29 / WN'" nrs="'0.29 / WN'"
+ad="'WF * 0.29'"
+pd="'2 * (WF + 0.29)'"
+as="'WF * 0.29'"
+ps="'2 * (WF + 0.29)'"
+nrd="'0.29 / WF'" nrs="'0.29 / WF'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
