@@ -220,3 +220,10 @@ def test_xschem_cell_matches_the_device_table(sky130, tmp_path):
     assert found == expected
     capacitors = re.findall(r"^XC\d+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1", text, re.MULTILINE)
     assert sorted(capacitors) == sorted((top, bottom) for _, top, bottom, _, _ in sampler.CAPACITORS)
+
+
+def test_bb_and_pass_tracks_sit_at_the_two_ends_of_a_row():
+    for _, devices in sampler.rows(SIZES[0]):
+        for nets in sampler.row_nets(devices, SIZES[0]):
+            if "BB" in nets and "PASS" in nets:
+                assert nets[0] == "BB" and nets[-1] == "PASS"

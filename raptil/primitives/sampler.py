@@ -60,7 +60,7 @@ DEVICES = (
     Device("boost_p",       "pfet", "BB",     "BOOST",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("pass_n",        "nfet", "PASS",   "BB",     "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("pass_p",        "pfet", "PASS",   "BB",     "AVDD",    "AVDD", "narrow_w", "",                      "l"),
-    Device("pass_b_n",      "nfet", "PASS_B", "PASS",   "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("pass_b_n",      "nfet", "PASS_B", "PASS",   "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("pass_b_p",      "pfet", "PASS_B", "PASS",   "AVDD",    "AVDD", "narrow_w", "",                      "l"),
 )
 
@@ -153,6 +153,12 @@ def row_nets(devices, size):
             above.append(device.gate)
     if "OUT" in below:
         below.insert(0, below.pop(below.index("OUT")))
+    # BB rises at the sampling edge while PASS is high, so their tracks sit
+    # at the two ends of a row's list.
+    for nets in (below, above):
+        if "BB" in nets and "PASS" in nets:
+            nets.insert(0, nets.pop(nets.index("BB")))
+            nets.append(nets.pop(nets.index("PASS")))
     return below, above
 
 
