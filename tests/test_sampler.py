@@ -227,3 +227,11 @@ def test_bb_and_pass_tracks_sit_at_the_two_ends_of_a_row():
         for nets in sampler.row_nets(devices, SIZES[0]):
             if "BB" in nets and "PASS" in nets:
                 assert nets[0] == "BB" and nets[-1] == "PASS"
+                assert len(nets) > 2
+
+
+def test_spare_slot_parts_a_row_of_two_gate_nets():
+    (devices,) = [devices for key, devices in sampler.rows(SIZES[0]) if key[-4:] == ("pfet", "AVDD", 0.42, 0.15)]
+    below, above = sampler.row_nets(devices, SIZES[0])
+    assert above == ["BB", sampler.SPARE, "PASS"]
+    assert sampler.SPARE not in below

@@ -141,6 +141,10 @@ def island(device, size):
     return Island(tuple(contacts), (device.gate,) * fingers(device, size))
 
 
+# Slot in a row's track list that gets no track
+SPARE = ""
+
+
 def row_nets(devices, size):
     """Track nets of a row, nearest first. The switch's drain track comes
     first, which keeps the top plate's wiring short."""
@@ -154,11 +158,14 @@ def row_nets(devices, size):
     if "OUT" in below:
         below.insert(0, below.pop(below.index("OUT")))
     # BB rises at the sampling edge while PASS is high, so their tracks sit
-    # at the two ends of a row's list.
+    # at the two ends of a row's list, with an empty slot between them
+    # where nothing else is.
     for nets in (below, above):
         if "BB" in nets and "PASS" in nets:
             nets.insert(0, nets.pop(nets.index("BB")))
             nets.append(nets.pop(nets.index("PASS")))
+            if len(nets) == 2:
+                nets.insert(1, SPARE)
     return below, above
 
 
