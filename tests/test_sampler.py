@@ -115,7 +115,8 @@ def test_wells_put_the_boosted_pfets_apart_from_the_logic():
     ("switch", ("IN", "OUT", "IN", "OUT", "IN", "OUT", "IN")),
     ("gate_reset", ("CB", "G", "CB")),
     ("node_drive", ("TB", "N")),
-    ("track_n", ("AVSS", "TB", "AVSS")),
+    ("track_n", ("AVSS", "TB")),
+    ("boost_n", ("AVSS", "BB", "AVSS")),
 ])
 def test_islands_put_drains_between_sources(name, contacts):
     (device,) = [device for device in sampler.DEVICES if device.name == name]

@@ -54,7 +54,7 @@ DEVICES = (
     Device("node_restore",  "pfet", "N",      "G",      "CT",      "CT",   "narrow_w", "",                      "l"),
     Device("node_keep",     "nfet", "N",      "G",      "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
     Device("node_lift",     "pfet", "N",      "CB",     "TB",      "CT",   "finger_w", "",                      "l"),
-    Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("track_p",       "pfet", "TB",     "TRACK",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
     Device("boost_p",       "pfet", "BB",     "BOOST",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),

@@ -232,7 +232,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11
 W=WN
 L=L
 nf=1
-mult=NI
+mult=1
 ad="'WN * 0.29'"
 pd="'2 * (WN + 0.29)'"
 as="'WN * 0.29'"
