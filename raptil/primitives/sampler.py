@@ -36,24 +36,31 @@ class Device:
 # and N the gate of the floating inverter that drives G. TB and BB are the
 # complements of TRACK and BOOST, and PASS and PASS_B the slowed gates of the
 # bottom plate's transmission gate.
+#
+# bottom_pass_p sits in a well of its own on IN, because a well on CT raised
+# its threshold at mid-scale and CB trailed IN at the sampling edge.
+# node_lift pulls N to TB while CB is low. Without it node_drive lost to
+# node_keep and TRACK and BOOST held low had a second operating point with
+# the switch on.
 DEVICES = (
     Device("switch",        "nfet", "OUT",    "G",      "IN",      "AVSS", "switch_w", "switch_fingers",        "l"),
     Device("top_charge",    "pfet", "AVDD",   "G",      "CT",      "CT",   "finger_w", "top_charge_fingers",    "l"),
     Device("bottom_reset",  "nfet", "CB",     "BB",     "AVSS",    "AVSS", "finger_w", "bottom_reset_fingers",  "l"),
     Device("bottom_pass_n", "nfet", "CB",     "PASS",   "IN",      "AVSS", "finger_w", "bottom_pass_n_fingers", "l"),
-    Device("bottom_pass_p", "pfet", "CB",     "PASS_B", "IN",      "CT",   "finger_w", "bottom_pass_p_fingers", "l"),
+    Device("bottom_pass_p", "pfet", "CB",     "PASS_B", "IN",      "IN",   "finger_w", "bottom_pass_p_fingers", "l"),
     Device("gate_pass",     "pfet", "G",      "N",      "CT",      "CT",   "finger_w", "gate_pass_fingers",     "l"),
     Device("gate_reset",    "nfet", "G",      "N",      "CB",      "AVSS", "finger_w", "gate_reset_fingers",    "l"),
     Device("node_drive",    "nfet", "N",      "BB",     "TB",      "AVSS", "narrow_w", "",                      "node_drive_l"),
     Device("node_restore",  "pfet", "N",      "G",      "CT",      "CT",   "narrow_w", "",                      "l"),
     Device("node_keep",     "nfet", "N",      "G",      "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
-    Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("node_lift",     "pfet", "N",      "CB",     "TB",      "CT",   "finger_w", "",                      "l"),
+    Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("track_p",       "pfet", "TB",     "TRACK",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
     Device("boost_p",       "pfet", "BB",     "BOOST",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("pass_n",        "nfet", "PASS",   "BB",     "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("pass_p",        "pfet", "PASS",   "BB",     "AVDD",    "AVDD", "narrow_w", "",                      "l"),
-    Device("pass_b_n",      "nfet", "PASS_B", "PASS",   "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("pass_b_n",      "nfet", "PASS_B", "PASS",   "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("pass_b_p",      "pfet", "PASS_B", "PASS",   "AVDD",    "AVDD", "narrow_w", "",                      "l"),
 )
 
@@ -134,6 +141,10 @@ def island(device, size):
     return Island(tuple(contacts), (device.gate,) * fingers(device, size))
 
 
+# Slot in a row's track list that gets no track
+SPARE = ""
+
+
 def row_nets(devices, size):
     """Track nets of a row, nearest first. The switch's drain track comes
     first, which keeps the top plate's wiring short."""
@@ -146,6 +157,15 @@ def row_nets(devices, size):
             above.append(device.gate)
     if "OUT" in below:
         below.insert(0, below.pop(below.index("OUT")))
+    # BB rises at the sampling edge while PASS is high, so their tracks sit
+    # at the two ends of a row's list, with an empty slot between them
+    # where nothing else is.
+    for nets in (below, above):
+        if "BB" in nets and "PASS" in nets:
+            nets.insert(0, nets.pop(nets.index("BB")))
+            nets.append(nets.pop(nets.index("PASS")))
+            if len(nets) == 2:
+                nets.insert(1, SPARE)
     return below, above
 
 
