@@ -106,9 +106,3 @@ def test_subckt_ports_with_continuation_lines():
     with pytest.raises(ValueError):
         bench.subckt_ports(text, "other")
 
-
-def test_deck_holds_the_samplers_in_their_hold_state(sky130):
-    ports = list(PLATE_PINS) + ["TOPP", "TOPN", "VINP", "VINN", "TRACK", "BOOST", "AVDD", "VREFP", "AVSS"]
-    text = bench.deck(sky130, ports)
-    assert ".nodeset v(xdut.xsampp.g)=0 v(xdut.xsampn.g)=0" in text
-    assert "nodeset" not in bench.deck(sky130, list(PLATE_PINS) + ["TOPP", "TOPN", "VREFP", "AVSS"])

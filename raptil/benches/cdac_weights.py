@@ -24,9 +24,6 @@ SWITCHED     = 127       # units a side on switched nets; the other is the dummy
 
 TOPS = {"P": "TOPP", "N": "TOPN"}
 
-# Sampler instances of the sar_cdac schematic
-SAMPLERS = ("xsampp", "xsampn")
-
 
 def plate_pin(side, group):
     return f"B{side}{group.upper()}"
@@ -110,12 +107,6 @@ def deck(kit, ports, steps=None):
             f"ITOP{side} 0 {top} dc 0 ac 0",
         ]
     lines += ["", f"XDUT {' '.join(nets)} sar_cdac", ""]
-
-    # The sampler's gate and its restoring node form a latch, which has a
-    # second operating point with the switch on. The nodeset picks the hold
-    # state that the array is in during a conversion.
-    if "VINP" in ports:
-        lines += [".nodeset " + " ".join(f"v(xdut.{name}.g)=0" for name in SAMPLERS), ""]
 
     lines += [
         ".control",

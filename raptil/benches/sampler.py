@@ -543,7 +543,7 @@ USAGE = ("usage: python3 -m raptil.benches.sampler deck [KIT] | post [RECORD] | 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    writers = {"deck": ("sampler", deck), "hold-deck": ("sampler_hold", hold_deck)}
+    writers = {"deck": ("sampler_cell", deck), "hold-deck": ("sampler_hold", hold_deck)}
     if argv[:1] and argv[0] in writers:
         from raptil.kits import get_kit
         from raptil.sizes import ROOT, load_sizes
