@@ -242,7 +242,54 @@ fail. With nominal weights the behavioural loop reads -1.00 LSB at code 128 for 
 3.2 Sampler stress
 ------------------
 
-SAMPLER_STRESS
+The row ``sampler_stress`` of ``signoff/sky130_slice.toml`` holds the largest
+gate-source, gate-drain and drain-source voltage of every sampler device at or below
+the corner's AVDD, and it is not met. Its best figures, from ``signoff run
+signoff/sky130_slice.toml`` on this commit, are in the table of section 3.1. The
+large overstress of a boost over the previous sample (about 2.7 V at fast_cold in
+the design review) is gone: the boosted gate stays within AVDD of the switch's
+channel, and the remainder is 0.07 to 0.13 V of edge excursions inside the cell.
+
+Every attempt is recorded, with its margins at the three corners, its worst device
+and its SNDR, in the comment of ``sizes/sky130/sampler.toml``. The main steps are
+listed below, with the margins in V at tt, slow_hot and fast_cold from the
+sampler's own bench on the extracted cell.
+
+.. list-table:: Sampler stress attempts
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Margin (V)
+     - Worst device
+   * - 1
+     - gate discharged to AVSS through a cascode
+     - -0.53 at tt
+     - switch gate at 2.58 V over a grounded plate at the sampling edge
+   * - 3
+     - gate discharged into the boost capacitor's bottom plate by a floating inverter, turn-off kick from TRACK_B
+     - -0.131, -0.189, -0.141
+     - top_charge, bottom_reset, gate_pass
+   * - 8
+     - TRACK and BOOST buffered in the cell, OUT dropped straight from the switch
+     - -0.157, -0.162, -0.144
+     - pass_n, gate_pass (slow_hot SNDR 44 dB)
+   * - 12
+     - transmission-gate PMOS in a well on IN, node_lift pulls the inverter's input high whenever the plate is low
+     - -0.154, -0.213, -0.140
+     - pass_n, node_restore (slow_hot SNDR 73 dB)
+   * - 20
+     - single-finger pass_b_n and track_n, BB and PASS tracks kept apart
+     - -0.071, -0.133, -0.075
+     - node_drive, node_restore, pass_n
+
+The remaining excursions come from three places: the kick capacitor pulls TB below
+AVSS when the floating inverter's input moves (tt), that input lags the capacitor's
+bottom plate by about 0.3 V as the boost starts (slow_hot), and coupling from the
+transmission gate lifts PASS above AVDD (fast_cold). Stronger static devices on the
+floating inverter's input broke the turn-off kick at the sampling edge (attempt 19),
+and a lower boost would cost the switch its overdrive at slow_hot. The row stays in
+``signoff/pending`` with its best figure.
 
 3.3 Checks of the project's own code
 ------------------------------------
