@@ -143,7 +143,8 @@ Below the array a routing channel gathers each group's column wires on one bus a
 takes it to that group's bottom-plate switch. The switches stand in three rows a
 side, so that the block is no wider than its array. Each group's path from the
 array to its switch adds 2.9 ohm (60a) to 50 ohm (group 1), under 5 % of the
-switch's on-resistance at slow_hot. VREFN is AVSS inside the block.
+switch's on-resistance at slow_hot. VREFN is AVSS inside the block, which measures
+134.1 um x 158.9 um with its samplers.
 
 Each side's top plate samples its input through a bootstrapped NMOS switch,
 ``sampler_2p0``, placed above the array beside the side's trunk. Its boost capacitor
@@ -234,6 +235,12 @@ constant, and the largest gate-source, gate-drain and drain-source voltage of ev
 device of both samplers.
 
 .. include:: generated/sky130_cdac.rst
+
+The array gain is lowest at fast_cold, where the MIM units are smallest against the
+fixed 60 fF comparator budget, and falls there below the 0.94 that the plan budgets.
+The span and the LSB follow a, so this costs input range rather than linearity. The
+held-sample SNDR of the samplers is not part of ``sar_loop``, whose loop samples
+ideally, and it stays well above the converter's figure at every corner.
 
 The ``msb_unit_removed`` fault moves one unit of the P side's 60a half to AVSS in
 the map and in the schematic alike, so LVS still passes, and the ``dnl`` row must
