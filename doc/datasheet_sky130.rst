@@ -349,7 +349,7 @@ W/L = 8/1.0 um and cascode units of 8/0.5 um.
 
 The ``mirror`` bench drives 10 uA, the slice's IBIAS, into IN from an ideal source and
 holds OUT at 1.0 V through a voltage source that measures Iout. The copy error is
-|Iout / (ratio x Iin) - 1|, and the output resistance comes from a 10 Hz AC point of the
+the magnitude of Iout / (ratio x Iin) - 1, and the output resistance comes from a 10 Hz AC point of the
 same source. OUT is fixed at 1.0 V and not tied to the supply, because the compliance
 follows the gate-source voltages. Every size stays within 0.3 % down to 0.7 V and within
 the 2 % limit down to 0.6 V at every corner, as the figure below shows.
