@@ -88,6 +88,7 @@ SCHEMAS = {
         "node_kick_side":        (float, True),
         "gate_hold_side":        (float, True),
         "load_side":             (float, True),
+        "pass_load_side":        (float, True),
         "ring_width":            (float, True),
         "track_width":           (float, True),
     },

@@ -203,7 +203,7 @@ def test_size_netlist(sky130):
     header, device, end = sampler.size_netlist(sky130, SIZES[0]).splitlines()
     assert header == ".subckt sampler_2p0 IN OUT TRACK BOOST AVDD AVSS"
     assert device.startswith("X0 IN OUT TRACK BOOST AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 ")
-    assert device.endswith("SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5")
+    assert device.endswith("SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8")
     assert end == ".ends"
 
 

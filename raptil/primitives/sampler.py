@@ -41,7 +41,8 @@ class Device:
 # its threshold at mid-scale and CB trailed IN at the sampling edge.
 # node_lift pulls N to TB while CB is low. Without it node_drive lost to
 # node_keep and TRACK and BOOST held low had a second operating point with
-# the switch on.
+# the switch on. node_follow ties N to CB while BB is low, so that N keeps up
+# with CB as the boost starts, and lets go as BB rises at the sampling edge.
 DEVICES = (
     Device("switch",        "nfet", "OUT",    "G",      "IN",      "AVSS", "switch_w", "switch_fingers",        "l"),
     Device("top_charge",    "pfet", "AVDD",   "G",      "CT",      "CT",   "finger_w", "top_charge_fingers",    "l"),
@@ -54,6 +55,7 @@ DEVICES = (
     Device("node_restore",  "pfet", "N",      "G",      "CT",      "CT",   "narrow_w", "",                      "l"),
     Device("node_keep",     "nfet", "N",      "G",      "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
     Device("node_lift",     "pfet", "N",      "CB",     "TB",      "CT",   "finger_w", "",                      "l"),
+    Device("node_follow",   "pfet", "N",      "BB",     "CB",      "CT",   "narrow_w", "",                      "l"),
     Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("track_p",       "pfet", "TB",     "TRACK",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
@@ -77,7 +79,7 @@ CAPACITORS = (
     ("node_kick",   "N",      "TB",      "node_kick_side", "node_kick_side"),
     ("gate_hold",   "G",      "IN",      "gate_hold_side", "gate_hold_side"),
     ("boost_load",  "BB",     "AVSS",    "load_side",      "load_side"),
-    ("pass_load",   "PASS",   "AVSS",    "load_side",      "load_side"),
+    ("pass_load",   "PASS",   "AVSS",    "pass_load_side", "pass_load_side"),
     ("pass_b_load", "PASS_B", "AVSS",    "load_side",      "load_side"),
 )
 
@@ -436,6 +438,7 @@ PARAMETERS = (
     ("SK",  "node_kick_side"),
     ("SI",  "gate_hold_side"),
     ("SL",  "load_side"),
+    ("SPL", "pass_load_side"),
 )
 
 

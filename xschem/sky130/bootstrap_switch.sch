@@ -2,8 +2,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname WF=@WF WN=@WN L=@L WS=@WS NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SN=@SN SK=@SK SI=@SI SL=@SL"
-template="name=X1 WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.15 SBW=10 SBL=17 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5"
+format="@name @pinlist @symname WF=@WF WN=@WN L=@L WS=@WS NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SN=@SN SK=@SK SI=@SI SL=@SL SPL=@SPL"
+template="name=X1 WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8"
 }
 V {}
 S {}
@@ -426,6 +426,28 @@ N 740 630 780 630 {lab=N}
 C {lab_pin.sym} 780 630 0 1 {name=l18D sig_type=std_logic lab=N}
 N 740 600 780 600 {lab=CT}
 C {lab_pin.sym} 780 600 0 1 {name=l18B sig_type=std_logic lab=CT}
+C {sky130_fd_pr/pfet_01v8.sym} 960 600 0 0 {name=M20
+W=WN
+L=L
+nf=1
+mult=1
+ad="'WN * 0.29'"
+pd="'2 * (WN + 0.29)'"
+as="'WN * 0.29'"
+ps="'2 * (WN + 0.29)'"
+nrd="'0.29 / WN'" nrs="'0.29 / WN'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 980 570 1020 570 {lab=CB}
+C {lab_pin.sym} 1020 570 0 1 {name=l19S sig_type=std_logic lab=CB}
+N 940 600 900 600 {lab=BB}
+C {lab_pin.sym} 900 600 0 0 {name=l19G sig_type=std_logic lab=BB}
+N 980 630 1020 630 {lab=N}
+C {lab_pin.sym} 1020 630 0 1 {name=l19D sig_type=std_logic lab=N}
+N 980 600 1020 600 {lab=CT}
+C {lab_pin.sym} 1020 600 0 1 {name=l19B sig_type=std_logic lab=CT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=SBW L=SBL MF=1 spiceprefix=X}
 N 0 870 0 840 {lab=CT}
 C {lab_pin.sym} 0 840 0 0 {name=lc0t sig_type=std_logic lab=CT}
@@ -456,7 +478,7 @@ N 800 870 800 840 {lab=BB}
 C {lab_pin.sym} 800 840 0 0 {name=lc5t sig_type=std_logic lab=BB}
 N 800 930 800 960 {lab=AVSS}
 C {lab_pin.sym} 800 960 0 0 {name=lc5b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 900 0 0 {name=C7 model=cap_mim_m3_1 W=SL L=SL MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 900 0 0 {name=C7 model=cap_mim_m3_1 W=SPL L=SPL MF=1 spiceprefix=X}
 N 960 870 960 840 {lab=PASS}
 C {lab_pin.sym} 960 840 0 0 {name=lc6t sig_type=std_logic lab=PASS}
 N 960 930 960 960 {lab=AVSS}
