@@ -89,6 +89,7 @@ SCHEMAS = {
         "gate_hold_side":        (float, True),
         "load_side":             (float, True),
         "pass_load_side":        (float, True),
+        "node_follow_fingers":   (int, True),
         "ring_width":            (float, True),
         "track_width":           (float, True),
     },

@@ -117,6 +117,7 @@ def test_wells_put_the_boosted_pfets_apart_from_the_logic():
     ("node_drive", ("TB", "N")),
     ("track_n", ("AVSS", "TB")),
     ("boost_n", ("AVSS", "BB", "AVSS")),
+    ("node_follow", ("CB", "N", "CB")),
 ])
 def test_islands_put_drains_between_sources(name, contacts):
     (device,) = [device for device in sampler.DEVICES if device.name == name]
@@ -203,7 +204,7 @@ def test_size_netlist(sky130):
     header, device, end = sampler.size_netlist(sky130, SIZES[0]).splitlines()
     assert header == ".subckt sampler_2p0 IN OUT TRACK BOOST AVDD AVSS"
     assert device.startswith("X0 IN OUT TRACK BOOST AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 ")
-    assert device.endswith("SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8")
+    assert device.endswith("SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8 NFO=2")
     assert end == ".ends"
 
 
@@ -236,3 +237,15 @@ def test_spare_slot_parts_a_row_of_two_gate_nets():
     below, above = sampler.row_nets(devices, SIZES[0])
     assert above == ["BB", sampler.SPARE, "PASS"]
     assert sampler.SPARE not in below
+
+
+def test_spare_slot_keeps_n_off_the_pass_track():
+    (devices,) = [devices for key, devices in sampler.rows(SIZES[0]) if key[-4:] == ("nfet", "AVSS", 2.0, 0.15)]
+    _, above = sampler.row_nets(devices, SIZES[0])
+    assert above == ["BB", "N", sampler.SPARE, "PASS"]
+
+
+def test_no_spare_slot_next_to_a_quiet_neighbour():
+    (devices,) = [devices for key, devices in sampler.rows(SIZES[0]) if key[-4:] == ("nfet", "AVSS", 0.42, 0.15)]
+    below, _ = sampler.row_nets(devices, SIZES[0])
+    assert below[-2:] == ["PASS_B", "PASS"]

@@ -55,7 +55,7 @@ DEVICES = (
     Device("node_restore",  "pfet", "N",      "G",      "CT",      "CT",   "narrow_w", "",                      "l"),
     Device("node_keep",     "nfet", "N",      "G",      "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
     Device("node_lift",     "pfet", "N",      "CB",     "TB",      "CT",   "finger_w", "",                      "l"),
-    Device("node_follow",   "pfet", "N",      "BB",     "CB",      "CT",   "narrow_w", "",                      "l"),
+    Device("node_follow",   "pfet", "N",      "BB",     "CB",      "CT",   "narrow_w", "node_follow_fingers",   "l"),
     Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("track_p",       "pfet", "TB",     "TRACK",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
@@ -159,15 +159,15 @@ def row_nets(devices, size):
             above.append(device.gate)
     if "OUT" in below:
         below.insert(0, below.pop(below.index("OUT")))
-    # BB rises at the sampling edge while PASS is high, so their tracks sit
-    # at the two ends of a row's list, with an empty slot between them
-    # where nothing else is.
+    # BB and N rise at the sampling edge while PASS is high, so PASS sits at
+    # the far end of a row's list from BB, with an empty slot before it
+    # where its neighbour would be BB or N.
     for nets in (below, above):
         if "BB" in nets and "PASS" in nets:
             nets.insert(0, nets.pop(nets.index("BB")))
             nets.append(nets.pop(nets.index("PASS")))
-            if len(nets) == 2:
-                nets.insert(1, SPARE)
+            if nets[-2] in ("BB", "N"):
+                nets.insert(len(nets) - 1, SPARE)
     return below, above
 
 
@@ -439,6 +439,7 @@ PARAMETERS = (
     ("SI",  "gate_hold_side"),
     ("SL",  "load_side"),
     ("SPL", "pass_load_side"),
+    ("NFO", "node_follow_fingers"),
 )
 
 
