@@ -88,6 +88,8 @@ SCHEMAS = {
         "node_kick_side":        (float, True),
         "gate_hold_side":        (float, True),
         "load_side":             (float, True),
+        "pass_load_side":        (float, True),
+        "node_follow_fingers":   (int, True),
         "ring_width":            (float, True),
         "track_width":           (float, True),
     },
