@@ -255,7 +255,7 @@ the corner's AVDD, and it is not met. Its best figures, from ``signoff run
 signoff/sky130_slice.toml`` on this commit, are in the table of section 3.1. The
 large overstress of a boost over the previous sample (about 2.7 V at fast_cold in
 the design review) is gone: the boosted gate stays within AVDD of the switch's
-channel, and the remainder is 0.07 to 0.13 V of edge excursions inside the cell.
+channel, and the remainder is 0.065 to 0.075 V of edge excursions inside the cell.
 
 Every attempt is recorded, with its margins at the three corners, its worst device
 and its SNDR, in the comment of ``sizes/sky130/sampler.toml``. The main steps are
@@ -289,14 +289,21 @@ sampler's own bench on the extracted cell.
      - single-finger pass_b_n and track_n, BB and PASS tracks kept apart
      - -0.071, -0.133, -0.075
      - node_drive, node_restore, pass_n
+   * - 40
+     - node_follow ties the inverter's input to the plate during the boost, smaller boost plate, PASS load of its own
+     - -0.070, -0.076, -0.065
+     - track_p, node_restore, pass_n
 
-The remaining excursions come from three places: the kick capacitor pulls TB below
-AVSS when the floating inverter's input moves (tt), that input lags the capacitor's
-bottom plate by about 0.3 V as the boost starts (slow_hot), and coupling from the
-transmission gate lifts PASS above AVDD (fast_cold). Stronger static devices on the
-floating inverter's input broke the turn-off kick at the sampling edge (attempt 19),
-and a lower boost would cost the switch its overdrive at slow_hot. The row stays in
-``signoff/pending`` with its best figure.
+The remaining excursions are three overshoots of 65 to 75 mV on the cell's own control
+nodes: TB below AVSS as the boost starts, BB above AVDD as BOOST rises, and PASS
+above AVDD at the sampling edge. Each comes from a coupling capacitance of a few
+femtofarads onto a node that sits on a rail, and cutting one of them in the netlist
+mostly moves the worst device to the next. A CMOS inverter whose input moves always
+overshoots its rail a little (25 mV for a 100 ps input ramp into 20 fF at tt), so
+the row needs control stages built so that no device sits across the full supply
+while its neighbour switches. Attempt 40 traded SNDR for margin: the held-sample
+SNDR at slow_hot fell from 68 to 65 dB, which the converter's 44 dB limit can carry.
+The row stays in ``signoff/pending`` with its best figure.
 
 3.3 Checks of the project's own code
 ------------------------------------

@@ -166,7 +166,7 @@ below.
      - At fast_cold a boost of about 0.9 AVDD puts the gate at Vin + 1.8 V. When tracking starts the top plate still holds the previous sample, up to 0.93 V away on a side with a 1901/4096 tone, so the gate-drain voltage reaches about 2.7 V for part of every tracking phase.
      - ``sampler`` prints the largest gate-source, gate-drain and drain-source voltage of every device in the sampling path, and a row of the project's configuration holds them below the corner's AVDD. The switch turns on with its gate at AVDD and boosts once the top plate has followed.
      - ``sampler`` on ``sar_cdac`` at three corners with the binding row ``sampler_stress``.
-     - Release 2 part 1: ``sampler`` runs on ``sar_cdac`` at three corners. The switch turns on with its gate near AVDD and boosts a cycle later, so the boosted gate stays within AVDD of the channel, but edge excursions inside the cell leave the row 0.07 to 0.13 V short. It stays in ``signoff/pending`` with its best figure, and the attempts are in ``doc/datasheet_sky130_slice.rst``.
+     - Release 2 part 1: ``sampler`` runs on ``sar_cdac`` at three corners. The switch turns on with its gate near AVDD and boosts a cycle later, so the boosted gate stays within AVDD of the channel, but edge excursions inside the cell leave the row 0.065 to 0.075 V short after 44 recorded attempts. It stays in ``signoff/pending`` with its best figure, and the attempts are in ``doc/datasheet_sky130_slice.rst``.
    * - R4
      - The decision time was taken at the wrong common mode
      - medium
