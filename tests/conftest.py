@@ -37,3 +37,13 @@ def run_deck(folder, deck, includes=(), params=()):
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     return run
+
+
+def printed(text):
+    """Figures that a post step printed as "name = number"."""
+    found = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name.strip()] = float(value)
+    return found

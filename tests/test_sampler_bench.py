@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import shutil
-import subprocess
 
 import pytest
 
@@ -12,6 +10,7 @@ from raptil.analysis.capacitance import MeasurementError
 from raptil.benches import sampler as bench
 from raptil.primitives.sampler import DEVICES, INNER_NETS
 from raptil.sizes import load_sizes
+from tests.conftest import printed, run_deck
 
 SIZES = load_sizes("sky130", "sampler")
 NAMES = [device.name for device in DEVICES]
@@ -46,12 +45,7 @@ def record(supply=1.8, peaks=None, samples=None, tracks=None, off="2E-07 2e+07",
 
 
 def figures(text):
-    found = {}
-    for line in bench.report(text).splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return printed(bench.report(text))
 
 
 # ------------------------------------------------------------------------------
@@ -241,13 +235,7 @@ def test_unknown_command_fails(capsys):
 # ------------------------------------------------------------------------------
 
 def test_stand_in_switch_against_hand_values(sky130, cases, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    lines = bench.deck(sky130, [{"cell": "sampler_stand_in"}]).splitlines()
-    lines.insert(1, f".include {cases / 'sampler_stand_in.spice'}")
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    run_deck(tmp_path, bench.deck(sky130, [{"cell": "sampler_stand_in"}]), [cases / "sampler_stand_in.spice"])
 
     found = figures((tmp_path / bench.RECORD).read_text())
     load = bench.SIDE_UNITS * 30e-15 + bench.SIDE_UNITS * bench.FRINGE_F + bench.COMPARATOR_F

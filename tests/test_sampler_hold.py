@@ -2,14 +2,12 @@
 # test_sampler_hold.py   Sampler hold bench: deck and post-processing
 # ------------------------------------------------------------------------------
 
-import shutil
-import subprocess
-
 import pytest
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.benches import sampler as bench
 from raptil.sizes import load_sizes
+from tests.conftest import printed, run_deck
 
 SIZES = load_sizes("sky130", "sampler")
 
@@ -28,12 +26,7 @@ def record(gates=None, supply="1.8 2.5e-09", end=True):
 
 
 def figures(text):
-    found = {}
-    for line in bench.hold_report(text).splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return printed(bench.hold_report(text))
 
 
 # ------------------------------------------------------------------------------
@@ -115,13 +108,7 @@ def test_main_reads_the_record(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 
 def test_stand_in_with_its_gate_held_high(sky130, cases, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    lines = bench.hold_deck(sky130, [{"cell": "sampler_stand_in"}]).splitlines()
-    lines.insert(1, f".include {cases / 'sampler_stand_in.spice'}")
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    run_deck(tmp_path, bench.hold_deck(sky130, [{"cell": "sampler_stand_in"}]), [cases / "sampler_stand_in.spice"])
 
     found = figures((tmp_path / bench.HOLD_RECORD).read_text())
     assert found["hold_gate_v"] == pytest.approx(2.5)

@@ -2,17 +2,12 @@
 # test_slice_benches.py   Post steps of linearity and sar_loop
 # ------------------------------------------------------------------------------
 
-import re
-
 import pytest
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.benches import cdac_weights, linearity, sar_loop
+from tests.conftest import printed
 from tests.test_cdac_weights import known_record
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
 def scaled(text, pin, factor):
@@ -55,7 +50,7 @@ def record(sky130, cases, tmp_path):
 
 
 def test_linearity_of_the_stand_in(record):
-    result = figures(linearity.report(record))
+    result = printed(linearity.report(record))
     # Equal units on both sides; only the unequal top-plate parasitics of
     # the two sides (a of 0.914 and 0.932) bend the split steps.
     assert result["dnl_lsb"] < 0.05
@@ -64,28 +59,28 @@ def test_linearity_of_the_stand_in(record):
 
 
 def test_one_unit_missing_from_the_p_side_vrefp_half_reads_minus_one(record):
-    result = figures(linearity.report(scaled(symmetric(record), "BP60A", 29 / 30)))
+    result = printed(linearity.report(scaled(symmetric(record), "BP60A", 29 / 30)))
     assert result["dnl_lsb"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_symmetric_stand_in_is_linear(record):
-    result = figures(linearity.report(symmetric(record)))
+    result = printed(linearity.report(symmetric(record)))
     assert result["dnl_lsb"] < 1e-3
     assert result["inl_lsb"] < 1e-3
 
 
 def test_older_model_draw_depends_on_the_seed(record, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
-    first = figures(linearity.report(record))["dnl_older_model_lsb"]
+    first = printed(linearity.report(record))["dnl_older_model_lsb"]
     monkeypatch.setenv("SIGNOFF_SEED", "4")
-    second = figures(linearity.report(record))["dnl_older_model_lsb"]
+    second = printed(linearity.report(record))["dnl_older_model_lsb"]
     assert first != second
     assert 0 < first < 1 and 0 < second < 1
 
 
 def test_sar_loop_of_the_stand_in(record, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    result = figures(sar_loop.report(record))
+    result = printed(sar_loop.report(record))
     # The ideal quantizer reads 49.5 dB; 1 mV of comparator noise against a
     # 7.2 mV LSB adds 0.019 LSB^2 to 0.083 LSB^2 of quantization noise.
     assert 48.0 < result["sndr_db"] < 49.4
