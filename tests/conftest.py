@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,3 +48,14 @@ def printed(text):
             name, value = line.split(" = ")
             found[name.strip()] = float(value)
     return found
+
+
+def layer_region(layout, cell, kit, name, layers="LAYERS"):
+    """Merged shapes of one layer in a cell and its subcells."""
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*getattr(kit, layers)[name]))).merged()
+
+
+def pin_labels(layout, cell, kit, metal):
+    """Pin texts of the top cell on one metal, by name."""
+    index = layout.layer(*kit.PIN_LAYERS[metal])
+    return {shape.text.string: shape.text for shape in cell.shapes(index).each() if shape.is_text()}

@@ -9,6 +9,7 @@ import pytest
 
 from raptil.primitives import mim_tile
 from raptil.sizes import load_sizes
+from tests.conftest import layer_region, pin_labels
 
 
 def draw(kit, **size):
@@ -18,16 +19,6 @@ def draw(kit, **size):
             "rail_width": 0.4, "trunk_width": 0.4, "flank_gap": 1.0, "trunk_length": 3.2}
     base.update(size)
     return layout, mim_tile.draw(layout, kit, base)
-
-
-def region(layout, cell, kit, name, layers="LAYERS"):
-    index = layout.layer(*getattr(kit, layers)[name])
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def labels(layout, cell, kit, metal):
-    index = layout.layer(*kit.PIN_LAYERS[metal])
-    return {shape.text.string for shape in cell.shapes(index).each() if shape.is_text()}
 
 
 def test_pitch_keeps_bottom_plates_apart(sky130):
@@ -44,17 +35,17 @@ def test_every_size_draws(sky130, size):
     layout = kdb.Layout()
     layout.dbu = sky130.DBU
     cell = mim_tile.draw(layout, sky130, size)
-    capm = region(layout, cell, sky130, "capm")
+    capm = layer_region(layout, cell, sky130, "capm")
     assert capm.count() == (size["rows"] + 2) * (size["columns"] + 2)
     expected = set(mim_tile.size_ports(size))
-    assert labels(layout, cell, sky130, "met2") | labels(layout, cell, sky130, "met4") == expected
+    assert set(pin_labels(layout, cell, sky130, "met2")) | set(pin_labels(layout, cell, sky130, "met4")) == expected
 
 
 def test_straps_lie_over_their_plates(sky130):
     layout, cell = draw(sky130)
-    met3 = region(layout, cell, sky130, "met3")
-    capm = region(layout, cell, sky130, "capm")
-    met4 = region(layout, cell, sky130, "met4")
+    met3 = layer_region(layout, cell, sky130, "met3")
+    capm = layer_region(layout, cell, sky130, "capm")
+    met4 = layer_region(layout, cell, sky130, "met4")
     # every capm has its strap, and strap metal over a unit stays on that unit's plate
     strap_over_units = met4 & capm.sized(sky130.RULES["met3_enclosure_capm"] / sky130.DBU)
     assert (strap_over_units - met3).is_empty()
@@ -63,15 +54,15 @@ def test_straps_lie_over_their_plates(sky130):
 
 def test_bottom_plates_are_separate(sky130):
     layout, cell = draw(sky130, shield=False)
-    plates = region(layout, cell, sky130, "met3")
+    plates = layer_region(layout, cell, sky130, "met3")
     assert plates.count() == 36
 
 
 def test_shield_only_when_asked(sky130):
     layout, cell = draw(sky130, shield=False)
-    assert region(layout, cell, sky130, "met5").is_empty()
+    assert layer_region(layout, cell, sky130, "met5").is_empty()
     layout, cell = draw(sky130, shield=True)
-    assert region(layout, cell, sky130, "met5").count() == 1
+    assert layer_region(layout, cell, sky130, "met5").count() == 1
 
 
 def test_netlist_ports_follow_the_size(sky130):
@@ -187,9 +178,9 @@ def test_units_of_a_group_share_their_column_wire(sky130):
     wires = mim_tile.bottom_plate_wires(sky130, 2.5, 4, 2, [side], 1)
     assert [(wire.net, len(wire.vias)) for wire in wires] == [("A", 3), ("B", 1), ("B", 2), ("A", 2)]
     layout, cell = draw_sides(sky130, 4, 2, [side])
-    assert region(layout, cell, sky130, "via2").count() == 8
-    assert region(layout, cell, sky130, "met2").count() == 4
-    assert sorted(text for text in labels(layout, cell, sky130, "met2")) == ["A", "B"]
+    assert layer_region(layout, cell, sky130, "via2").count() == 8
+    assert layer_region(layout, cell, sky130, "met2").count() == 4
+    assert sorted(text for text in pin_labels(layout, cell, sky130, "met2")) == ["A", "B"]
 
 
 def test_plain_side_keeps_one_wire_a_unit(sky130):
@@ -208,21 +199,21 @@ def test_two_sides_draw_as_mirror_images(sky130):
     box = cell.bbox()
     middle = (box.left + box.right) // 2
     for name in ("capm", "met2", "via2", "met3", "via3", "met4", "met5", "via4"):
-        shapes = region(layout, cell, sky130, name)
+        shapes = layer_region(layout, cell, sky130, name)
         left = shapes & kdb.Region(kdb.Box(box.left, box.bottom, middle, box.top))
         right = shapes & kdb.Region(kdb.Box(middle, box.bottom, box.right, box.top))
         flipped = left.transformed(kdb.Trans(kdb.Trans.M90, 2 * middle, 0))
         assert (flipped ^ right).is_empty(), name
 
     # each side's ladder and trunk stays apart from the other's
-    met4 = region(layout, cell, sky130, "met4")
+    met4 = layer_region(layout, cell, sky130, "met4")
     pins = cell.shapes(layout.layer(*sky130.PIN_LAYERS["met4"]))
     points = {shape.text.string: kdb.Point(shape.text.x, shape.text.y) for shape in pins.each() if shape.is_text()}
     assert set(points) == {"TOPP", "TOPN", "AVSS"}
     owners = {name: [index for index, polygon in enumerate(met4.each()) if polygon.inside(point)]
               for name, point in points.items()}
     assert len({tuple(owner) for owner in owners.values()}) == 3
-    assert region(layout, cell, sky130, "met5").count() == 2
+    assert layer_region(layout, cell, sky130, "met5").count() == 2
 
 
 def test_side_with_too_many_wires_fails(sky130):

@@ -11,7 +11,7 @@ import pytest
 from raptil.benches import mirror as bench
 from raptil.primitives import mirror
 from raptil.sizes import ROOT, SizeTableError, load_sizes
-from tests.conftest import run_deck
+from tests.conftest import layer_region, pin_labels, run_deck
 
 SIZES = load_sizes("sky130", "mirror")
 
@@ -33,15 +33,6 @@ def draw(kit, entry):
     layout = kdb.Layout()
     layout.dbu = kit.DBU
     return layout, mirror.draw(layout, kit, entry)
-
-
-def labels(layout, cell, kit, metal):
-    index = layout.layer(*kit.PIN_LAYERS[metal])
-    return sorted(shape.text.string for shape in cell.shapes(index).each() if shape.is_text())
-
-
-def region(layout, cell, kit, name):
-    return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
 
 
 # ------------------------------------------------------------------------------
@@ -125,14 +116,14 @@ def test_mirror_row_is_one_island_on_vss():
 def test_every_size_draws_with_its_ports(sky130, entry):
     layout, cell = draw(sky130, entry)
     assert cell.name == entry["cell"]
-    assert labels(layout, cell, sky130, "met2") == ["IN", "OUT"]
-    assert labels(layout, cell, sky130, "met1") == ["VSS"]
+    assert sorted(pin_labels(layout, cell, sky130, "met2")) == ["IN", "OUT"]
+    assert sorted(pin_labels(layout, cell, sky130, "met1")) == ["VSS"]
 
     # each pin lies on its metal
     for metal in ("met1", "met2"):
         pins = kdb.Region(cell.shapes(layout.layer(*sky130.PIN_LAYERS[metal])))
         assert not pins.is_empty()
-        assert (pins - region(layout, cell, sky130, metal)).is_empty()
+        assert (pins - layer_region(layout, cell, sky130, metal)).is_empty()
 
 
 @pytest.mark.parametrize("entry", SIZES, ids=lambda entry: entry["cell"])
@@ -140,14 +131,14 @@ def test_rows_and_ring(sky130, entry):
     layout, cell = draw(sky130, entry)
     order = mirror.unit_order(entry["input_units"], entry["output_units"])
     runs = 1 + sum(1 for left, right in zip(order, order[1:]) if left != right)
-    diff = region(layout, cell, sky130, "diff")
+    diff = layer_region(layout, cell, sky130, "diff")
     assert diff.count() == 1 + runs
 
     fingers = 2 * (entry["input_units"] + entry["output_units"]) + 2
-    poly = region(layout, cell, sky130, "poly")
+    poly = layer_region(layout, cell, sky130, "poly")
     assert poly.count() == 2 * fingers
 
-    tap = region(layout, cell, sky130, "tap")
+    tap = layer_region(layout, cell, sky130, "tap")
     assert tap.count() == 1
     (ring,) = tap.each()
     assert ring.holes() == 1

@@ -11,6 +11,7 @@ import pytest
 from raptil.build import xschem_netlist
 from raptil.primitives import sampler
 from raptil.sizes import SizeTableError, load_sizes, table_path
+from tests.conftest import layer_region, pin_labels
 
 SIZES = load_sizes("sky130", "sampler")
 
@@ -19,15 +20,6 @@ def draw(kit, size):
     layout = kdb.Layout()
     layout.dbu = kit.DBU
     return layout, sampler.draw(layout, kit, size)
-
-
-def region(layout, cell, kit, name):
-    return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
-
-
-def labels(layout, cell, kit, metal):
-    index = layout.layer(*kit.PIN_LAYERS[metal])
-    return {shape.text.string: shape.text for shape in cell.shapes(index).each() if shape.is_text()}
 
 
 def connectivity(layout, cell, kit):
@@ -46,7 +38,7 @@ def connectivity(layout, cell, kit):
     extractor.extract_netlist()
 
     ports = {name: extractor.probe_net(layers["met3"], kdb.Point(text.x, text.y)).cluster_id
-             for name, text in labels(layout, cell, kit, "met3").items()}
+             for name, text in pin_labels(layout, cell, kit, "met3").items()}
 
     def net_of(layer, point):
         return extractor.probe_net(layers[layer], point).cluster_id
@@ -132,15 +124,15 @@ def test_islands_put_drains_between_sources(name, contacts):
 
 def test_ports_are_labelled_once_on_metal_3(sky130):
     layout, cell = draw(sky130, SIZES[0])
-    assert sorted(labels(layout, cell, sky130, "met3")) == sorted(sampler.PORTS)
+    assert sorted(pin_labels(layout, cell, sky130, "met3")) == sorted(sampler.PORTS)
     for metal in ("li", "met1", "met2", "met4"):
-        assert not labels(layout, cell, sky130, metal)
+        assert not pin_labels(layout, cell, sky130, metal)
 
 
 def test_out_sits_on_the_bottom_edge_and_the_rest_on_the_top(sky130):
     layout, cell = draw(sky130, SIZES[0])
     box = cell.bbox()
-    for name, text in labels(layout, cell, sky130, "met3").items():
+    for name, text in pin_labels(layout, cell, sky130, "met3").items():
         edge = box.bottom if name == "OUT" else box.top
         assert abs(text.y - edge) < 400, name
 
@@ -150,7 +142,7 @@ def test_ports_are_apart_and_plates_reach_their_nets(sky130):
     ports, net_of = connectivity(layout, cell, sky130)
     assert len(set(ports.values())) == len(sampler.PORTS)
 
-    plates = list(region(layout, cell, sky130, "capm").each())
+    plates = list(layer_region(layout, cell, sky130, "capm").each())
     assert len(plates) == len(sampler.CAPACITORS)
     by_top = {}
     for polygon in plates:
@@ -164,33 +156,33 @@ def test_ports_are_apart_and_plates_reach_their_nets(sky130):
 
 def test_rings_close_around_the_devices(sky130):
     layout, cell = draw(sky130, SIZES[0])
-    tap = region(layout, cell, sky130, "tap")
-    p_tap = tap & region(layout, cell, sky130, "psdm")
-    n_tap = tap & region(layout, cell, sky130, "nsdm")
+    tap = layer_region(layout, cell, sky130, "tap")
+    p_tap = tap & layer_region(layout, cell, sky130, "psdm")
+    n_tap = tap & layer_region(layout, cell, sky130, "nsdm")
     assert [polygon.holes() for polygon in p_tap.each()] == [1]
     assert [polygon.holes() for polygon in n_tap.each()] == [1, 1, 1]
     (ring,) = p_tap.each()
     inside = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
-    assert (region(layout, cell, sky130, "diff") - inside).is_empty()
-    well = region(layout, cell, sky130, "nwell")
-    p_diff = region(layout, cell, sky130, "diff") & region(layout, cell, sky130, "psdm")
+    assert (layer_region(layout, cell, sky130, "diff") - inside).is_empty()
+    well = layer_region(layout, cell, sky130, "nwell")
+    p_diff = layer_region(layout, cell, sky130, "diff") & layer_region(layout, cell, sky130, "psdm")
     assert well.count() == 3 and (p_diff - well).is_empty()
 
 
 def test_out_drops_from_the_switch_to_the_bottom_edge(sky130):
     layout, cell = draw(sky130, SIZES[0])
-    out = labels(layout, cell, sky130, "met3")["OUT"]
-    ring = region(layout, cell, sky130, "tap") & region(layout, cell, sky130, "psdm")
+    out = pin_labels(layout, cell, sky130, "met3")["OUT"]
+    ring = layer_region(layout, cell, sky130, "tap") & layer_region(layout, cell, sky130, "psdm")
     assert ring.bbox().left < out.x < ring.bbox().right
-    metal = region(layout, cell, sky130, "met3")
+    metal = layer_region(layout, cell, sky130, "met3")
     (drop,) = [polygon for polygon in metal.each() if polygon.bbox().contains(kdb.Point(out.x, out.y))]
     assert drop.bbox().height() < 3000
 
 
 def test_switch_row_holds_the_switch_fingers(sky130):
     layout, cell = draw(sky130, SIZES[0])
-    poly = region(layout, cell, sky130, "poly")
-    diff = region(layout, cell, sky130, "diff")
+    poly = layer_region(layout, cell, sky130, "poly")
+    diff = layer_region(layout, cell, sky130, "diff")
     gates = poly & diff
     fingers = sum(sampler.fingers(device, SIZES[0]) for device in sampler.DEVICES)
     assert gates.count() == fingers

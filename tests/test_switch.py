@@ -13,7 +13,7 @@ from raptil.benches import switch as bench
 from raptil.build import xschem_netlist
 from raptil.primitives import switch
 from raptil.sizes import SizeTableError, load_sizes
-from tests.conftest import run_deck
+from tests.conftest import layer_region, pin_labels, run_deck
 
 SIZES = load_sizes("sky130", "switch")
 
@@ -58,20 +58,11 @@ def draw(kit, size):
     return layout, switch.draw(layout, kit, size)
 
 
-def region(layout, cell, kit, name):
-    return kdb.Region(cell.shapes(layout.layer(*kit.LAYERS[name]))).merged()
-
-
-def labels(layout, cell, kit, metal):
-    index = layout.layer(*kit.PIN_LAYERS[metal])
-    return {shape.text.string: shape.text for shape in cell.shapes(index).each() if shape.is_text()}
-
-
 def net_polygon(layout, cell, kit, name):
     """The merged metal-2 polygon under a port's label."""
-    text = labels(layout, cell, kit, "met2")[name]
+    text = pin_labels(layout, cell, kit, "met2")[name]
     point = kdb.Point(text.x, text.y)
-    (polygon,) = [polygon for polygon in region(layout, cell, kit, "met2").each() if polygon.inside(point)]
+    (polygon,) = [polygon for polygon in layer_region(layout, cell, kit, "met2").each() if polygon.inside(point)]
     return kdb.Region(polygon)
 
 
@@ -90,7 +81,7 @@ def connectivity(layout, cell, kit):
     extractor.extract_netlist()
 
     ports = {}
-    for name, text in labels(layout, cell, kit, "met2").items():
+    for name, text in pin_labels(layout, cell, kit, "met2").items():
         ports[name] = extractor.probe_net(stack[-1], kdb.Point(text.x, text.y)).cluster_id
 
     def net_of(point):
@@ -148,27 +139,27 @@ def test_every_size_draws_with_its_ports(sky130, size):
     layout, cell = draw(sky130, size)
     assert cell.name == size["cell"]
     assert [each.name for each in layout.each_cell()] == [size["cell"]]
-    assert sorted(labels(layout, cell, sky130, "met2")) == sorted(switch.PORTS)
+    assert sorted(pin_labels(layout, cell, sky130, "met2")) == sorted(switch.PORTS)
     for metal in ("li", "met1", "met3", "met4", "met5"):
-        assert not labels(layout, cell, sky130, metal)
+        assert not pin_labels(layout, cell, sky130, metal)
 
 
 @pytest.mark.parametrize("size", SIZES, ids=lambda size: size["cell"])
 def test_well_holds_the_pfet_row_and_the_substrate_ring_holds_all(sky130, size):
     layout, cell = draw(sky130, size)
-    well = region(layout, cell, sky130, "nwell")
-    diff = region(layout, cell, sky130, "diff")
-    p_diff = diff & region(layout, cell, sky130, "psdm")
-    n_diff = diff & region(layout, cell, sky130, "nsdm")
+    well = layer_region(layout, cell, sky130, "nwell")
+    diff = layer_region(layout, cell, sky130, "diff")
+    p_diff = diff & layer_region(layout, cell, sky130, "psdm")
+    n_diff = diff & layer_region(layout, cell, sky130, "nsdm")
     assert well.count() == 1
     assert p_diff.count() == 1 and n_diff.count() == 1
     assert (p_diff - well).is_empty()
     assert (n_diff & well).is_empty()
 
     # closed P+ ring outside the well, closed N+ ring inside it
-    tap = region(layout, cell, sky130, "tap")
-    p_tap = tap & region(layout, cell, sky130, "psdm")
-    n_tap = tap & region(layout, cell, sky130, "nsdm")
+    tap = layer_region(layout, cell, sky130, "tap")
+    p_tap = tap & layer_region(layout, cell, sky130, "psdm")
+    n_tap = tap & layer_region(layout, cell, sky130, "nsdm")
     assert [polygon.holes() for polygon in p_tap.each()] == [1]
     assert [polygon.holes() for polygon in n_tap.each()] == [1]
     assert (n_tap - well).is_empty()
@@ -180,13 +171,13 @@ def test_well_holds_the_pfet_row_and_the_substrate_ring_holds_all(sky130, size):
     grow = round(sky130.RULES["implant_enclosure_tap"] / sky130.DBU)
     assert ring.bbox().enlarged(grow, grow) == cell.bbox()
     for metal in ("met1", "met2"):
-        assert (region(layout, cell, sky130, metal) - kdb.Region(ring.bbox())).is_empty(), metal
+        assert (layer_region(layout, cell, sky130, metal) - kdb.Region(ring.bbox())).is_empty(), metal
 
 
 @pytest.mark.parametrize("size", SIZES, ids=lambda size: size["cell"])
 def test_drain_plate_lands_on_every_drain(sky130, size):
     layout, cell = draw(sky130, size)
-    via1 = region(layout, cell, sky130, "via1")
+    via1 = layer_region(layout, cell, sky130, "via1")
     drains = (size["p_fingers"] + size["n_fingers"]) // 2
     assert (via1 & net_polygon(layout, cell, sky130, "OUT")).count() == drains
 
@@ -197,9 +188,9 @@ def test_ports_are_apart_and_rails_reach_their_body_rings(sky130, size):
     ports, net_of = connectivity(layout, cell, sky130)
     assert len(set(ports.values())) == len(switch.PORTS)
 
-    tap = region(layout, cell, sky130, "tap")
+    tap = layer_region(layout, cell, sky130, "tap")
     for port, implant in (("VREFP", "nsdm"), ("VREFN", "psdm")):
-        (ring,) = (tap & region(layout, cell, sky130, implant)).each()
+        (ring,) = (tap & layer_region(layout, cell, sky130, implant)).each()
         assert net_of(ring.bbox().p1) == ports[port], port
 
 
