@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from raptil.analysis.sar import read_steps
 from raptil.blocks import cdac
 from raptil import build
 from raptil.build import xschem_netlist
@@ -65,10 +66,11 @@ def wires_in(lines, column):
 # ------------------------------------------------------------------------------
 
 def test_project_table():
+    # the layout's groups follow the step weights of the SAR logic
+    steps = read_steps()
     assert [(group.name, group.units, group.reset) for group in TABLE.groups] == [
-        ("60A", 30, "VREFP"), ("60B", 30, "VREFN"), ("32A", 16, "VREFP"), ("32B", 16, "VREFN"),
-        ("16", 16, "VREFP"), ("8", 8, "VREFP"), ("5", 5, "VREFP"), ("3", 3, "VREFP"), ("2", 2, "VREFP"),
-        ("1", 1, "VREFP")]
+        (name.upper(), steps.units(name), "VREFP" if steps.at_vrefp_in_reset(name) else "VREFN")
+        for name in steps.groups]
     assert (TABLE.rows, TABLE.columns) == (8, 16)
     assert Counter(TABLE.keys)[TABLE.array["dummy"]] == 1
     assert sum(group.units for group in TABLE.groups) == 127
