@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# comparator_offset.py   Offset search and decision time of sar_comparator
+# ------------------------------------------------------------------------------
+# One transient holds the whole search. The run stops in every reset
+# half-cycle, reads the decision that the SR latch holds, moves the input to
+# the next bisection point and resumes, so the comparator keeps the history
+# of its own decisions as it would in a conversion.
+
+import sys
+
+from raptil.analysis.capacitance import MeasurementError
+from raptil.analysis.comparator import decision_time, offset_from_search, read_search
+from raptil.benches import post
+
+CELL   = "sar_comparator"
+RECORD = "comparator_offset.txt"
+
+# ------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------
+
+PERIOD   = 40e-9 / 12    # s, 300 MHz bit clock
+EDGE     = 20e-12
+DELAY    = 0.1e-9        # s, first rising clock edge
+READ     = 2.5e-9        # s after the start of a cycle, in the reset half
+VCM      = 0.9
+CM_DRIFT = 0.130         # V, common-mode fall over a conversion
+SPAN     = 12e-3         # V, searched range on either side of zero
+HALVINGS = 14
+LSB      = 7.34e-3       # V, span / 256 at an array gain of 0.94
+OUTPUT_F = 5e-15         # F, wiring to the logic's bridge
+
+# Search labels and their input common mode
+LEVELS = (("vcm", VCM), ("low", VCM - CM_DRIFT))
+
+BENCH_NETS = {"INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn",
+              "AVDD": "avdd", "AVSS": "0"}
+
+
+def resolution():
+    return 2 * SPAN / 2 ** (HALVINGS - 1)
+
+
+def overdrive():
+    return LSB / 4
+
+
+def cycles():
+    """Stops in the run: both searches, the decision at the low search's
+    last midpoint, then a low and a high decision a quarter LSB either side
+    of the low-CM offset. The last, low, decision runs to the end."""
+    return len(LEVELS) * HALVINGS + 3
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(kit, ports):
+    missing = [port for port in BENCH_NETS if port not in ports]
+    extra = [port for port in ports if port not in BENCH_NETS]
+    if missing or extra:
+        raise ValueError(f"{CELL} pins differ from the bench's: missing {' '.join(missing) or 'none'}, "
+                         f"unknown {' '.join(extra) or 'none'}")
+    nets = " ".join(BENCH_NETS[port] for port in ports)
+    stop = DELAY + READ + cycles() * PERIOD
+    high = PERIOD / 2 - EDGE
+    lines = [
+        "comparator_offset bench: offset search and decision time of sar_comparator",
+        "* written by raptil.build from the pins of the sar_comparator schematic",
+        "",
+        f"XDUT {nets} {CELL}",
+        "VAVDD avdd 0 dc {vdd}",
+        f"VCLK  clk 0 pulse(0 {{vdd}} {DELAY:g} {EDGE:g} {EDGE:g} {high:.6g} {PERIOD:.6g})",
+        f"VINP  inp 0 dc {VCM:g}",
+        f"VINN  inn 0 dc {VCM:g}",
+        f"COUTP outp 0 {OUTPUT_F:g}",
+        f"COUTN outn 0 {OUTPUT_F:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"let period = {PERIOD:.9g}",
+        "",
+        "* one stop in each reset half-cycle",
+        "let k = 0",
+        f"let at = {DELAY + READ:.9g}",
+        f"while k < {cycles()}",
+        "  stop when time = $&at",
+        "  let at = at + period",
+        "  let k = k + 1",
+        "end",
+        "",
+        f"tran 50p {stop:.9g}",
+        "let half = 0.5*v(avdd)[0]",
+        f"echo \"\" > {RECORD}",
+    ]
+    for label, common in LEVELS:
+        lines += [
+            "",
+            f"* search at {label}",
+            f"let low = {-SPAN:g}",
+            f"let high = {SPAN:g}",
+            "let middle = 0",
+            "let k = 0",
+            f"while k < {HALVINGS}",
+            "  let decided = 0",
+            "  if v(outp)[length(v(outp)) - 1] > half",
+            "    let decided = 1",
+            "  end",
+            f"  echo \"step {label} $&k $&middle $&decided\" >> {RECORD}",
+            "  if decided",
+            "    let high = middle",
+            "  else",
+            "    let low = middle",
+            "  end",
+            "  let middle = (low + high)/2",
+            "  let k = k + 1",
+            f"  if k = {HALVINGS}",
+            f"    let {label}_offset = middle",
+            "  end",
+            *next_input(label, common),
+            "end",
+        ]
+    common = LEVELS[-1][1]
+    lines += [
+        "",
+        "* quarter-LSB decisions at the low common mode",
+        f"let middle = low_offset - {overdrive():.9g}",
+        *next_input("low", common, indent=""),
+        f"let middle = low_offset + {overdrive():.9g}",
+        "let rising = at - 2*period",
+        *next_input("low", common, indent=""),
+        f"let middle = low_offset - {overdrive():.9g}",
+        *next_input("low", common, indent=""),
+        "let falling = rising + period",
+        "meas tran clock_rise when v(clk)=$&half rise=1 from=$&rising",
+        "meas tran outp_rise when v(outp)=$&half rise=1 from=$&rising",
+        "meas tran clock_fall when v(clk)=$&half rise=1 from=$&falling",
+        "meas tran outn_rise when v(outn)=$&half rise=1 from=$&falling",
+        f"echo \"decision rise $&clock_rise $&outp_rise\" >> {RECORD}",
+        f"echo \"decision fall $&clock_fall $&outn_rise\" >> {RECORD}",
+        f"echo \"end\" >> {RECORD}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def next_input(label, common, indent="  "):
+    """Lines that put the differential input 'middle' on both pins around
+    the common mode and run to the next stop. The first search runs on into
+    the second, so its last step already sets the low common mode."""
+    if label == LEVELS[0][0]:
+        following = LEVELS[1][1]
+        return [
+            f"{indent}if k = {HALVINGS}",
+            f"{indent}  let middle = 0",
+            f"{indent}  let inp = {following:g} + middle/2",
+            f"{indent}  let inn = {following:g} - middle/2",
+            f"{indent}else",
+            f"{indent}  let inp = {common:g} + middle/2",
+            f"{indent}  let inn = {common:g} - middle/2",
+            f"{indent}end",
+            f"{indent}alter vinp dc = $&inp",
+            f"{indent}alter vinn dc = $&inn",
+            f"{indent}resume",
+        ]
+    return [
+        f"{indent}let inp = {common:g} + middle/2",
+        f"{indent}let inn = {common:g} - middle/2",
+        f"{indent}alter vinp dc = $&inp",
+        f"{indent}alter vinn dc = $&inn",
+        f"{indent}resume",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Post-processing
+# ------------------------------------------------------------------------------
+
+def report(text):
+    record = read_search(text)
+    offsets = {}
+    for label, _ in LEVELS:
+        if label not in record.steps:
+            raise MeasurementError(f"the record holds no search at {label}")
+        offsets[label] = offset_from_search(record.steps[label], resolution())
+    delays = {}
+    for edge in ("rise", "fall"):
+        if edge not in record.decisions:
+            raise MeasurementError(f"the record holds no {edge} decision")
+        delays[edge] = decision_time(*record.decisions[edge], PERIOD / 2)
+    return "\n".join([
+        f"* quarter-LSB input {overdrive() * 1e3:.4f} mV at {LEVELS[1][1]:g} V common mode",
+        f"* decision rise {delays['rise'] * 1e9:.4f} ns, fall {delays['fall'] * 1e9:.4f} ns",
+        f"offset_mv = {offsets['vcm'] * 1e3:.6g}",
+        f"offset_low_cm_mv = {offsets['low'] * 1e3:.6g}",
+        f"decision_ns = {max(delays.values()) * 1e9:.6g}",
+    ])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    return post("comparator_offset", RECORD, argv, report)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
