@@ -2,6 +2,7 @@
 # conftest.py   Shared fixtures
 # ------------------------------------------------------------------------------
 
+import os
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,23 @@ if str(ROOT) not in sys.path:
 
 from raptil.kits import get_kit  # noqa: E402
 
+TYPICAL_PARAMS = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+TYPICAL_FILES = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
 
 @pytest.fixture
 def sky130():
@@ -25,6 +43,21 @@ def sky130():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def typical_models():
+    """Deck lines that load the kit's typical corner. The files are included
+    one by one, as the tt section of the combined library does, because
+    loading that library through .lib takes about 9 s."""
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    lines = [f".param {param}" for param in TYPICAL_PARAMS]
+    for name in TYPICAL_FILES:
+        path = combined / name
+        if not path.is_file():
+            pytest.fail(f"{path}: the kit's model file is missing")
+        lines.append(f".include {path}")
+    return lines
 
 
 def run_deck(folder, deck, includes=(), params=()):
