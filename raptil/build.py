@@ -14,8 +14,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from raptil.kits import get_kit
-from raptil.blocks import cdac
-from raptil.benches import cdac_sampler, cdac_weights
+from raptil.blocks import cdac, comparator
+from raptil.benches import cdac_sampler, cdac_weights, comparator_offset
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -36,10 +36,12 @@ PRIMITIVES = {
 BLOCK_BENCHES = {
     "cdac_weights": (cdac_weights, "sar_cdac"),
     "sampler": (cdac_sampler, "sar_cdac"),
+    "comparator_offset": (comparator_offset, "sar_comparator"),
 }
 
 BLOCKS = {
     "cdac": cdac,
+    "comparator": comparator,
 }
 
 BENCHES = {
@@ -174,9 +176,16 @@ def main(argv=None):
         for name, module in BENCHES.items():
             (bench_dir / f"{name}.sp").write_text(module.deck(kit, load_sizes(kit.NAME, name)))
             print(f"bench {name}: {bench_dir / f'{name}.sp'}")
-        for name, (module, cell) in BLOCK_BENCHES.items():
+        ports = {}
+        for cell in {cell for _, cell in BLOCK_BENCHES.values()}:
             netlist = (out / "netlist" / f"{cell}.spice").read_text()
-            (bench_dir / f"{name}.sp").write_text(module.deck(kit, cdac_weights.subckt_ports(netlist, cell)))
+            ports[cell] = cdac_weights.subckt_ports(netlist, cell)
+        for name, (module, cell) in BLOCK_BENCHES.items():
+            if module is cdac_weights:
+                text = module.deck(kit, ports[cell], ports[comparator.CELL])
+            else:
+                text = module.deck(kit, ports[cell])
+            (bench_dir / f"{name}.sp").write_text(text)
             print(f"bench {name}: {bench_dir / f'{name}.sp'}")
     except (BuildError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)

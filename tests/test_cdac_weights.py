@@ -7,7 +7,7 @@ import pytest
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.sar import read_steps
 from raptil.benches import cdac_weights as bench
-from tests.conftest import run_deck
+from tests.conftest import ROOT, run_deck
 
 PLATE_PINS = bench.plate_pins(read_steps())
 
@@ -15,15 +15,17 @@ UNIT = 15e-15
 UNITS = {"60a": 30, "60b": 30, "32a": 16, "32b": 16, "16": 16, "8": 8, "5": 5, "3": 3, "2": 2, "1": 1}
 
 # Hand values of the stand-in: 128 units of 15 fF a side, 120 fF (P) and
-# 80 fF (N) of top-plate parasitic, and the bench's 60 fF comparator input.
+# 80 fF (N) of top-plate parasitic, and a comparator stand-in of 60 fF a side.
 TOTAL = {"P": (128 * 15 + 120 + 60) * 1e-15, "N": (128 * 15 + 80 + 60) * 1e-15}
 GAIN = {"P": 1920 / 2100, "N": 1920 / 2060}
 
 
 def known_record(sky130, cases, tmp_path):
     netlist = (cases / "known_cdac.spice").read_text()
-    deck = bench.deck(sky130, bench.subckt_ports(netlist, "sar_cdac"))
-    run_deck(tmp_path, deck, [cases / "known_cdac.spice"], ["vdd=1.8"])
+    stand_in = cases / "comparator_stand_in.spice"
+    deck = bench.deck(sky130, bench.subckt_ports(netlist, "sar_cdac"),
+                      bench.subckt_ports(stand_in.read_text(), "sar_comparator"))
+    run_deck(tmp_path, deck, [cases / "known_cdac.spice", stand_in], ["vdd=1.8"])
     return (tmp_path / bench.RECORD).read_text()
 
 
@@ -89,15 +91,33 @@ def test_repeated_net_fails():
         bench.read_record(text)
 
 
+COMPARATOR_PINS = ["INP", "INN", "CLK", "OUTP", "OUTN", "AVDD", "AVSS"]
+
+
 def test_deck_refuses_a_cell_without_plate_pins(sky130):
     with pytest.raises(ValueError):
-        bench.deck(sky130, ["TOPP", "TOPN", "VREFP", "AVSS"])
+        bench.deck(sky130, ["TOPP", "TOPN", "VREFP", "AVSS"], COMPARATOR_PINS)
 
 
 def test_deck_refuses_an_unknown_pin(sky130):
     ports = list(PLATE_PINS) + ["TOPP", "TOPN", "VREFP", "AVSS", "MYSTERY"]
     with pytest.raises(ValueError):
-        bench.deck(sky130, ports)
+        bench.deck(sky130, ports, COMPARATOR_PINS)
+
+
+def test_deck_puts_the_comparator_in_reset_on_the_top_plates(sky130):
+    ports = [port for port in bench.subckt_ports(
+        (ROOT / "tests" / "cases" / "known_cdac.spice").read_text(), "sar_cdac")]
+    line = next(line for line in bench.deck(sky130, ports, COMPARATOR_PINS).splitlines()
+                if line.startswith("XCMP"))
+    assert line.split()[1:] == ["topp", "topn", "0", "cmp_outp", "cmp_outn", "avdd", "0", "sar_comparator"]
+
+
+@pytest.mark.parametrize("pins", [COMPARATOR_PINS[:-1], COMPARATOR_PINS + ["VBIAS"]])
+def test_deck_refuses_a_comparator_with_other_pins(sky130, pins):
+    ports = bench.subckt_ports((ROOT / "tests" / "cases" / "known_cdac.spice").read_text(), "sar_cdac")
+    with pytest.raises(ValueError):
+        bench.deck(sky130, ports, pins)
 
 
 def test_subckt_ports_with_continuation_lines():

@@ -395,6 +395,11 @@ def test_nfet_at_25_ua_sizes_a_source(tmp_path, typical_models):
         ("xm1", pytest.approx(found["density"] / math.sqrt(2 * TRNOISE_STEP)))]
 
 
+# Listed miss: the kit's nfet (tnoimod=1) reads about 3.4 times the drain
+# noise power of 4kT (2/3) gm at 25 uA, an effective gamma near 2.3, over
+# L from 0.5 to 8 um. The case stays as written and is tracked in
+# signoff/pending under raptil:trnoise_sizing.
+@pytest.mark.xfail(strict=True, reason="kit nfet noise is that of gamma near 2.3, not 2/3")
 def test_nfet_at_25_ua_against_4kt_gamma_gm(tmp_path, typical_models):
     found = nfet_figures(tmp_path, typical_models, "EGATE gate 0 diode 0 1")
     hand = 4 * BOLTZMANN * KELVIN * GAMMA * found["gm"]

@@ -260,12 +260,18 @@ class NoiseRecord:
     ones: list
     totals: list
     devices: list
+    amplitudes: dict
+    threshold: float = 0.0
+    integration: tuple = ()
 
 
 def read_noise_record(text):
     """Input levels with their decision counts, in index order, and the
-    (name, current in A, density in A/rtHz) of each sized device."""
-    levels, devices = {}, {}
+    (name, current in A, density in A/rtHz) of each sized device. A device
+    line may end in the trnoise amplitude that the run applied, and the
+    bench adds its threshold and the integration window of the bias run."""
+    levels, devices, amplitudes = {}, {}, {}
+    threshold, integration = 0.0, ()
     for number, words, line in record_lines(text):
         if words[0] == "level" and len(words) == 5:
             index = read_integer(words[1], "the level index", number)
@@ -277,7 +283,13 @@ def read_noise_record(text):
             if total == 0 or ones > total:
                 raise MeasurementError(f"line {number} of the record counts {ones} ones of {total}")
             levels[index] = (input_v, ones, total)
-        elif words[0] == "device" and len(words) == 4:
+        elif words[0] == "threshold" and len(words) == 2:
+            threshold = read_number(words[1], "the threshold", number)
+        elif words[0] == "integration" and len(words) == 3:
+            integration = tuple(read_number(word, "the integration time", number) for word in words[1:])
+            if not integration[1] > integration[0]:
+                raise MeasurementError(f"line {number} of the record: integration ends before it starts")
+        elif words[0] == "device" and len(words) in (4, 5):
             name = read_label(words[1], number)
             if name in devices:
                 raise MeasurementError(f"line {number} of the record repeats device {name}")
@@ -287,6 +299,8 @@ def read_noise_record(text):
                 raise MeasurementError(f"line {number} of the record: {name} has a density of "
                                        f"{density:g} A/rtHz")
             devices[name] = (name, current, density)
+            if len(words) == 5:
+                amplitudes[name] = read_number(words[4], "the trnoise amplitude", number)
         else:
             raise MeasurementError(f"line {number} of the record is not understood: {line!r}")
     if not levels:
@@ -297,7 +311,10 @@ def read_noise_record(text):
     return NoiseRecord(levels=[level[0] for level in ordered],
                        ones=[level[1] for level in ordered],
                        totals=[level[2] for level in ordered],
-                       devices=list(devices.values()))
+                       devices=list(devices.values()),
+                       amplitudes=amplitudes,
+                       threshold=threshold,
+                       integration=integration)
 
 
 # ------------------------------------------------------------------------------

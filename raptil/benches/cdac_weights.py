@@ -5,6 +5,8 @@
 # 1 MHz with the others at AC ground. The top plate's response is that net's
 # weight, and the source's current gives the capacitance that a switching
 # event charges. A current into each top plate gives its total capacitance.
+# The comparator hangs on the top plates in its reset state (clock low), the
+# state in which the bottom plates switch.
 
 import math
 import re
@@ -18,7 +20,7 @@ RECORD    = "cdac_weights.txt"
 
 VREFP        = 1.0       # V at every corner
 VCM          = 0.9       # V, input common mode
-COMPARATOR_F = 60e-15    # comparator input on each top plate, until it is drawn
+COMPARATOR_F = 60e-15    # comparator input budget on each top plate
 SIDE_UNITS   = 128
 SWITCHED     = 127       # units a side on switched nets; the other is the dummy
 
@@ -71,7 +73,21 @@ def subckt_ports(netlist_text, cell):
     raise ValueError(f"the netlist has no .subckt {cell}")
 
 
-def deck(kit, ports, steps=None):
+COMPARATOR_NETS = {"INP": "topp", "INN": "topn", "CLK": "0", "OUTP": "cmp_outp", "OUTN": "cmp_outn",
+                   "AVDD": "avdd", "AVSS": "0"}
+
+
+def comparator_line(ports):
+    """The comparator in reset on the top plates, its outputs left open."""
+    missing = [port for port in COMPARATOR_NETS if port not in ports]
+    unknown = [port for port in ports if port not in COMPARATOR_NETS]
+    if missing or unknown:
+        raise ValueError(f"sar_comparator pins differ from the weight bench's: missing "
+                         f"{' '.join(missing) or 'none'}, unknown {' '.join(unknown) or 'none'}")
+    return f"XCMP {' '.join(COMPARATOR_NETS[port] for port in ports)} sar_comparator"
+
+
+def deck(kit, ports, comparator_ports, steps=None):
     steps = steps or read_steps()
     plates = plate_pins(steps)
     missing = [pin for pin in plates if pin not in ports]
@@ -98,15 +114,14 @@ def deck(kit, ports, steps=None):
     # The top plates get a DC path of 1 Gohm, far above their 80 kohm
     # reactance at the test frequency, because a node held by capacitors
     # alone leaves the operating point singular.
-    lines += ["", "* top plates: comparator input budget, DC path, test current"]
+    lines += ["", "* top plates: DC path, test current"]
     for side in SIDES:
         top = TOPS[side].lower()
         lines += [
-            f"CCMP{side} {top} 0 {COMPARATOR_F:.6g}",
             f"RDC{side}  {top} vcm 1e9",
             f"ITOP{side} 0 {top} dc 0 ac 0",
         ]
-    lines += ["", f"XDUT {' '.join(nets)} sar_cdac", ""]
+    lines += ["", f"XDUT {' '.join(nets)} sar_cdac", comparator_line(comparator_ports), ""]
 
     lines += [
         ".control",

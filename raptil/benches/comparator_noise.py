@@ -18,6 +18,7 @@ from pathlib import Path
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.comparator import (check_bias, probit_fit, read_noise_record, trnoise_amplitude)
 from raptil.benches import post
+from raptil.benches.cdac_weights import subckt_ports
 
 CELL   = "sar_comparator"
 NOISY  = "sar_comparator_noisy"
@@ -36,7 +37,7 @@ VCM       = 0.9
 OUTPUT_F  = 5e-15        # F, wiring to the logic's bridge
 SPAN      = 5e-3         # V, threshold search either side of zero
 HALVINGS  = 12
-STEP      = 20e-12       # s, trnoise sample spacing, 25 GHz bandwidth
+STEP      = 50e-12       # s, trnoise sample spacing, 10 GHz bandwidth
 FREQUENCY = 500e6        # Hz, where the .noise density is read
 FLOOR     = 0.1e-6       # A a finger, below which a device is called off
 DECISIONS = 250          # a level
@@ -234,7 +235,7 @@ def deck(header, netlist, ports, vdd, found, calibrate=False):
         f"  let at = at + {PERIOD:.9g}",
         "  let k = k + 1",
         "end",
-        f"tran 50p {search_stop:.9g}",
+        f"tran 5p {search_stop:.9g}",
         "let half = 0.5*v(avdd)[0]",
         f"let low = {-SPAN:g}",
         f"let high = {SPAN:g}",
@@ -323,3 +324,87 @@ def deck(header, netlist, ports, vdd, found, calibrate=False):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Post-processing
+# ------------------------------------------------------------------------------
+
+def report(text, calibrate=False):
+    record = read_noise_record(text)
+    lines = []
+    for name, current, density in record.devices:
+        if not calibrate:
+            check_bias(name, current, FLOOR)
+        applied = record.amplitudes.get(name)
+        if applied is None:
+            raise MeasurementError(f"the record gives no trnoise amplitude for {name}")
+        expected = 0.0 if calibrate else trnoise_amplitude(density, STEP)
+        if abs(applied - expected) > 1e-4 * max(expected, 1e-30):
+            raise MeasurementError(f"{name}: the run applied trnoise {applied:.6g} A, sizing gives {expected:.6g} A")
+        lines.append(f"* {name}: {current * 1e6:.4g} uA a finger at mid-integration, "
+                     f"{density * 1e12:.4g} pA/rtHz, trnoise {applied * 1e9:.4g} nA every {STEP * 1e12:g} ps")
+    mean, sigma = probit_fit(record.levels, record.ones, record.totals)
+    counts = ", ".join(f"{ones}/{total} at {level * 1e3:+.2f} mV"
+                       for level, ones, total in zip(record.levels, record.ones, record.totals))
+    lines += [f"* threshold {record.threshold * 1e3:.4f} mV, decisions {counts}",
+              f"* probit fit: mean {mean * 1e3:+.4f} mV about the threshold, sigma {sigma * 1e3:.4f} mV"]
+    if calibrate:
+        error = abs(sigma / CALIBRATION_SIGMA - 1) * 100
+        lines += [f"* held Gaussian input of {CALIBRATION_SIGMA * 1e3:g} mV, device sources off",
+                  f"calibration_error_pct = {error:.6g}"]
+    else:
+        lines.append(f"noise_mv = {sigma * 1e3:.6g}")
+    return "\n".join(lines)
+
+
+def header_path():
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    if not header or not Path(header).is_file():
+        raise MeasurementError(f"SIGNOFF_HEADER {header!r} is not a file")
+    return header
+
+
+def run(calibrate=False):
+    """Command bench: size the sources on signoff's netlist of the cell, run
+    the deck in the run folder and print the figures."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist_path = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist_path.is_file():
+        raise MeasurementError(f"SIGNOFF_NETLIST {str(netlist_path)!r} is not a file")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if vdd != vdd:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    text = netlist_path.read_text()
+    found = fingers(text)
+    ports = subckt_ports(text, CELL)
+    (folder / "noisy.spice").write_text(noisy_netlist(text, found))
+    (folder / DECK).write_text(deck(header_path(), "noisy.spice", ports, vdd, found, calibrate))
+    (folder / RECORD).unlink(missing_ok=True)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}; see {folder / 'ngspice.log'}")
+    record = folder / RECORD
+    if not record.is_file():
+        raise MeasurementError(f"{record}: the run wrote no record")
+    return report(record.read_text(), calibrate)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] in (["run"], ["calibrate"]):
+        try:
+            print(run(calibrate=argv[0] == "calibrate"))
+        except MeasurementError as error:
+            print(f"comparator_noise: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if argv[:1] == ["post"]:
+        return post("comparator_noise", RECORD, argv[1:], report)
+    print("usage: python3 -m raptil.benches.comparator_noise run | calibrate | post [RECORD]", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
