@@ -20,7 +20,8 @@ from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
 from raptil.benches import switch as switch_bench
-from raptil.primitives import guard_ring, mim_tile, mirror, pair, sampler, switch
+from raptil.primitives import (clocked_switch, guard_ring, latch_pair, logic_gate, mim_tile, mirror, pair,
+                               sampler, switch)
 from raptil.sizes import ROOT, load_sizes
 
 PRIMITIVES = {
@@ -30,6 +31,9 @@ PRIMITIVES = {
     "mirror": mirror,
     "switch": switch,
     "sampler": sampler,
+    "latch_pair": latch_pair,
+    "clocked_switch": clocked_switch,
+    "logic_gate": logic_gate,
 }
 
 # Benches whose decks follow a block's schematic pins
