@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from raptil.kits import get_kit
-from raptil.blocks import cdac
+from raptil.blocks import cdac, comparator
 from raptil.benches import cdac_sampler, cdac_weights
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
@@ -44,6 +44,7 @@ BLOCK_BENCHES = {
 
 BLOCKS = {
     "cdac": cdac,
+    "comparator": comparator,
 }
 
 BENCHES = {

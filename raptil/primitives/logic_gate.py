@@ -127,12 +127,18 @@ def draw(layout, kit, size):
     p_ring = ring_around(drawing, kit, "p", ring_width)
     rail = tie_to_ring(drawing, kit, n_tracks["below"]["AVSS"], p_ring, ring_width, width)
 
+    # The output also runs across the cell at the plate's middle, where no
+    # other metal 2 lies, so the level above can land on it clear of the
+    # input straps.
+    plate_y = snap((plate[1] + plate[3]) / 2, kit.GRID)
+    drawing.box("met2", p_ring[0] + ring_width / 2, plate_y - width / 2, p_ring[2] - ring_width / 2,
+                plate_y + width / 2)
+
     # ports
     middle = (plate[0] + plate[2]) / 2
     for net, x in straps.items():
         y = n_tracks["above"][net][0]
         drawing.label("met2", net, x - width / 2, y - width / 2, x + width / 2, y + width / 2)
-    plate_y = (plate[1] + plate[3]) / 2
     drawing.label("met2", "Y", middle - width / 2, plate_y - width / 2, middle + width / 2, plate_y + width / 2)
     avdd = p_tracks["below"]["AVDD"][0]
     drawing.label("met2", "AVDD", middle - width / 2, avdd - width / 2, middle + width / 2, avdd + width / 2)
