@@ -411,7 +411,7 @@ def build(layout, kit, table=None):
     # metal-4 run across each row that it drives
     clk_tail = middle_y(ports["tail_p"]["G"])
     clk_precharge = middle_y(ports["precharge_p"]["G"])
-    router.vertical("CLK", lane["clk"], clk_tail, top_edge)
+    router.vertical("CLK", lane["clk"], clk_tail, top_edge - router.wire / 2)
     for y, names in ((clk_tail, ("tail_p", "tail_n")), (clk_precharge, ("precharge_p", "precharge_n"))):
         xs = [snap((placed[name].box[0] + placed[name].box[2]) / 2, grid) for name in names]
         router.horizontal("CLK", y, xs[0], xs[1])
@@ -473,7 +473,7 @@ def build(layout, kit, table=None):
     cross_y = snap(middle_y(nor.ports["AVDD"]) + router.pitch, grid)
     for name, sign, run in (("OUTN", 1, cross_y), ("OUTP", -1, snap(cross_y + router.pitch, grid))):
         router.via2(sign * out_x, nor_y)
-        router.vertical(name, sign * out_x, nor_y, top_edge)
+        router.vertical(name, sign * out_x, nor_y, top_edge - router.wire / 2)
         router.via3(sign * out_x, run)
         router.horizontal(name, run, sign * out_x, -sign * nor_b_x)
         router.via3(-sign * nor_b_x, run)
