@@ -20,11 +20,6 @@ CELL = "sar_comparator"
 PORTS = ("INP", "INN", "CLK", "OUTP", "OUTN", "AVDD", "AVSS")
 INNER_NETS = ("tail", "dn", "dp", "sn", "sp", "rp", "rn")
 
-# Nets of the P half and their images in the N half
-MIRROR = {
-    "INP": "INN", "dn": "dp", "sn": "sp", "rp": "rn", "OUTN": "OUTP",
-}
-
 
 # ------------------------------------------------------------------------------
 # Table
@@ -277,11 +272,11 @@ def build(layout, kit, table=None):
         return cells[role][0].dbbox().width()
 
     # --------------------------------------------------------------------------
-    # Rows from the inputs up: the input pair turned over, so that its drain
-    # and source tracks face the latch; tails beside the nfet latch pair;
-    # precharge switches beside the pfet pair; the gates of the SR latch.
+    # Rows from the inputs up
     # --------------------------------------------------------------------------
 
+    # The input pair is turned over, so that its drain and source tracks
+    # face the latch row above it.
     placed = {}
     placed["input"] = put("input", 0.0, 0.0, mirror_y=True)
     row_bottom = snap_up(placed["input"].box[3] + gap, grid)
@@ -379,12 +374,15 @@ def build(layout, kit, table=None):
         router.via2(x, bottom_y)
 
     # --------------------------------------------------------------------------
-    # Signals. The P half is drawn and mirrored; a lane's far end runs on to
-    # its image's landing, so both halves carry equal wiring.
+    # Signals
     # --------------------------------------------------------------------------
 
+    # A lane of the P half runs on past its last landing to where its image
+    # lands, because the pairs' tracks of the two halves sit at different
+    # heights. Both halves then carry the same wiring.
+
     def half(net, image, x, landings, over=()):
-        """A lane at x on the P side and its image at -x. Each landing is
+        """A lane of the P half at -x and its image at x. Each landing is
         (y, y of the image) on a metal-2 track; over lists metal-4 junctions
         (y, image y) at which the lane ends or passes."""
         points = [y for pair_y in landings for y in pair_y] + [y for pair_y in over for y in pair_y]
