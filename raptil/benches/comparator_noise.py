@@ -290,6 +290,7 @@ def deck(header, netlist, ports, vdd, found, calibrate=False):
             f"if $current < {FLOOR:g}",
             "  let amplitude = 0",
             "end",
+            *(["let amplitude = 0"] if calibrate else []),
             f"echo \"device {name} $current $&density $&amplitude\" >> {RECORD}",
         ]
         if not calibrate:
