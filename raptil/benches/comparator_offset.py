@@ -27,6 +27,7 @@ VCM      = 0.9
 CM_DRIFT = 0.130         # V, common-mode fall over a conversion
 SPAN     = 12e-3         # V, searched range on either side of zero
 HALVINGS = 14
+WARM     = 2             # decisions after a common-mode step, not used
 LSB      = 7.34e-3       # V, span / 256 at an array gain of 0.94
 OUTPUT_F = 5e-15         # F, wiring to the logic's bridge
 
@@ -45,11 +46,11 @@ def overdrive():
     return LSB / 4
 
 
-def cycles():
-    """Stops in the run: both searches, the decision at the low search's
-    last midpoint, then a low and a high decision a quarter LSB either side
-    of the low-CM offset. The last, low, decision runs to the end."""
-    return len(LEVELS) * HALVINGS + 3
+def stops():
+    """Reset half-cycles in which the run stops: the first decision, a few
+    warm-up decisions and the search at each common mode, then the low and
+    the high quarter-LSB decisions. The last, low, decision runs to the end."""
+    return 1 + len(LEVELS) * (WARM + HALVINGS) + 2
 
 
 # ------------------------------------------------------------------------------
@@ -63,7 +64,7 @@ def deck(kit, ports):
         raise ValueError(f"{CELL} pins differ from the bench's: missing {' '.join(missing) or 'none'}, "
                          f"unknown {' '.join(extra) or 'none'}")
     nets = " ".join(BENCH_NETS[port] for port in ports)
-    stop = DELAY + READ + cycles() * PERIOD
+    stop = DELAY + READ + stops() * PERIOD
     high = PERIOD / 2 - EDGE
     lines = [
         "comparator_offset bench: offset search and decision time of sar_comparator",
@@ -79,14 +80,13 @@ def deck(kit, ports):
         "",
         ".control",
         "set num_threads=1",
-        f"let period = {PERIOD:.9g}",
         "",
         "* one stop in each reset half-cycle",
         "let k = 0",
         f"let at = {DELAY + READ:.9g}",
-        f"while k < {cycles()}",
+        f"while k < {stops()}",
         "  stop when time = $&at",
-        "  let at = at + period",
+        f"  let at = at + {PERIOD:.9g}",
         "  let k = k + 1",
         "end",
         "",
@@ -97,12 +97,19 @@ def deck(kit, ports):
     for label, common in LEVELS:
         lines += [
             "",
-            f"* search at {label}",
+            f"* warm-up and search at {label}",
+            "let middle = 0",
+            *decide(common),
+            "let k = 1",
+            f"while k < {WARM}",
+            "  resume",
+            "  let k = k + 1",
+            "end",
             f"let low = {-SPAN:g}",
             f"let high = {SPAN:g}",
-            "let middle = 0",
             "let k = 0",
             f"while k < {HALVINGS}",
+            *decide(common, "  "),
             "  let decided = 0",
             "  if v(outp)[length(v(outp)) - 1] > half",
             "    let decided = 1",
@@ -115,24 +122,21 @@ def deck(kit, ports):
             "  end",
             "  let middle = (low + high)/2",
             "  let k = k + 1",
-            f"  if k = {HALVINGS}",
-            f"    let {label}_offset = middle",
-            "  end",
-            *next_input(label, common),
             "end",
+            f"let {label}_offset = middle",
         ]
     common = LEVELS[-1][1]
     lines += [
         "",
         "* quarter-LSB decisions at the low common mode",
         f"let middle = low_offset - {overdrive():.9g}",
-        *next_input("low", common, indent=""),
+        *decide(common),
+        "let rising = time[length(time) - 1]",
         f"let middle = low_offset + {overdrive():.9g}",
-        "let rising = at - 2*period",
-        *next_input("low", common, indent=""),
+        *decide(common),
+        "let falling = time[length(time) - 1]",
         f"let middle = low_offset - {overdrive():.9g}",
-        *next_input("low", common, indent=""),
-        "let falling = rising + period",
+        *decide(common),
         "meas tran clock_rise when v(clk)=$&half rise=1 from=$&rising",
         "meas tran outp_rise when v(outp)=$&half rise=1 from=$&rising",
         "meas tran clock_fall when v(clk)=$&half rise=1 from=$&falling",
@@ -146,30 +150,14 @@ def deck(kit, ports):
     return "\n".join(lines) + "\n"
 
 
-def next_input(label, common, indent="  "):
-    """Lines that put the differential input 'middle' on both pins around
-    the common mode and run to the next stop. The first search runs on into
-    the second, so its last step already sets the low common mode."""
-    if label == LEVELS[0][0]:
-        following = LEVELS[1][1]
-        return [
-            f"{indent}if k = {HALVINGS}",
-            f"{indent}  let middle = 0",
-            f"{indent}  let inp = {following:g} + middle/2",
-            f"{indent}  let inn = {following:g} - middle/2",
-            f"{indent}else",
-            f"{indent}  let inp = {common:g} + middle/2",
-            f"{indent}  let inn = {common:g} - middle/2",
-            f"{indent}end",
-            f"{indent}alter vinp dc = $&inp",
-            f"{indent}alter vinn dc = $&inn",
-            f"{indent}resume",
-        ]
+def decide(common, indent=""):
+    """Lines that put the differential input 'middle' on both pins about the
+    common mode and run one more decision."""
     return [
-        f"{indent}let inp = {common:g} + middle/2",
-        f"{indent}let inn = {common:g} - middle/2",
-        f"{indent}alter vinp dc = $&inp",
-        f"{indent}alter vinn dc = $&inn",
+        f"{indent}let drive_p = {common:g} + middle/2",
+        f"{indent}let drive_n = {common:g} - middle/2",
+        f"{indent}alter vinp dc = $&drive_p",
+        f"{indent}alter vinn dc = $&drive_n",
         f"{indent}resume",
     ]
 
