@@ -75,6 +75,7 @@ def finite(value, what):
 class SearchRecord:
     steps: dict
     decisions: dict
+    capacitances: dict = None
 
 
 def offset_from_search(steps, resolution):
@@ -118,7 +119,7 @@ def offset_from_search(steps, resolution):
 
 def read_search(text):
     """Steps and decision times of a search record, by label."""
-    steps, indices, decisions = {}, {}, {}
+    steps, indices, decisions, capacitances = {}, {}, {}, {}
     for number, words, line in record_lines(text):
         if words[0] == "step" and len(words) == 5:
             name = read_label(words[1], number)
@@ -136,11 +137,18 @@ def read_search(text):
                 raise MeasurementError(f"line {number} of the record repeats the decision of {name}")
             decisions[name] = (read_number(words[2], "the clock time", number),
                                read_number(words[3], "the output time", number))
+        elif words[0] == "capacitance" and len(words) == 3:
+            name = read_label(words[1], number)
+            if name in capacitances:
+                raise MeasurementError(f"line {number} of the record repeats the capacitance of {name}")
+            capacitances[name] = read_number(words[2], "the capacitance", number)
+            if not capacitances[name] > 0:
+                raise MeasurementError(f"line {number} of the record: {name} reads {capacitances[name]:g} F")
         else:
             raise MeasurementError(f"line {number} of the record is not understood: {line!r}")
     if not steps:
         raise MeasurementError("the record holds no search steps")
-    return SearchRecord(steps=steps, decisions=decisions)
+    return SearchRecord(steps=steps, decisions=decisions, capacitances=capacitances)
 
 
 def decision_time(t_clock, t_output, half_period):

@@ -6,6 +6,7 @@
 # the next bisection point and resumes, so the comparator keeps the history
 # of its own decisions as it would in a conversion.
 
+import math
 import sys
 
 from raptil.analysis.capacitance import MeasurementError
@@ -30,6 +31,7 @@ HALVINGS = 14
 WARM     = 2             # decisions after a common-mode step, not used
 LSB      = 7.34e-3       # V, span / 256 at an array gain of 0.94
 OUTPUT_F = 5e-15         # F, wiring to the logic's bridge
+FREQUENCY = 1e6          # Hz, input capacitance
 
 # Search labels and their input common mode
 LEVELS = (("vcm", VCM), ("low", VCM - CM_DRIFT))
@@ -73,13 +75,23 @@ def deck(kit, ports):
         f"XDUT {nets} {CELL}",
         "VAVDD avdd 0 dc {vdd}",
         f"VCLK  clk 0 pulse(0 {{vdd}} {DELAY:g} {EDGE:g} {EDGE:g} {high:.6g} {PERIOD:.6g})",
-        f"VINP  inp 0 dc {VCM:g}",
-        f"VINN  inn 0 dc {VCM:g}",
+        f"VINP  inp 0 dc {VCM:g} ac 0",
+        f"VINN  inn 0 dc {VCM:g} ac 0",
         f"COUTP outp 0 {OUTPUT_F:g}",
         f"COUTN outn 0 {OUTPUT_F:g}",
         "",
         ".control",
         "set num_threads=1",
+        "",
+        "* input capacitance in reset, clock low, at VCM",
+        f"echo \"\" > {RECORD}",
+        "foreach pin vinp vinn",
+        "  alter $pin acmag = 1",
+        f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"  let input = -imag(i($pin))/{2 * math.pi * FREQUENCY:.10g}",
+        f"  echo \"capacitance $pin $&input\" >> {RECORD}",
+        "  alter $pin acmag = 0",
+        "end",
         "",
         "* one stop in each reset half-cycle",
         "let k = 0",
@@ -92,7 +104,6 @@ def deck(kit, ports):
         "",
         f"tran 50p {stop:.9g}",
         "let half = 0.5*v(avdd)[0]",
-        f"echo \"\" > {RECORD}",
     ]
     for label, common in LEVELS:
         lines += [
@@ -178,12 +189,17 @@ def report(text):
         if edge not in record.decisions:
             raise MeasurementError(f"the record holds no {edge} decision")
         delays[edge] = decision_time(*record.decisions[edge], PERIOD / 2)
+    capacitance = {pin: record.capacitances.get(pin) for pin in ("vinp", "vinn")}
+    if None in capacitance.values():
+        raise MeasurementError("the record lacks the input capacitance of a pin")
     return "\n".join([
+        f"* input in reset at VCM: INP {capacitance['vinp'] * 1e15:.2f} fF, INN {capacitance['vinn'] * 1e15:.2f} fF",
         f"* quarter-LSB input {overdrive() * 1e3:.4f} mV at {LEVELS[1][1]:g} V common mode",
         f"* decision rise {delays['rise'] * 1e9:.4f} ns, fall {delays['fall'] * 1e9:.4f} ns",
         f"offset_mv = {offsets['vcm'] * 1e3:.6g}",
         f"offset_low_cm_mv = {offsets['low'] * 1e3:.6g}",
         f"decision_ns = {max(delays.values()) * 1e9:.6g}",
+        f"input_ff = {max(capacitance.values()) * 1e15:.6g}",
     ])
 
 
