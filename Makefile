@@ -7,7 +7,7 @@ KITS    := sky130
 CONFIGS := signoff/sky130_primitives.toml signoff/sky130_slice.toml
 SETUP   := build/.setup
 
-.PHONY: all build test signoff figures datasheet mirror-sweep setup clean
+.PHONY: all build test signoff figures datasheet mirror-sweep comparator-figures setup clean
 
 all: build
 
@@ -68,6 +68,19 @@ MIRROR_VOUT := 0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5
 
 mirror-sweep: build
 	-signoff sim signoff/sky130_primitives.toml mirror --at vout=$(MIRROR_VOUT)
+
+# Comparator tables and plots from signoff sim of its three benches, so that
+# they can be refreshed without a whole run of the slice configuration
+COMPARATOR_BENCHES := comparator_offset comparator_noise comparator_noise_calibration
+
+comparator-figures: build
+	@for bench in $(COMPARATOR_BENCHES); do \
+	    signoff sim signoff/sky130_slice.toml $$bench || exit 1; \
+	done
+	$(PYTHON) -m raptil.datasheet sky130_slice comparator > doc/generated/sky130_comparator.rst.new \
+	    && mv doc/generated/sky130_comparator.rst.new doc/generated/sky130_comparator.rst
+	$(PYTHON) -m raptil.plots sky130_slice comparator_offset doc/generated/sky130_comparator_offset.png
+	$(PYTHON) -m raptil.plots sky130_slice comparator_probit doc/generated/sky130_comparator_probit.png
 
 clean:
 	rm -rf build

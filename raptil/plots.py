@@ -7,8 +7,10 @@ import sys
 from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError
+from raptil.analysis.comparator import probit_fit, read_noise_record
+from raptil.benches import comparator_noise
 from raptil.benches import mirror as mirror_bench
-from raptil.datasheet import CORNERS, pair_sigmas
+from raptil.datasheet import CORNERS, SAMPLES, corner_values, pair_sigmas, row_values, sim_folder
 from raptil.primitives.mirror import ratio
 from raptil.sizes import ROOT, load_sizes
 
@@ -111,10 +113,77 @@ def plot_mirror_sweep(run_dir, path, config):
     plt.close(figure)
 
 
+def offset_samples(run_dir):
+    """Offsets in mV of every mismatch sample, by corner, at VCM."""
+    return corner_values(row_values(sim_folder(run_dir, "comparator_offset")), "comparator_offset", SAMPLES)
+
+
+def plot_comparator_offset(run_dir, path, config):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    samples = offset_samples(run_dir)
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=120)
+    low = min(min(values) for values in samples.values())
+    high = max(max(values) for values in samples.values())
+    bins = [low + (high - low) * index / 16 for index in range(17)]
+    axes.hist([samples[corner] for corner in CORNERS], bins=bins, label=list(CORNERS))
+    axes.set_xlabel("input-referred offset at VCM (mV)")
+    axes.set_ylabel(f"samples of {SAMPLES}")
+    axes.set_title(f"sar_comparator offset, {SAMPLES} mismatch samples a corner\n"
+                   f"signoff sim signoff/{config}.toml comparator_offset", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def probit_points(run_dir, corner="tt"):
+    """Levels, fractions of ones and the fitted curve of the noise bench."""
+    record = sim_folder(run_dir, "comparator_noise") / "spec" / "comparator_noise" / corner / comparator_noise.RECORD
+    if not record.is_file():
+        raise MeasurementError(f"{record}: missing, so the noise bench did not run at {corner}")
+    found = read_noise_record(record.read_text())
+    mean, sigma = probit_fit(found.levels, found.ones, found.totals)
+    return found, mean, sigma
+
+
+def plot_comparator_probit(run_dir, path, config):
+    import math
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    found, mean, sigma = probit_points(run_dir)
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=120)
+    span = max(abs(level) for level in found.levels) * 1.3
+    inputs = [-span + 2 * span * index / 200 for index in range(201)]
+    axes.plot([value * 1e3 for value in inputs],
+              [0.5 * (1 + math.erf((value - mean) / (sigma * math.sqrt(2)))) for value in inputs],
+              color="tab:blue", label=f"probit fit, sigma {sigma * 1e3:.3f} mV")
+    axes.plot([level * 1e3 for level in found.levels],
+              [ones / total for ones, total in zip(found.ones, found.totals)],
+              "o", color="tab:red", label=f"{found.totals[0]} decisions a level")
+    axes.set_xlabel("differential input about the threshold (mV)")
+    axes.set_ylabel("fraction of decisions OUTP high")
+    axes.set_title(f"sar_comparator noise at tt\n"
+                   f"signoff sim signoff/{config}.toml comparator_noise", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
 # Each plot and the run folder that it reads, after the configuration's name
 PLOTS = {
     "pair_sigma":   (plot_pair_sigma, ""),
     "mirror_sweep": (plot_mirror_sweep, ".sim.mirror"),
+    "comparator_offset": (plot_comparator_offset, ""),
+    "comparator_probit": (plot_comparator_probit, ""),
 }
 
 
