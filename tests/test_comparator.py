@@ -45,7 +45,7 @@ def mirrored(box):
 # ------------------------------------------------------------------------------
 
 def test_project_table():
-    assert (TABLE["input_pair"]["w"], TABLE["input_pair"]["l"], TABLE["input_pair"]["fingers"]) == (3.0, 0.5, 16)
+    assert (TABLE["input_pair"]["w"], TABLE["input_pair"]["l"], TABLE["input_pair"]["fingers"]) == (6.0, 0.5, 8)
     assert TABLE["lanes"]["clk"] == 0
     sizes = comparator.primitive_sizes(TABLE)
     assert sizes["tail"][1]["fingers"] * 2 == TABLE["tail"]["fingers"]
@@ -58,8 +58,8 @@ def test_project_table():
     ("rail_width  = 0.6\n", "", "missing keys \\['rail_width'\\]"),
     ("cell_gap    = 0.6", "cell_gap    = 0", "must be positive"),
     ("cell_gap    = 0.6", "cell_gap    = -0.6", "must be positive"),
-    ("fingers = 16", "fingers = 16.0", "expected a whole number"),
-    ("fingers = 16", "fingers = \"16\"", "expected a whole number"),
+    ("fingers = 8", "fingers = 8.0", "expected a whole number"),
+    ("fingers = 8", "fingers = \"8\"", "expected a whole number"),
     ("p_w     = 2.0", "p_w     = \"2\"", "expected a number"),
     ("[tail]\nw       = 2.0\nl       = 0.15\nfingers = 4", "[tail]\nw       = 2.0\nl       = 0.15\nfingers = 6",
      "\\[tail\\] fingers = 6 do not split"),
@@ -245,7 +245,7 @@ def test_schematic_devices_and_pins(tmp_path):
     devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
     assert len(devices) == 23
     by_name = {device[0]: device for device in devices}
-    assert by_name["XM1"][1:5] == ["dn", "INP", "tail", "AVSS"] and "m=16" in by_name["XM1"]
-    assert by_name["XM2"][1:5] == ["dp", "INN", "tail", "AVSS"] and "W=3" in by_name["XM2"]
+    assert by_name["XM1"][1:5] == ["dn", "INP", "tail", "AVSS"] and "m=8" in by_name["XM1"]
+    assert by_name["XM2"][1:5] == ["dp", "INN", "tail", "AVSS"] and "W=6" in by_name["XM2"]
     nets = {net for device in devices for net in device[1:5]}
     assert set(comparator.INNER_NETS) <= nets

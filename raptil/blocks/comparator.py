@@ -287,14 +287,17 @@ def build(layout, kit, table=None):
     placed["tail_n"] = put("tail", tail_x, row_bottom, mirror_x=True)
     row_top = max(placed[name].box[3] for name in ("latch", "tail_p", "tail_n"))
 
-    # The precharge switches and the pfet pair share their row's origin, so
-    # their source tracks line up and one metal-2 bar feeds them all.
-    load_cell = cells["load"][0]
-    origin = snap_up(row_top + gap - load_cell.dbbox().bottom, grid)
+    # The precharge switches sit so that their source tracks line up with
+    # the pfet pair's, and one metal-2 bar feeds them all.
+    load_cell, load_ports = cells["load"]
+    precharge_cell, precharge_ports = cells["precharge"]
+    shift = snap(middle_y(load_ports["S"][0].metal) - middle_y(precharge_ports["S"][0].metal), grid)
+    origin = snap_up(max(row_top + gap - load_cell.dbbox().bottom,
+                         row_top + gap - precharge_cell.dbbox().bottom - shift), grid)
     placed["load"] = put("load", 0.0, origin_y=origin)
     precharge_x = snap_up(width("load") / 2 + gap + width("precharge") / 2, grid)
-    placed["precharge_p"] = put("precharge", -precharge_x, origin_y=origin)
-    placed["precharge_n"] = put("precharge", precharge_x, origin_y=origin, mirror_x=True)
+    placed["precharge_p"] = put("precharge", -precharge_x, origin_y=origin + shift)
+    placed["precharge_n"] = put("precharge", precharge_x, origin_y=origin + shift, mirror_x=True)
     row_top = max(placed[name].box[3] for name in ("load", "precharge_p", "precharge_n"))
 
     # Each inverter's input strap sits on its latch lane, and the NOR gates

@@ -2,9 +2,9 @@
 # pair.py   Common-centroid matched MOS pair with end dummies
 # ------------------------------------------------------------------------------
 
-from raptil.layout import Drawing
-from raptil.primitives.fingers import (Island, draw_row, jumper, jumper_pitch, lower_track_depth, route_row,
-                                      strap_width, track_pitch)
+from raptil.layout import Drawing, snap_up
+from raptil.primitives.fingers import (Island, draw_row, jumper, jumper_pitch, route_row, strap_width,
+                                      track_pitch)
 from raptil.primitives.guard_ring import guard, label_ring
 from raptil.sizes import SizeTableError
 
@@ -63,9 +63,37 @@ def size_ports(size):
 # Layout
 # ------------------------------------------------------------------------------
 
-BELOW = ("S", "D1", "D2")
+BELOW = ("D1", "D2", "S")
 ABOVE = ("G1", "G2")
 TRACK = 0.3
+
+
+class Flipped:
+    """A drawing seen upside down about y = axis, for a row whose gates
+    face down."""
+
+    def __init__(self, drawing, axis):
+        self.drawing = drawing
+        self.cell = drawing.cell
+        self.axis = axis
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, x1, 2 * self.axis - y2, x2, 2 * self.axis - y1)
+
+    def centred_box(self, layer, x, y, width, height):
+        self.drawing.centred_box(layer, x, 2 * self.axis - y, width, height)
+
+
+def swapped(nets):
+    return tuple(net.translate(str.maketrans("12", "21")) for net in nets)
+
+
+def jumper_order(end):
+    """Jumper nets from the row end outwards. The two ends take the devices
+    in opposite order, so that each device's jumpers see the same
+    neighbours in sum."""
+    order = ("G1", "G2", "D1", "D2", "S")
+    return order if end == 0 else swapped(order)
 
 
 def draw(layout, kit, size):
@@ -74,30 +102,37 @@ def draw(layout, kit, size):
     drawing = Drawing(layout, kit, size["cell"])
     lower_order, upper_order = unit_orders(size["fingers"])
 
-    # two rows, the upper one clear of the lower row's gate tracks
+    # The upper row is the lower row upside down with the devices swapped,
+    # gate tracks facing gate tracks. Each drain then has one track next to
+    # the row and one next to the source track, and the sources lie outside.
     lower = draw_row(drawing, kit, size["kind"], 0, 0, size["w"], size["l"], [island(lower_order)])
     lower_tracks = route_row(drawing, kit, lower, below=BELOW, above=ABOVE, width=TRACK)
     top_track = max(y for y, _, _ in lower_tracks["above"].values())
-    clearance = track_pitch(kit, TRACK) + rule["met1_spacing"] + TRACK
-    upper_y = top_track + clearance + lower_track_depth(kit, len(BELOW), TRACK) + size["w"] / 2
-    upper = draw_row(drawing, kit, size["kind"], 0, upper_y, size["w"], size["l"], [island(upper_order)])
-    upper_tracks = route_row(drawing, kit, upper, below=BELOW, above=ABOVE, width=TRACK)
+    stub_end = rule["via1_size"] / 2 + rule["met1_enclosure_via1_end"]
+    clearance = max(track_pitch(kit, TRACK), 2 * stub_end + rule["met1_spacing"])
+    axis = snap_up(top_track + clearance / 2, kit.GRID / 2)
+    flipped = Flipped(drawing, axis)
+    upper = draw_row(flipped, kit, size["kind"], 0, 0, size["w"], size["l"], [island(upper_order)])
+    local = route_row(flipped, kit, upper, below=swapped(BELOW), above=swapped(ABOVE), width=TRACK)
+    upper_tracks = {side: {net: (round(2 * axis - y, 6), x1, x2) for net, (y, x1, x2) in nets.items()}
+                    for side, nets in local.items()}
 
-    # A jumper at each end for every net keeps the rows' wiring mirror-symmetric.
+    # jumpers at both ends, tracks of a net joined across the rows
     step = jumper_pitch(kit)
     first = rule["diff_spacing"] + strap_width(kit) / 2
-    for index, (side, net) in enumerate([("below", net) for net in BELOW] + [("above", net) for net in ABOVE]):
-        offset = first + index * step
-        for x in (lower.left - offset, lower.right + offset):
-            lower_tracks[side][net], upper_tracks[side][net] = jumper(
-                drawing, kit, [lower_tracks[side][net], upper_tracks[side][net]], x, TRACK)
+    side = {net: "below" for net in BELOW} | {net: "above" for net in ABOVE}
+    for end, sign, edge in ((0, -1, lower.left), (1, 1, lower.right)):
+        for index, net in enumerate(jumper_order(end)):
+            x = edge + sign * (first + index * step)
+            lower_tracks[side[net]][net], upper_tracks[side[net]][net] = jumper(
+                drawing, kit, [lower_tracks[side[net]][net], upper_tracks[side[net]][net]], x, TRACK)
 
-    # Ports sit mid-track, so both devices see the same wiring to them.
+    # Ports sit mid-track on the lower row, so both devices see the same
+    # wiring to them.
     middle = (lower.left + lower.right) / 2
-    for side, nets in (("below", BELOW), ("above", ABOVE)):
-        for net in nets:
-            y = lower_tracks[side][net][0]
-            drawing.label("met2", net, middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
+    for net, where in side.items():
+        y = lower_tracks[where][net][0]
+        drawing.label("met2", net, middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
 
     boxes = guard(drawing, kit, size["kind"], size["ring_width"])
     if size["kind"] == "pfet":

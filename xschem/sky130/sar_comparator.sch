@@ -42,10 +42,10 @@ C {lab_pin.sym} -60 0 0 1 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 60 0 0 {name=l3 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1
-W=3
+W=6
 L=0.5
 nf=1
-mult=16
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -64,10 +64,10 @@ C {lab_pin.sym} 240 0 0 1 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 320 60 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 0 0 0 {name=l8 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
-W=3
+W=6
 L=0.5
 nf=1
-mult=16
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
