@@ -311,3 +311,63 @@ def jumper(drawing, kit, tracks, x, width=0.3):
 
 def jumper_pitch(kit):
     return snap_up(strap_width(kit) + kit.RULES["met1_spacing"], 2 * kit.GRID)
+
+
+# ------------------------------------------------------------------------------
+# Mirrored rows
+# ------------------------------------------------------------------------------
+
+class Flipped:
+    """A drawing seen upside down about y = axis, for a row whose gates
+    face down."""
+
+    def __init__(self, drawing, axis):
+        self.drawing = drawing
+        self.cell = drawing.cell
+        self.axis = axis
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, x1, 2 * self.axis - y2, x2, 2 * self.axis - y1)
+
+    def centred_box(self, layer, x, y, width, height):
+        self.drawing.centred_box(layer, x, 2 * self.axis - y, width, height)
+
+
+def swapped(nets):
+    """Nets of one device given as those of the other."""
+    return tuple(net.translate(str.maketrans("12", "21")) for net in nets)
+
+
+def mirrored_rows(drawing, kit, kind, w, l, islands, below, above, order, width=0.3):
+    """Two rows of one device pair, the upper one the lower one upside down
+    with the devices swapped, so that gate tracks face gate tracks and each
+    device's tracks lie as the other's do. islands gives the lower and the
+    upper row's islands, each in lower-row terms. Every net's tracks are
+    joined by a metal-1 jumper at each row end, nets in order from the row
+    end outwards at the left end and swapped at the right, so that each
+    device's jumpers see the same neighbours in sum. Returns both rows, the
+    axis of the upper one, and the tracks of each row by side and net."""
+    rule = kit.RULES
+    lower = draw_row(drawing, kit, kind, 0, 0, w, l, islands[0])
+    lower_tracks = route_row(drawing, kit, lower, below=below, above=above, width=width)
+    top_track = max(y for y, _, _ in lower_tracks["above"].values())
+    stub_end = rule["via1_size"] / 2 + rule["met1_enclosure_via1_end"]
+    clearance = max(track_pitch(kit, width), 2 * stub_end + rule["met1_spacing"])
+    axis = snap_up(top_track + clearance / 2, kit.GRID / 2)
+
+    flipped = Flipped(drawing, axis)
+    upper = draw_row(flipped, kit, kind, 0, 0, w, l, islands[1])
+    local = route_row(flipped, kit, upper, below=swapped(below), above=swapped(above), width=width)
+    upper_tracks = {side: {net: (round(2 * axis - y, 6), x1, x2) for net, (y, x1, x2) in nets.items()}
+                    for side, nets in local.items()}
+
+    # jumpers, one per net at each end
+    step = jumper_pitch(kit)
+    first = rule["diff_spacing"] + strap_width(kit) / 2
+    side = {net: "below" for net in below} | {net: "above" for net in above}
+    for nets, sign, edge in ((order, -1, lower.left), (swapped(order), 1, lower.right)):
+        for index, net in enumerate(nets):
+            x = edge + sign * (first + index * step)
+            lower_tracks[side[net]][net], upper_tracks[side[net]][net] = jumper(
+                drawing, kit, [lower_tracks[side[net]][net], upper_tracks[side[net]][net]], x, width)
+    return lower, upper, axis, lower_tracks, upper_tracks

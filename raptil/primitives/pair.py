@@ -2,9 +2,8 @@
 # pair.py   Common-centroid matched MOS pair with end dummies
 # ------------------------------------------------------------------------------
 
-from raptil.layout import Drawing, snap_up
-from raptil.primitives.fingers import (Island, draw_row, jumper, jumper_pitch, route_row, strap_width,
-                                      track_pitch)
+from raptil.layout import Drawing
+from raptil.primitives.fingers import Island, mirrored_rows
 from raptil.primitives.guard_ring import guard, label_ring
 from raptil.sizes import SizeTableError
 
@@ -63,74 +62,27 @@ def size_ports(size):
 # Layout
 # ------------------------------------------------------------------------------
 
-BELOW = ("D1", "D2", "S")
-ABOVE = ("G1", "G2")
-TRACK = 0.3
-
-
-class Flipped:
-    """A drawing seen upside down about y = axis, for a row whose gates
-    face down."""
-
-    def __init__(self, drawing, axis):
-        self.drawing = drawing
-        self.cell = drawing.cell
-        self.axis = axis
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.drawing.box(layer, x1, 2 * self.axis - y2, x2, 2 * self.axis - y1)
-
-    def centred_box(self, layer, x, y, width, height):
-        self.drawing.centred_box(layer, x, 2 * self.axis - y, width, height)
-
-
-def swapped(nets):
-    return tuple(net.translate(str.maketrans("12", "21")) for net in nets)
-
-
-def jumper_order(end):
-    """Jumper nets from the row end outwards. The two ends take the devices
-    in opposite order, so that each device's jumpers see the same
-    neighbours in sum."""
-    order = ("G1", "G2", "D1", "D2", "S")
-    return order if end == 0 else swapped(order)
+BELOW   = ("D1", "S", "D2")
+ABOVE   = ("G1", "G2")
+JUMPERS = ("G1", "G2", "D1", "S", "D2")
+TRACK   = 0.3
 
 
 def draw(layout, kit, size):
     check_size(size)
-    rule = kit.RULES
     drawing = Drawing(layout, kit, size["cell"])
     lower_order, upper_order = unit_orders(size["fingers"])
 
-    # The upper row is the lower row upside down with the devices swapped,
-    # gate tracks facing gate tracks. Each drain then has one track next to
-    # the row and one next to the source track, and the sources lie outside.
-    lower = draw_row(drawing, kit, size["kind"], 0, 0, size["w"], size["l"], [island(lower_order)])
-    lower_tracks = route_row(drawing, kit, lower, below=BELOW, above=ABOVE, width=TRACK)
-    top_track = max(y for y, _, _ in lower_tracks["above"].values())
-    stub_end = rule["via1_size"] / 2 + rule["met1_enclosure_via1_end"]
-    clearance = max(track_pitch(kit, TRACK), 2 * stub_end + rule["met1_spacing"])
-    axis = snap_up(top_track + clearance / 2, kit.GRID / 2)
-    flipped = Flipped(drawing, axis)
-    upper = draw_row(flipped, kit, size["kind"], 0, 0, size["w"], size["l"], [island(upper_order)])
-    local = route_row(flipped, kit, upper, below=swapped(BELOW), above=swapped(ABOVE), width=TRACK)
-    upper_tracks = {side: {net: (round(2 * axis - y, 6), x1, x2) for net, (y, x1, x2) in nets.items()}
-                    for side, nets in local.items()}
-
-    # jumpers at both ends, tracks of a net joined across the rows
-    step = jumper_pitch(kit)
-    first = rule["diff_spacing"] + strap_width(kit) / 2
-    side = {net: "below" for net in BELOW} | {net: "above" for net in ABOVE}
-    for end, sign, edge in ((0, -1, lower.left), (1, 1, lower.right)):
-        for index, net in enumerate(jumper_order(end)):
-            x = edge + sign * (first + index * step)
-            lower_tracks[side[net]][net], upper_tracks[side[net]][net] = jumper(
-                drawing, kit, [lower_tracks[side[net]][net], upper_tracks[side[net]][net]], x, TRACK)
+    # Each drain has one track next to its row and one next to the source
+    # track, which shields the drains from each other.
+    lower, _, _, lower_tracks, _ = mirrored_rows(
+        drawing, kit, size["kind"], size["w"], size["l"], ([island(lower_order)], [island(upper_order)]),
+        BELOW, ABOVE, JUMPERS, TRACK)
 
     # Ports sit mid-track on the lower row, so both devices see the same
     # wiring to them.
     middle = (lower.left + lower.right) / 2
-    for net, where in side.items():
+    for net, where in [(net, "below") for net in BELOW] + [(net, "above") for net in ABOVE]:
         y = lower_tracks[where][net][0]
         drawing.label("met2", net, middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
 

@@ -20,7 +20,7 @@ C {iopin.sym} -300 160 0 1 {name=p5 lab=OUTN}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=AVDD}
 C {iopin.sym} -300 240 0 1 {name=p7 lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0
-W=2
+W=6
 L=0.15
 nf=1
 mult=4
@@ -174,7 +174,7 @@ C {lab_pin.sym} -60 250 0 1 {name=l26 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 20 310 0 0 {name=l27 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 60 250 0 0 {name=l28 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=M7
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -196,7 +196,7 @@ C {lab_pin.sym} 240 250 0 1 {name=l30 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 320 310 0 0 {name=l31 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 360 250 0 0 {name=l32 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M8
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -218,7 +218,7 @@ C {lab_pin.sym} 540 250 0 1 {name=l34 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 620 310 0 0 {name=l35 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 660 250 0 0 {name=l36 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M9
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -240,7 +240,7 @@ C {lab_pin.sym} 840 250 0 1 {name=l38 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 920 310 0 0 {name=l39 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 960 250 0 0 {name=l40 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M10
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
