@@ -61,7 +61,7 @@ def test_project_table():
     ("fingers = 8", "fingers = 8.0", "expected a whole number"),
     ("fingers = 8", "fingers = \"8\"", "expected a whole number"),
     ("p_w     = 2.0", "p_w     = \"2\"", "expected a number"),
-    ("[tail]\nw       = 6.0\nl       = 0.15\nfingers = 4", "[tail]\nw       = 6.0\nl       = 0.15\nfingers = 6",
+    ("[tail]\nw       = 8.0\nl       = 0.15\nfingers = 4", "[tail]\nw       = 8.0\nl       = 0.15\nfingers = 6",
      "\\[tail\\] fingers = 6 do not split"),
     ("latch = 3", "latch = 1", "gives two nets one lane"),
     ("clk   = 0", "clk   = -1", "below the centre line"),

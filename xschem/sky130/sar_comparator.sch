@@ -20,7 +20,7 @@ C {iopin.sym} -300 160 0 1 {name=p5 lab=OUTN}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=AVDD}
 C {iopin.sym} -300 240 0 1 {name=p7 lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0
-W=6
+W=8
 L=0.15
 nf=1
 mult=4
