@@ -12,6 +12,7 @@ from raptil.analysis import mismatch
 from raptil.analysis.capacitance import MeasurementError
 from raptil.benches import pair as pair_bench
 from raptil.primitives import pair
+from raptil.primitives.fingers import swapped
 from raptil.sizes import SizeTableError, load_sizes
 
 SIZES = load_sizes("sky130", "pair")
@@ -74,6 +75,13 @@ def test_unknown_kind_is_refused():
         pair.check_size(dict(SIZES[0], kind="nokit_fet"))
 
 
+def test_each_drain_lies_next_to_the_source_in_one_row():
+    lower, upper = pair.BELOW, swapped(pair.BELOW)
+    for drain in ("D1", "D2"):
+        assert sorted((lower.index(drain), upper.index(drain))) == [0, 2]
+    assert lower.index("S") == upper.index("S") == 1
+
+
 # ------------------------------------------------------------------------------
 # Drawn sizes
 # ------------------------------------------------------------------------------
@@ -94,6 +102,16 @@ def test_gate_count_and_area(sky130, size):
     assert gates.count() == 2 * size["fingers"] + 4
     area = sum(gate.area() for gate in gates.each()) * sky130.DBU ** 2
     assert area == pytest.approx((2 * size["fingers"] + 4) * size["w"] * size["l"], rel=1e-6)
+
+
+@pytest.mark.parametrize("size", SIZES[:3], ids=[size["cell"] for size in SIZES[:3]])
+def test_upper_row_is_the_lower_row_upside_down(sky130, size):
+    layout, cell = draw(sky130, size)
+    for layer in ("diff", "poly", "licon"):
+        region = kdb.Region(cell.shapes(layout.layer(*sky130.LAYERS[layer]))).merged()
+        box = (kdb.Region(cell.shapes(layout.layer(*sky130.LAYERS["diff"])))).bbox()
+        flip = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, box.bottom + box.top))
+        assert (region.transformed(flip) ^ region).is_empty(), layer
 
 
 def test_pfet_sits_in_a_well_and_nfet_does_not(sky130):

@@ -275,7 +275,7 @@ def build(layout, kit, table=None):
     # Rows from the inputs up
     # --------------------------------------------------------------------------
 
-    # The input pair is turned over, so that its drain and source tracks
+    # The input pair is turned over, so that the tracks its ports sit on
     # face the latch row above it.
     placed = {}
     placed["input"] = put("input", 0.0, 0.0, mirror_y=True)
