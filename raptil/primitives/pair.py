@@ -79,8 +79,7 @@ def draw(layout, kit, size):
         drawing, kit, size["kind"], size["w"], size["l"], ([island(lower_order)], [island(upper_order)]),
         BELOW, ABOVE, JUMPERS, TRACK)
 
-    # Ports sit mid-track on the lower row, so both devices see the same
-    # wiring to them.
+    # ports mid-track on the lower row
     middle = (lower.left + lower.right) / 2
     for net, where in [(net, "below") for net in BELOW] + [(net, "above") for net in ABOVE]:
         y = lower_tracks[where][net][0]
