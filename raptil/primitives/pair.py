@@ -3,8 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from raptil.layout import Drawing
-from raptil.primitives.fingers import (Island, draw_row, jumper, jumper_pitch, lower_track_depth, route_row,
-                                      strap_width, track_pitch)
+from raptil.primitives.fingers import Island, mirrored_rows
 from raptil.primitives.guard_ring import guard, label_ring
 from raptil.sizes import SizeTableError
 
@@ -63,41 +62,28 @@ def size_ports(size):
 # Layout
 # ------------------------------------------------------------------------------
 
-BELOW = ("S", "D1", "D2")
-ABOVE = ("G1", "G2")
-TRACK = 0.3
+BELOW   = ("D1", "S", "D2")
+ABOVE   = ("G1", "G2")
+JUMPERS = ("G1", "G2", "D1", "S", "D2")
+TRACK   = 0.3
 
 
 def draw(layout, kit, size):
     check_size(size)
-    rule = kit.RULES
     drawing = Drawing(layout, kit, size["cell"])
     lower_order, upper_order = unit_orders(size["fingers"])
 
-    # two rows, the upper one clear of the lower row's gate tracks
-    lower = draw_row(drawing, kit, size["kind"], 0, 0, size["w"], size["l"], [island(lower_order)])
-    lower_tracks = route_row(drawing, kit, lower, below=BELOW, above=ABOVE, width=TRACK)
-    top_track = max(y for y, _, _ in lower_tracks["above"].values())
-    clearance = track_pitch(kit, TRACK) + rule["met1_spacing"] + TRACK
-    upper_y = top_track + clearance + lower_track_depth(kit, len(BELOW), TRACK) + size["w"] / 2
-    upper = draw_row(drawing, kit, size["kind"], 0, upper_y, size["w"], size["l"], [island(upper_order)])
-    upper_tracks = route_row(drawing, kit, upper, below=BELOW, above=ABOVE, width=TRACK)
+    # Each drain has one track next to its row and one next to the source
+    # track, which shields the drains from each other.
+    lower, _, _, lower_tracks, _ = mirrored_rows(
+        drawing, kit, size["kind"], size["w"], size["l"], ([island(lower_order)], [island(upper_order)]),
+        BELOW, ABOVE, JUMPERS, TRACK)
 
-    # A jumper at each end for every net keeps the rows' wiring mirror-symmetric.
-    step = jumper_pitch(kit)
-    first = rule["diff_spacing"] + strap_width(kit) / 2
-    for index, (side, net) in enumerate([("below", net) for net in BELOW] + [("above", net) for net in ABOVE]):
-        offset = first + index * step
-        for x in (lower.left - offset, lower.right + offset):
-            lower_tracks[side][net], upper_tracks[side][net] = jumper(
-                drawing, kit, [lower_tracks[side][net], upper_tracks[side][net]], x, TRACK)
-
-    # Ports sit mid-track, so both devices see the same wiring to them.
+    # ports mid-track on the lower row
     middle = (lower.left + lower.right) / 2
-    for side, nets in (("below", BELOW), ("above", ABOVE)):
-        for net in nets:
-            y = lower_tracks[side][net][0]
-            drawing.label("met2", net, middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
+    for net, where in [(net, "below") for net in BELOW] + [(net, "above") for net in ABOVE]:
+        y = lower_tracks[where][net][0]
+        drawing.label("met2", net, middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
 
     boxes = guard(drawing, kit, size["kind"], size["ring_width"])
     if size["kind"] == "pfet":
