@@ -5,9 +5,10 @@ RAPTIL SAR slice on SKY130, datasheet
 The slice converts a differential input to 8 bits in 9 comparisons with
 splitting-combined monotonic switching. Release 2 part 1 delivers the capacitor DAC
 ``sar_cdac``, the SAR state machine ``rtl/sar_logic.v`` and the behavioural loop
-that turns the DAC's extracted weights into the converter's DNL, INL and SNDR. The
-block is signed off by ``signoff/sky130_slice.toml``, whose comparator, reference
-buffer, driver and slice rows stand in ``signoff/pending`` until those cells exist.
+that turns the DAC's extracted weights into the converter's DNL, INL and SNDR, and
+Release 2 part 2 the StrongARM comparator ``sar_comparator`` (section 4). The blocks
+are signed off by ``signoff/sky130_slice.toml``, whose reference buffer, driver and
+slice rows stand in ``signoff/pending`` until those cells exist.
 
 1. Conversion
 =============
@@ -341,8 +342,276 @@ hand value or a second implementation.
    * - kT/C noise
      - ``tests/test_sar_model.py``
      - 64 uV rms differential for 2.0 pF a side at 300 K
+   * - Comparator offset search
+     - ``tests/test_comparator_benches.py``, ``tests/test_comparator_analysis.py``
+     - a clocked stand-in with +1.3 mV and -2.1 mV of offset, found within the 2.9 uV resolution; a 20 mV offset outside the searched range fails
+   * - Decision time and input capacitance
+     - ``tests/test_comparator_benches.py``
+     - the stand-in's 1 kohm into 50 fF (35 ps to half swing) and its 60 fF inputs
+   * - Probit noise fit
+     - ``tests/test_comparator_analysis.py``
+     - decisions drawn from 0.5 mV with the mean at +0.2 mV and at -0.3 mV; perfectly separated levels fail
+   * - trnoise sizing
+     - ``tests/test_comparator_analysis.py``
+     - a 10 kohm resistor's .noise against sqrt(4kT/R) (0.0 %), and its trnoise source across 1 pF against kT/C (-2.0 %); an nfet at 25 uA against 4kT (2/3) gm is a listed miss (section 4.4); an nfet with its gate at 0 V stops the sizing
+   * - Noise pipeline
+     - ``comparator_noise_calibration`` at tt
+     - a held Gaussian input of 0.6 mV with the device sources off
 
-4. Runs
+4. Comparator
+=============
+
+4.1 Design
+----------
+
+``sar_comparator`` is a StrongARM latch with an NMOS input pair. While ``CLK`` is
+low, four PMOS switches hold both internal node pairs at AVDD: the input pair's
+drains (``dn``, ``dp``) and the latch outputs (``sn``, ``sp``). When ``CLK`` rises
+the tail discharges ``dn`` and ``dp`` at rates set by the inputs, the NMOS latch
+pair passes the difference to ``sn`` and ``sp``, and the cross-coupled PMOS pair
+completes the regeneration. Two inverters drive a NOR SR latch, which holds the
+decision through the reset half-cycle: ``OUTP`` is high after a decision with
+``INP`` above ``INN``. The cell is surrounded by a P+ ring on AVSS inside an N-well
+ring on AVDD and measures 22.6 um x 58.3 um.
+
+Every device sits in a primitive cell placed by instance. The input pair is the
+matched-pair primitive, common-centroid with end dummies. Its upper row is the
+lower row turned over with the devices swapped, so that each drain track has the
+same neighbours and the source track lies between the drains. The N half of the
+block is the mirror image of the P half, so ``dn`` and ``dp``, ``sn`` and ``sp``
+and the two inputs carry equal wiring (11.7 fF on each input).
+
+The input pair is sized from the Pelgrom coefficient that the pair bench measured
+(``pair_mismatch_n``, 1.881 mV at 10 um2 a device in
+``signoff run signoff/sky130_primitives.toml``), which gives 1.21 mV at the
+24 um2 chosen here. Shifting one gate at a time by 5 mV on the schematic showed that
+only the input pair (sensitivity 1.0) and the NMOS latch pair (0.15) move the
+threshold. At 2 um2 a device the latch pair adds about 0.6 mV, for about 1.35 mV
+in all against the design target of 1.5 mV. The tail and the precharge switches
+are sized for the decision time and for a complete reset of ``dn`` and ``dp``.
+
+Note that a schematic device with ``m`` fingers takes one draw of the kit's
+mismatch for all of them, so its sigma is that of one finger. The extracted
+netlist holds a device a finger. The sizing runs below therefore drew every finger
+as its own instance, and mismatch runs on the schematic (``--schematic``) read
+about four times the extracted sigma.
+
+4.2 Ports
+---------
+
+The ports of ``sar_comparator`` are listed below.
+
+.. list-table:: sar_comparator ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``INP``, ``INN``
+     - input
+     - differential input, the top plates ``TOPP`` and ``TOPN`` of ``sar_cdac``, metal 4 at the bottom edge
+   * - ``CLK``
+     - input
+     - evaluate while high, reset while low
+   * - ``OUTP``, ``OUTN``
+     - output
+     - SR latch outputs, ``OUTP`` high for ``INP`` above ``INN``; both low for a moment while a near-metastable decision resolves
+   * - ``AVDD``, ``AVSS``
+     - supply
+     - analog supply and ground, also the two guard rings
+
+4.3 Sizes
+---------
+
+The device sizes of ``sizes/sky130/comparator.toml`` are listed below, with w and
+l of one finger in um.
+
+.. list-table:: sar_comparator devices
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - w
+     - l
+     - Fingers
+   * - ``input pair`` (INP, INN)
+     - nfet
+     - 6.0
+     - 0.5
+     - 8 each
+   * - ``tail``
+     - nfet
+     - 8.0
+     - 0.15
+     - 4
+   * - ``latch_n`` (sn to dn, sp to dp)
+     - nfet
+     - 2.0
+     - 0.25
+     - 4 each
+   * - ``latch_p``
+     - pfet
+     - 1.0
+     - 0.15
+     - 4 each
+   * - ``precharge`` (sn, sp, dn, dp)
+     - pfet
+     - 2.0
+     - 0.15
+     - 1 each
+   * - ``inverter`` (sn to rp, sp to rn)
+     - pfet, nfet
+     - 2.0, 1.0
+     - 0.15
+     - 1
+   * - ``nor`` (SR latch)
+     - pfet, nfet
+     - 2.0, 1.0
+     - 0.15
+     - 1
+
+4.4 Measurements
+----------------
+
+``comparator_offset`` finds the threshold of each mismatch sample in one transient
+at the 300 MHz bit clock. The run stops in every reset half-cycle, reads the
+decision that the SR latch holds and moves the input to the next point of a
+14-step bisection over +/-12 mV (2.9 uV resolution). It searches at VCM and at
+VCM - 130 mV, after two decisions that settle each change of common mode, and then
+times the SR latch's output from the clock edge for a quarter-LSB input (1.835 mV)
+either side of the low-CM threshold. An AC run before the transient gives each
+input's capacitance in the reset state, in which the bottom plates switch.
+
+``comparator_noise`` sizes its sources as described in the design review (DR8).
+A noiseless transient finds the threshold and the bias of every device that
+integrates (input pair, NMOS latch pair, tail) halfway between the clock edge and
+the outputs' common mode reaching AVDD/2. A one-finger copy of each device at that
+bias gives the drain-current density from ``.noise`` at 500 MHz, and a ``trnoise``
+source of that density, sampled every 50 ps, goes across every finger of the
+device in a copy of the extracted netlist. The PMOS latch, the precharge switches
+and the SR latch carry no integration current and get no source. The bench prints
+each density with its current and stops on a device under 0.1 uA a finger. Four
+levels of 250 decisions at +/-0.3 mV and +/-0.9 mV about the threshold give the
+noise sigma by a probit fit. ``comparator_noise_calibration`` runs the same
+pipeline at tt with the device sources off and a Gaussian source of 0.6 mV on
+``INP`` that draws a new value in every reset half-cycle (ngspice ``trrandom``, which
+holds each value and repeats with the seed).
+
+ngspice's ``trnoise`` cannot be seeded: it draws from the process id, so
+``comparator_noise`` reads a little differently from run to run. The kit's nfet
+reads about 3.4 times the drain noise power of 4kT (2/3) gm at 25 uA, an
+effective gamma near 2.3 from L = 0.5 um to 8 um, so the 4kT gamma gm case with
+gamma = 2/3 is kept as a listed miss and the sources are sized from ``.noise``, as
+intended.
+
+.. include:: generated/sky130_comparator.rst
+
+.. image:: generated/sky130_comparator_offset.png
+
+.. image:: generated/sky130_comparator_probit.png
+
+The decision time leaves the rest of the 1.2 ns evaluate budget to the bridge
+(20 ps) at every corner. The linearity bench hangs the extracted comparator, in
+reset, on the top plates of ``sar_cdac`` in place of the 60 fF of Release 2 part 1.
+The sampler bench keeps the 60 fF.
+
+4.5 Attempts
+------------
+
+The sizing runs on the schematic, with every finger drawn as its own instance, are
+listed below (40 samples; decision time for a quarter LSB at VCM - 130 mV).
+
+.. list-table:: Comparator sizing runs
+   :header-rows: 1
+
+   * - Run
+     - Input pair a device
+     - Latch and tail
+     - Sigma tt (mV)
+     - Sigma slow_hot (mV)
+     - Decision slow_hot (ns)
+   * - 1
+     - 16 um2
+     - NMOS latch 1 um2 at L 0.5
+     - 2.00
+     - not run
+     - not run
+   * - 2
+     - 20 um2
+     - NMOS latch 2 um2 at L 0.5
+     - 1.58
+     - 1.70
+     - 1.26
+   * - 3
+     - 20 um2
+     - NMOS latch at L 0.25, PMOS latch at L 0.15, tail 16 um
+     - 1.66
+     - 1.91
+     - 0.59
+   * - 4
+     - 20 um2
+     - as 3, tail 8 um
+     - 1.53
+     - 1.55
+     - 0.66
+   * - 5
+     - 24 um2
+     - as 4
+     - 1.37
+     - 1.41
+     - 0.67
+
+The layout attempts on the extracted cell are listed below
+(``signoff sim signoff/sky130_slice.toml comparator_offset --samples 0``).
+
+.. list-table:: Comparator layout attempts, nominal sample
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Offset tt, VCM / low CM (mV)
+     - Decision tt / slow_hot (ns)
+     - INP / INN wiring (fF)
+   * - 1
+     - first drawing, input pair 3 um x 16 fingers
+     - +3.0 / +2.8
+     - 1.115 / not timed
+     - 18.7 / 21.4
+   * - 2
+     - pair rows mirrored, input pair 6 um x 8 fingers
+     - -0.05 / -0.19
+     - 1.037 / 1.44
+     - 11.7 / 11.7
+   * - 3
+     - pair track order D1, S, D2
+     - search followed the last decision
+     - 1.048 / 1.31
+     - 11.7 / 11.7
+   * - 4
+     - latch pair in one row D1, S1, S2, D2
+     - +1.45 / +0.84
+     - 1.065 / 1.29
+     - 11.7 / 11.7
+   * - 5
+     - tail 24 um (6 um fingers), precharge 2 um
+     - -0.03 / +0.10
+     - 0.901 / 1.048
+     - 11.7 / 11.7
+   * - 6
+     - tail 32 um (8 um fingers), precharge 2 um, the drawing signed off
+     - -0.07 / +0.09
+     - 0.877 / 1.021
+     - 11.7 / 11.7
+
+The first drawing had 5 fF more coupling from ``dn`` than from ``dp`` to the tail,
+which turned into 3 mV of systematic offset. With 1 um precharge switches the
+extracted search at slow_hot followed the comparator's previous decision by
+several mV, because ``dn`` and ``dp`` were left short of AVDD by the reset. Some
+imbalance remains in the latch pair (``dp``-``sn`` 1.26 fF against ``dn``-``sp``
+0.67 fF) and in the SR latch's crossover, which the nominal offset of under
+0.3 mV shows to be small.
+
+5. Runs
 =======
 
 The figures above come from ``signoff run signoff/sky130_slice.toml`` on the commit

@@ -69,7 +69,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - The default ``adc_bridge`` and ``dac_bridge`` models have a 1 ns delay and 1 ns edges (1.5 ns to mid-swing), so at a 480 MHz bit clock the state machine read the previous decision. Even with short bridges only 0.14 ns remained at slow_hot.
      - Bridge delays and edges are set to 20 ps explicitly, the bit clock drops to 300 MHz (25 MS/s, 1.67 ns half-cycles), and the plan budgets each half-cycle at slow_hot (1.2 ns to evaluate, 1.4 ns to reset and settle).
      - A slow_hot run that times the latch edge, the read edge and settling to 0.1 LSB against the clock, and ``major_carry`` at slow_hot.
-     - Comes with Release 2. The ``switch`` bench of Release 1 measures each bottom-plate switch's on-resistance and its settling to 0.1 LSB at every corner, at most 0.75 ns. Its reference leg is slowest at fast_cold, not slow_hot, because its gate drive is VREFP and the PMOS threshold rises in the cold, so the slow_hot run of Release 2 times the settling at fast_cold too.
+     - Release 2 part 2 covers the evaluate half: ``comparator_offset`` times the clock edge to the SR latch's output for a quarter-LSB input at VCM - 130 mV on every mismatch sample at three corners, and the row ``decision_time`` of ``signoff/sky130_slice.toml`` holds it at 1.2 ns or less (slowest sample 1.04 ns at slow_hot in ``signoff sim signoff/sky130_slice.toml comparator_offset``). The reset half comes with the drivers: the ``switch`` bench of Release 1 measures each bottom-plate switch's settling to 0.1 LSB, at most 0.75 ns, and its reference leg is slowest at fast_cold, so the timing run of the slice times the settling there too (``raptil:half_cycle_timing`` in ``signoff/pending``).
    * - DR7
      - Wrong expected SNDR for the ideal quantizer
      - medium
@@ -83,7 +83,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - With the clock low the StrongARM tail is off (about 1 pA in the input pair), and with the clock high the latch has already decided. Trnoise sources sized from either state come out near zero, so the bench passes any design.
      - Each device is sized at its integration-phase current, read from a noiseless transient at mid-integration, and a device near zero current stops the bench with an error.
      - Trnoise sizing cases for one resistor, a MOSFET at 25 uA (4kT gamma gm within 20%) and a near-zero device that must fail, followed by ``comparator_noise``.
-     - Comes with Release 2.
+     - Release 2 part 2: ``comparator_noise`` reads each integrating device's bias halfway through integration in a noiseless transient, sizes its sources from ``.noise`` of a one-finger copy and stops on a device under 0.1 uA a finger (``tests/test_comparator_benches.py``). ``tests/test_comparator_analysis.py`` holds the resistor case (``.noise`` within 0.0 % of 4kT/R, the trnoise source within 2 % of kT/C) and the near-zero case. The MOSFET case fails as written: the kit's nfet reads gamma near 2.3, not 2/3, so it is a listed miss in ``raptil:trnoise_sizing``. ``comparator_noise_calibration`` checks the whole pipeline at tt against a held Gaussian input of known sigma.
 
 The code formula and weights (all 256 codes 1 LSB wide), the redundancy row, the
 common-mode drift with its 72.4% reduction, the comparator and buffer headroom at
@@ -173,7 +173,7 @@ below.
      - The unsplit groups always switch on one side, so the comparator's common mode at comparisons 6 to 8, which have no redundancy left, is 117 to 128 mV below VCM. At slow_hot the input pair's overdrive falls from about 0.3 V to 0.2 V there, and integration slows by a third to a half.
      - ``decision_ns`` is timed at VCM - 130 mV to the SR latch's output and held against 1.2 ns at every corner by a row of the project's configuration.
      - ``comparator_offset`` at three corners.
-     - Comes with Release 2 part 2.
+     - Release 2 part 2: ``comparator_offset`` times ``decision_ns`` at VCM - 130 mV on all 40 samples at three corners against the row ``decision_time`` (1.2 ns), and prints the offset there as ``offset_low_cm_mv``.
    * - R5
      - The buffer's loop could not be probed after extraction
      - high

@@ -2,6 +2,7 @@
 # datasheet.py   Datasheet tables from a sign-off run
 # ------------------------------------------------------------------------------
 
+import csv
 import json
 import statistics
 import sys
@@ -11,6 +12,7 @@ from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.mismatch import expected_pct, pair_offset_sigma_mv, read_row
 from raptil.analysis.offset import offsets_mv
 from raptil.primitives.mirror import ratio
+from raptil.benches import comparator_noise, comparator_offset
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -149,21 +151,21 @@ def switch_table(run_dir):
 
 def row_values(run_dir):
     """{row: {corner: [values]}} from the run's values.csv, samples of a
-    corner gathered in one list."""
+    corner gathered in one list. A statistic's row holds one value a
+    corner, whose place reads "tt, sigma of 40 samples"."""
     path = Path(run_dir) / "spec" / "values.csv"
     if not path.is_file():
         raise MeasurementError(f"{path}: missing, so signoff has not run the benches")
     rows = {}
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+    lines = list(csv.reader(path.read_text().splitlines()))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
         raise MeasurementError(f"{path}: no header line row,where,value")
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split(",")
+    for number, fields in enumerate(lines[1:], 2):
         try:
             value = float(fields[2])
         except (IndexError, ValueError):
-            raise MeasurementError(f"{path}:{number}: not understood: {line!r}") from None
-        corner = fields[1].split()[0] if fields[1] else ""
+            raise MeasurementError(f"{path}:{number}: not understood: {','.join(fields)!r}") from None
+        corner = fields[1].replace(",", " ").split()[0] if fields[1] else ""
         rows.setdefault(fields[0], {}).setdefault(corner, []).append(value)
     return rows
 
@@ -210,19 +212,34 @@ def sim_folder(run_dir, bench):
     return Path(f"{run_dir}.sim.{bench}")
 
 
+def comparator_samples(run_dir):
+    """{figure: {corner: [values]}} of every mismatch sample of the offset
+    bench, read again from the bench's own records."""
+    folder = sim_folder(run_dir, "comparator_offset") / "spec" / "comparator_offset"
+    found = {}
+    for corner in CORNERS:
+        for sample in range(1, SAMPLES + 1):
+            record = folder / f"{corner}_sample_{sample}" / comparator_offset.RECORD
+            if not record.is_file():
+                raise MeasurementError(f"{record}: missing, so the offset bench did not run there")
+            for line in comparator_offset.report(record.read_text()).splitlines():
+                if " = " in line:
+                    name, value = line.split(" = ")
+                    found.setdefault(name, {}).setdefault(corner, []).append(float(value))
+    return found
+
+
 def comparator_table(run_dir):
-    rows = row_values(sim_folder(run_dir, "comparator_offset"))
-    offset = corner_values(rows, "comparator_offset", SAMPLES)
-    low = corner_values(rows, "offset_low_cm", SAMPLES)
-    decision = corner_values(rows, "decision_time", SAMPLES)
-    capacitance = corner_values(rows, "comparator_input", SAMPLES)
+    samples = comparator_samples(run_dir)
     noise = corner_values(row_values(sim_folder(run_dir, "comparator_noise")), "comparator_noise", 1)
     table = []
     for corner in CORNERS:
-        table.append((corner, f"{statistics.stdev(offset[corner]):.3f}", f"{statistics.mean(offset[corner]):+.3f}",
-                      f"{statistics.stdev(low[corner]):.3f}", f"{statistics.mean(low[corner]):+.3f}",
-                      f"{max(decision[corner]):.3f}", f"{noise[corner][0]:.3f}",
-                      f"{max(capacitance[corner]):.1f}"))
+        offset = samples["offset_mv"][corner]
+        low = samples["offset_low_cm_mv"][corner]
+        table.append((corner, f"{statistics.stdev(offset):.3f}", f"{statistics.mean(offset):+.3f}",
+                      f"{statistics.stdev(low):.3f}", f"{statistics.mean(low):+.3f}",
+                      f"{max(samples['decision_ns'][corner]):.3f}", f"{noise[corner][0]:.3f}",
+                      f"{max(samples['input_ff'][corner]):.1f}"))
     return table
 
 
@@ -377,8 +394,8 @@ def render_comparator(config, run_dir):
                      "Mean at VCM - 130 mV (mV)", "Decision time (ns)", "Noise (mV rms)",
                      "Input capacitance (fF)"], comparator_table(run_dir)),
         "",
-        f"The noise pipeline read a held Gaussian input of known sigma to within "
-        f"{calibration[0]:.1f} % at tt in the same run.",
+        "With the device sources off, the same pipeline read a held Gaussian input of",
+        f"{comparator_noise.CALIBRATION_SIGMA * 1e3:g} mV to within {calibration[0]:.1f} % at tt.",
     ]
     return "\n".join(lines) + "\n"
 

@@ -10,7 +10,7 @@ from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.comparator import probit_fit, read_noise_record
 from raptil.benches import comparator_noise
 from raptil.benches import mirror as mirror_bench
-from raptil.datasheet import CORNERS, SAMPLES, corner_values, pair_sigmas, row_values, sim_folder
+from raptil.datasheet import CORNERS, SAMPLES, comparator_samples, pair_sigmas, sim_folder
 from raptil.primitives.mirror import ratio
 from raptil.sizes import ROOT, load_sizes
 
@@ -115,7 +115,7 @@ def plot_mirror_sweep(run_dir, path, config):
 
 def offset_samples(run_dir):
     """Offsets in mV of every mismatch sample, by corner, at VCM."""
-    return corner_values(row_values(sim_folder(run_dir, "comparator_offset")), "comparator_offset", SAMPLES)
+    return comparator_samples(run_dir)["offset_mv"]
 
 
 def plot_comparator_offset(run_dir, path, config):

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
 from raptil import datasheet
 from raptil.analysis.capacitance import MeasurementError
+from raptil.benches import comparator_offset
 from raptil.sizes import load_sizes
+
 
 def record(scale=1.0):
     lines = []
@@ -218,3 +221,64 @@ def test_sampler_table_needs_its_rows(tmp_path):
                               if not line.startswith("sampler_sndr,fast_cold")) + "\n")
     with pytest.raises(MeasurementError, match="sampler_sndr has 0 values at fast_cold"):
         datasheet.sampler_table(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Comparator table
+# ------------------------------------------------------------------------------
+
+def comparator_values(run_dir, skip=None):
+    offset = Path(f"{run_dir}.sim.comparator_offset") / "spec"
+    noise = Path(f"{run_dir}.sim.comparator_noise") / "spec"
+    calibration = Path(f"{run_dir}.sim.comparator_noise_calibration") / "spec"
+    for folder in (offset, noise, calibration):
+        folder.mkdir(parents=True)
+    for corner in datasheet.CORNERS:
+        for sample in range(1, 41):
+            if (corner, sample) == skip:
+                continue
+            sign = 1 if sample % 2 else -1
+            folder = offset / "comparator_offset" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "comparator_offset.txt").write_text(search_record(
+                sign * 1.5e-3, sign * 1.2e-3 + 0.5e-3, 0.9e-9 if sample == 3 else 0.7e-9,
+                75e-15 if sample == 5 else 70e-15))
+    (noise / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"comparator_noise,{corner},0.3,mV rms,layout\n" for corner in datasheet.CORNERS))
+    (calibration / "values.csv").write_text("row,where,value,unit,netlist\nnoise_calibration,tt,4.5,%,layout\n")
+
+
+def search_record(offset_v, low_v, delay_s, input_f):
+    """An offset bench record whose searches end either side of the given
+    thresholds, with both decisions taking delay_s."""
+    lines = [f"capacitance vinp {input_f:g}", f"capacitance vinn {input_f * 0.99:g}"]
+    for label, threshold in (("vcm", offset_v), ("low", low_v)):
+        resolution = comparator_offset.resolution()
+        lines += [f"step {label} 0 {threshold - resolution / 2:.9g} 0",
+                  f"step {label} 1 {threshold + resolution / 2:.9g} 1"]
+    lines += [f"decision rise 1e-7 {1e-7 + delay_s:g}", f"decision fall 2e-7 {2e-7 + delay_s:g}", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_comparator_table_takes_sigma_mean_and_worst(tmp_path):
+    run_dir = tmp_path / "sky130_slice"
+    comparator_values(run_dir)
+    table = datasheet.comparator_table(run_dir)
+    assert table[0][0] == "tt"
+    assert float(table[0][1]) == pytest.approx(1.519, abs=1e-3)
+    assert table[0][2] == "+0.000"
+    assert table[0][4] == "+0.500"
+    assert table[0][5:] == ("0.900", "0.300", "75.0")
+    assert "within 4.5 % at tt" in datasheet.render_comparator("sky130_slice", run_dir)
+
+
+def test_comparator_table_needs_every_sample(tmp_path):
+    run_dir = tmp_path / "sky130_slice"
+    comparator_values(run_dir, skip=("fast_cold", 40))
+    with pytest.raises(MeasurementError, match="fast_cold_sample_40"):
+        datasheet.comparator_table(run_dir)
+
+
+def test_comparator_table_fails_without_runs(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.comparator_table(tmp_path / "sky130_slice")
