@@ -184,10 +184,16 @@ units in device A, and that difference gave a systematic offset of 0.17 mV on th
 nfet and 0.55 mV on the small pfet at tt with wire resistance extracted. In the two-row
 pattern each device has one end unit in each row, and the offset fell below 1 uV.
 
-Sources and drains run down on metal 1 to metal-2 tracks below each row, and gates run
-up to metal-2 tracks above it. Every track of the lower row is joined to the same track
-of the upper row by a metal-1 jumper at each end, and the ports sit at the middle of the
-lower row's tracks, so both devices see mirror-image wiring. A pfet pair sits in one
+The upper row is the lower row turned upside down with the two devices swapped, so
+the gate tracks of both rows face each other between the rows, and the source and
+drain tracks lie outside, in the order D1, S, D2 from each row. Each drain thus runs
+next to its row in one row and next to the source track in the other, and the source
+track keeps the drains apart. This balance matters in a StrongARM comparator, where
+any difference in the drains' capacitance to the source turns into offset (the first
+comparator drawing, with the drains in order D1, D2, S, read 3 mV). Every track of
+the lower row is joined to the same track of the upper row by a metal-1 jumper at each
+end, the nets in opposite order at the two ends, and the ports sit at the middle of
+the lower row's tracks. A pfet pair sits in one
 N-well with an N+ ring that is its body, and every pair has a P+ substrate ring outside.
 
 The pair's ports are listed below.
