@@ -19,8 +19,8 @@ from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.comparator import (check_bias, probit_fit, read_noise_record, trnoise_amplitude)
 from raptil.benches import post
 from raptil.benches.cdac_weights import subckt_ports
+from raptil.benches.comparator_offset import BENCH_NETS, CELL, DELAY, EDGE, OUTPUT_F, PERIOD, READ, VCM
 
-CELL   = "sar_comparator"
 NOISY  = "sar_comparator_noisy"
 DECK   = "comparator_noise.sp"
 RECORD = "comparator_noise.txt"
@@ -28,13 +28,8 @@ RECORD = "comparator_noise.txt"
 # ------------------------------------------------------------------------------
 # Conditions
 # ------------------------------------------------------------------------------
+# Clock, common mode and output load are the offset bench's.
 
-PERIOD    = 40e-9 / 12   # s, 300 MHz bit clock
-EDGE      = 20e-12
-DELAY     = 0.1e-9       # s, first rising clock edge
-READ      = 2.5e-9       # s after the start of a cycle, in the reset half
-VCM       = 0.9
-OUTPUT_F  = 5e-15        # F, wiring to the logic's bridge
 SPAN      = 5e-3         # V, threshold search either side of zero
 HALVINGS  = 12
 STEP      = 50e-12       # s, trnoise sample spacing, 10 GHz bandwidth
@@ -43,9 +38,6 @@ FLOOR     = 0.1e-6       # A a finger, below which a device is called off
 DECISIONS = 250          # a level
 LEVELS    = (-0.9e-3, -0.3e-3, 0.3e-3, 0.9e-3)   # V about the threshold
 CALIBRATION_SIGMA = 0.6e-3                      # V, differential
-
-BENCH_NETS = {"INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn",
-              "AVDD": "avdd", "AVSS": "0"}
 
 
 @dataclass(frozen=True)
