@@ -379,7 +379,10 @@ matched-pair primitive, common-centroid with end dummies. Its upper row is the
 lower row turned over with the devices swapped, so that each drain track has the
 same neighbours and the source track lies between the drains. The N half of the
 block is the mirror image of the P half, so ``dn`` and ``dp``, ``sn`` and ``sp``
-and the two inputs carry equal wiring (11.7 fF on each input).
+and the two inputs carry equal wiring (11.7 fF on each input). The cell is
+extracted with capacitance only: the pair bench of the primitives measured 0.4 uV of
+systematic offset from the pair's wire resistance, and the comparator's offset comes
+from capacitance imbalance, which "c" extraction shows.
 
 The input pair is sized from the Pelgrom coefficient that the pair bench measured
 (``pair_mismatch_n``, 1.881 mV at 10 um2 a device in
