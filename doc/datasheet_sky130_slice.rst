@@ -208,8 +208,9 @@ The ``linearity`` and ``sar_loop`` rows share one deck on the extracted block.
 Every switch is held off and each bottom-plate pin is driven in turn at 1 MHz with
 the others at AC ground, so one ngspice run gives the weight of every switched net
 on both sides, the capacitance that each switching event charges and the total
-capacitance of each top plate. Each top plate carries the comparator's 60 fF input
-budget until ``sar_comparator`` exists. The array gain a of a side is the sum of its
+capacitance of each top plate. The extracted ``sar_comparator`` hangs on the top
+plates with its clock low, the reset state in which the bottom plates switch, and
+adds 65 to 68 fF a side (section 4). The array gain a of a side is the sum of its
 switched weights over VREFP times 128/127, because the dummy unit sits on AVSS and
 counts as one mean unit.
 
@@ -238,7 +239,8 @@ device of both samplers.
 .. include:: generated/sky130_cdac.rst
 
 The array gain is lowest at fast_cold, where the MIM units are smallest against the
-fixed 60 fF comparator budget, and falls there below the 0.94 that the plan budgets.
+comparator's input, and falls there below the 0.94 that the plan budgets, 0.931
+against 0.935 with the 60 fF budget of Release 2 part 1.
 The span and the LSB follow a, so this costs input range rather than linearity. The
 held-sample SNDR of the samplers is not part of ``sar_loop``, whose loop samples
 ideally, and it stays well above the converter's figure at every corner.

@@ -34,7 +34,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - Top-plate sampling scales every DAC step by a = Cs/(Cs + Cp) while the input keeps its size. The planned 0.72 pF side with 60 to 130 fF of comparator input and about 1 fF of shield a unit gave a of 0.75 to 0.87, so a -0.5 dBFS tone of 2.0 Vpp (which needs a of at least 0.944) clipped to an SNDR of 23 to 35 dB.
      - The locked file defines full scale as 2 a (VREFP - VREFN). Cp is held to 6.5% of Cs (a at least 0.94), the unit grows to 2.5 um, shields stay on the trunk and at crossings, the weights are taken on ``sar_slice`` with the comparator input present, the tone is -0.5 dBFS of that span, and INL is taken against the endpoint line.
      - ``linearity`` prints a at every corner, ``sar_loop`` uses weights in volts, ``major_carry`` converts codes 1, 223 to 225 and 254 and ramps to codes 0 and 255, and a unit test checks a on a netlist with known Cs and Cp.
-     - Release 2 part 1 on ``sar_cdac``: ``linearity`` prints a (stretch row ``array_gain``) at every corner and sample with the comparator's 60 fF budget in the bench, ``sar_loop`` converts with weights in volts, and ``tests/test_cdac_weights.py`` reads a back from a stand-in netlist with known Cs and Cp. ``major_carry`` comes with ``sar_slice``. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
+     - Release 2 part 1 on ``sar_cdac``: ``linearity`` prints a (stretch row ``array_gain``) at every corner and sample, with the extracted ``sar_comparator`` on the top plates since Release 2 part 2 (0.931 to 0.949), ``sar_loop`` converts with weights in volts, and ``tests/test_cdac_weights.py`` reads a back from a stand-in netlist with known Cs and Cp. ``major_carry`` comes with ``sar_slice``. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
    * - DR2
      - Plain Miller compensation cannot reach 40 dB PSRR at 1 MHz
      - high

@@ -120,6 +120,18 @@ def label_ring(drawing, name, box, width):
     return pin
 
 
+def guard_pair(drawing, kit, kind, width):
+    """Body ring of a device pair with its pins: B on the ring that biases
+    the devices, and SUB on a pfet pair's outer substrate ring."""
+    boxes = guard(drawing, kit, kind, width)
+    if kind == "pfet":
+        label_ring(drawing, "B", boxes["n"], width)
+        label_ring(drawing, "SUB", boxes["p"], width)
+    else:
+        label_ring(drawing, "B", boxes["p"], width)
+    return boxes
+
+
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 from raptil.layout import Drawing
 from raptil.primitives.fingers import Island, draw_row, extend_track, route_row
-from raptil.primitives.guard_ring import guard, label_ring
+from raptil.primitives.guard_ring import guard_pair
 from raptil.sizes import SizeTableError
 
 KINDS = ("nfet", "pfet")
@@ -77,12 +77,7 @@ def draw(layout, kit, size):
         for net, (y, _, _) in side.items():
             drawing.label("met2", net, middle - width / 2, y - width / 2, middle + width / 2, y + width / 2)
 
-    boxes = guard(drawing, kit, size["kind"], size["ring_width"])
-    if size["kind"] == "pfet":
-        label_ring(drawing, "B", boxes["n"], size["ring_width"])
-        label_ring(drawing, "SUB", boxes["p"], size["ring_width"])
-    else:
-        label_ring(drawing, "B", boxes["p"], size["ring_width"])
+    guard_pair(drawing, kit, size["kind"], size["ring_width"])
     drawing.boundary()
     return drawing.cell
 
