@@ -279,10 +279,12 @@ sigma leaves the band of 0.7 to 1.4 times it.
 
    Offset sigma against 1/sqrt(W L) of one device, made by ``make datasheet``.
 
-The comparator's input pair takes its first size from these figures. Scaled by the area
-law from the medium nfet's 1.881 mV at 10 um2, the comparator's 1.5 mV design target
-needs 15.7 um2 a device at the same 2.5/0.5 um finger, so 16 fingers (20 um2, 1.33 mV
-expected) meet it and 12 fingers (15 um2, 1.54 mV expected) fall just short.
+The comparator's input pair takes its first size from these figures. The Release 1
+run read 1.881 mV for the medium nfet at 10 um2, from which the comparator's 1.5 mV
+design target needs 15.7 um2 a device for the pair alone. The comparator takes
+24 um2, because its NMOS latch pair adds to the offset (section 4.1 of the slice
+datasheet). With the mirrored rows the same size reads 1.686 mV in the table above,
+another draw of the 40 samples, within the 11 % that a 40-sample sigma scatters.
 
 4. Cascode mirror
 =================

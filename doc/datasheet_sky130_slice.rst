@@ -387,9 +387,9 @@ systematic offset from the pair's wire resistance, and the comparator's offset c
 from capacitance imbalance, which "c" extraction shows.
 
 The input pair is sized from the Pelgrom coefficient that the pair bench measured
-(``pair_mismatch_n``, 1.881 mV at 10 um2 a device in
-``signoff run signoff/sky130_primitives.toml``), which gives 1.21 mV at the
-24 um2 chosen here. Shifting one gate at a time by 5 mV on the schematic showed that
+(``pair_mismatch_n``, 1.881 mV at 10 um2 a device in Release 1's
+``signoff run signoff/sky130_primitives.toml``, 1.686 mV with the mirrored rows),
+which gives 1.21 mV (1.09 mV) at the 24 um2 chosen here. Shifting one gate at a time by 5 mV on the schematic showed that
 only the input pair (sensitivity 1.0) and the NMOS latch pair (0.15) move the
 threshold. At 2 um2 a device the latch pair adds about 0.6 mV, for about 1.35 mV
 in all against the design target of 1.5 mV. The tail and the precharge switches
