@@ -131,6 +131,10 @@ def test_broken_searches_fail(steps, resolution):
     "step vcm 0 1e-3 1\ndecision vcm 1e-9 2e-9\ndecision vcm 1e-9 2e-9\nend",
     "ramp vcm 0 1e-3 1\nend",
     "step vcm 0 1e-3 1\nend\nstep vcm 1 2e-3 1",
+    "step vcm 0 1e-3 1\ncapacitance vinp\nend",
+    "step vcm 0 1e-3 1\ncapacitance vinp 60fF\nend",
+    "step vcm 0 1e-3 1\ncapacitance vinp 0\nend",
+    "step vcm 0 1e-3 1\ncapacitance vinp 6e-14\ncapacitance vinp 6e-14\nend",
 ])
 def test_garbled_search_records_fail(text):
     with pytest.raises(MeasurementError):
@@ -245,6 +249,12 @@ def test_probit_gives_up_by_count():
     "level 0 1e-3 10 250\ndevice xm1 25uA 3e-12\nend",
     "level 0 1e-3 10 250\ndevice xm1 2.5e-05 3e-12\ndevice xm1 2.5e-05 3e-12\nend",
     "level 0 1e-3 10 250\nsource xm1 2.5e-05 3e-12\nend",
+    "level 0 1e-3 10 250\ndevice xm1 2.5e-05 3e-12 3e-7 1\nend",
+    "level 0 1e-3 10 250\ndevice xm1 2.5e-05 3e-12 big\nend",
+    "level 0 1e-3 10 250\ndevice xm1 2.5e-05 3e-12\nthreshold\nend",
+    "level 0 1e-3 10 250\ndevice xm1 2.5e-05 3e-12\nthreshold 1mV\nend",
+    "level 0 1e-3 10 250\ndevice xm1 2.5e-05 3e-12\nintegration 3e-10 1e-10\nend",
+    "level 0 1e-3 10 250\ndevice xm1 2.5e-05 3e-12\nintegration 1e-10\nend",
 ])
 def test_garbled_noise_records_fail(text):
     with pytest.raises(MeasurementError):
@@ -416,3 +426,16 @@ def test_nfet_near_zero_current_stops_the_sizing(tmp_path, typical_models):
         check_bias("xm1", found["current"])
     with pytest.raises(MeasurementError, match="xm1: device near zero current"):
         sized_sources([("xm1", found["current"], max(found["density"], 1e-30))], TRNOISE_STEP)
+
+
+def test_search_record_keeps_the_input_capacitance():
+    record = read_search("capacitance vinp 6.5e-14\nstep vcm 0 1e-3 1\nend\n")
+    assert record.capacitances == {"vinp": pytest.approx(6.5e-14)}
+
+
+def test_noise_record_keeps_the_applied_amplitude_and_window():
+    record = read_noise_record("threshold 3e-6\nintegration 1.1e-10 3.6e-10\n"
+                               "device input 2.5e-05 3e-12 3e-07\nlevel 0 1e-3 10 250\nend\n")
+    assert record.amplitudes == {"input": pytest.approx(3e-7)}
+    assert record.threshold == pytest.approx(3e-6)
+    assert record.integration == (pytest.approx(1.1e-10), pytest.approx(3.6e-10))

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_plots.py   Mirror tables and the compliance sweep
+# test_plots.py   Mirror tables, the compliance sweep and comparator plots
 # ------------------------------------------------------------------------------
+
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +10,7 @@ from raptil import datasheet, plots
 from raptil.analysis.capacitance import MeasurementError
 from raptil.primitives.mirror import ratio
 from raptil.sizes import load_sizes
+from tests.test_datasheet import comparator_values
 
 MIRRORS = load_sizes("sky130", "mirror")
 
@@ -132,3 +135,39 @@ def test_switch_table_fails_on_a_missing_corner(tmp_path):
     (path / "switch.txt").write_text(switch_record())
     with pytest.raises(MeasurementError, match="slow_hot"):
         datasheet.switch_table(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Comparator plots
+# ------------------------------------------------------------------------------
+
+def noise_run(run_dir, counts=(3, 60, 190, 248)):
+    folder = Path(f"{run_dir}.sim.comparator_noise") / "spec" / "comparator_noise" / "tt"
+    folder.mkdir(parents=True)
+    lines = ["device input 2.5e-05 3e-12 3e-07"]
+    lines += [f"level {index} {level:g} {ones} 250"
+              for index, (level, ones) in enumerate(zip((-0.9e-3, -0.3e-3, 0.3e-3, 0.9e-3), counts))]
+    (folder / "comparator_noise.txt").write_text("\n".join(lines + ["end"]) + "\n")
+
+
+def test_probit_points_fit_the_noise_record(tmp_path):
+    run_dir = tmp_path / "sky130_slice"
+    noise_run(run_dir)
+    found, mean, sigma = plots.probit_points(run_dir)
+    assert found.totals == [250] * 4
+    assert 0.2e-3 < sigma < 0.6e-3 and abs(mean) < 0.2e-3
+
+
+def test_probit_plot_fails_without_the_noise_run(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        plots.probit_points(tmp_path / "sky130_slice")
+
+
+def test_comparator_plots_are_written(tmp_path):
+    run_dir = tmp_path / "sky130_slice"
+    comparator_values(run_dir)
+    noise_run(run_dir)
+    for name, plot in (("offset", plots.plot_comparator_offset), ("probit", plots.plot_comparator_probit)):
+        path = tmp_path / f"{name}.png"
+        plot(run_dir, path, "sky130_slice")
+        assert path.stat().st_size > 1000
