@@ -619,6 +619,10 @@ imbalance remains in the latch pair (``dp``-``sn`` 1.26 fF against ``dn``-``sp``
 5. Runs
 =======
 
-The figures above come from ``signoff run signoff/sky130_slice.toml`` on the commit
-that carries them, and ``make datasheet`` rewrites the generated tables from that
-run.
+The figures of sections 1 to 3 come from ``signoff run signoff/sky130_slice.toml`` on
+the commit that carries them, and ``make datasheet`` rewrites their generated tables
+from that run. The comparator's table and plots in section 4 come from
+``signoff sim signoff/sky130_slice.toml`` of its three benches, which
+``make comparator-figures`` runs before it rewrites them. The same run's spec check
+measures those rows again, and ``comparator_noise`` differs by up to about 10 % from
+run to run, because ngspice draws ``trnoise`` values from the process id.
