@@ -19,7 +19,7 @@ from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.comparator import (check_bias, probit_fit, read_noise_record, trnoise_amplitude)
 from raptil.benches import post
 from raptil.benches.cdac_weights import subckt_ports
-from raptil.benches.comparator_offset import BENCH_NETS, CELL, DELAY, EDGE, OUTPUT_F, PERIOD, READ, VCM
+from raptil.benches.comparator_offset import BENCH_NETS, CELL, DELAY, EDGE, OUTPUT_F, PERIOD, READ, VCM, bisect
 
 NOISY  = "sar_comparator_noisy"
 DECK   = "comparator_noise.sp"
@@ -234,13 +234,7 @@ def deck(header, netlist, ports, vdd, found, calibrate=False):
         "let middle = 0",
         "let k = 0",
         f"while k < {HALVINGS}",
-        "  if v(outp)[length(v(outp)) - 1] > half",
-        "    let high = middle",
-        "  else",
-        "    let low = middle",
-        "  end",
-        "  let middle = (low + high)/2",
-        "  let k = k + 1",
+        *bisect(),
         f"  let drive = {VCM:g} + middle",
         "  alter vinp dc = $&drive",
         f"  if k < {HALVINGS}",

@@ -121,18 +121,7 @@ def deck(kit, ports):
             "let k = 0",
             f"while k < {HALVINGS}",
             *decide(common, "  "),
-            "  let decided = 0",
-            "  if v(outp)[length(v(outp)) - 1] > half",
-            "    let decided = 1",
-            "  end",
-            f"  echo \"step {label} $&k $&middle $&decided\" >> {RECORD}",
-            "  if decided",
-            "    let high = middle",
-            "  else",
-            "    let low = middle",
-            "  end",
-            "  let middle = (low + high)/2",
-            "  let k = k + 1",
+            *bisect(f"  echo \"step {label} $&k $&middle $&decided\" >> {RECORD}"),
             "end",
             f"let {label}_offset = middle",
         ]
@@ -159,6 +148,26 @@ def deck(kit, ports):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def bisect(*record):
+    """Loop body lines that read the decision that the SR latch holds and
+    halve the bracket about 'middle' towards it, with any record lines
+    between the two."""
+    return [
+        "  let decided = 0",
+        "  if v(outp)[length(v(outp)) - 1] > half",
+        "    let decided = 1",
+        "  end",
+        *record,
+        "  if decided",
+        "    let high = middle",
+        "  else",
+        "    let low = middle",
+        "  end",
+        "  let middle = (low + high)/2",
+        "  let k = k + 1",
+    ]
 
 
 def decide(common, indent=""):
