@@ -10,7 +10,7 @@ import pytest
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.comparator import (check_bias, decision_time, offset_from_search, probit_fit,
                                         read_noise_record, read_search, sized_sources, trnoise_amplitude)
-from raptil.benches import record_lines
+from raptil.analysis.records import record_lines
 from tests.conftest import run_deck
 
 BOLTZMANN    = 1.380649e-23

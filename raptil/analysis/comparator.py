@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from raptil.analysis.capacitance import MeasurementError
-from raptil.benches import record_lines
+from raptil.analysis.records import record_lines
 
 PROBIT_ITERATIONS = 100
 PROBIT_HALVINGS   = 40

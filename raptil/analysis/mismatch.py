@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 from raptil.analysis.capacitance import MeasurementError, hand_mismatch_pct
-from raptil.benches.pair import MISMATCH_CELLS
 
 # The 40-sample sigma has a standard error near 11 %, so this band holds a
 # correct run and still rejects a factor of 2 either way.
@@ -18,6 +17,12 @@ HIGH_RATIO = 1.4
 ROW = "unit_mismatch"
 UNIT_UM = 2.5
 UNITS_IN_TILE = 16
+
+# The middle size of each kind feeds the mismatch rows.
+MISMATCH_CELLS = {
+    "mismatch_n_mv": "pair_n_medium",
+    "mismatch_p_mv": "pair_p_medium",
+}
 
 # Pair rows and the size that each one measures
 PAIR_ROWS = {f"pair_{figure.removesuffix('_mv')}": cell for figure, cell in MISMATCH_CELLS.items()}

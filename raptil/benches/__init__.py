@@ -67,23 +67,3 @@ def check_pins(cell, ports, nets):
         raise ValueError(f"{cell} pins differ from the bench's: missing {' '.join(missing) or 'none'}, "
                          f"unknown {' '.join(unknown) or 'none'}")
 
-
-def record_lines(text):
-    """(line number, words, line) of each line of a bench record before its
-    end line. A record without that line, or with lines after it, comes
-    from a run that stopped early or was written twice."""
-    lines = []
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if ended:
-            raise MeasurementError(f"line {number} of the record comes after its end line: {line!r}")
-        if words == ["end"]:
-            ended = True
-            continue
-        lines.append((number, words, line))
-    if not ended:
-        raise MeasurementError("the record has no end line, so the run stopped early")
-    return lines

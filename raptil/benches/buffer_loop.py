@@ -11,8 +11,9 @@ import sys
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.loop import broken_loop_gain, gain_margins, phase_margins, read_ac, tian_runs
+from raptil.analysis.records import record_lines
 from raptil.analysis.sar import read_steps
-from raptil.benches import check_pins, folder_post, read_records, record_lines
+from raptil.benches import check_pins, folder_post, read_records
 from raptil.benches.cdac_weights import pin_net, plate_pins
 
 CELL      = "ref_buffer"

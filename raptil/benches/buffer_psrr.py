@@ -8,7 +8,8 @@ import sys
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.loop import miller_psrr_db, phase_margins, psrr_db, read_ac, tian_runs
-from raptil.benches import folder_post, read_records, record_lines
+from raptil.analysis.records import record_lines
+from raptil.benches import folder_post, read_records
 from raptil.benches.buffer_loop import cdac_load, follower, supplies, sweep
 
 CELL    = "ref_buffer"

@@ -12,8 +12,9 @@ import math
 import re
 
 from raptil.analysis.capacitance import MeasurementError
+from raptil.analysis.records import record_lines
 from raptil.analysis.sar import SIDES, read_steps
-from raptil.benches import check_pins, record_lines
+from raptil.benches import check_pins
 
 FREQUENCY = 1e6
 RECORD    = "cdac_weights.txt"

@@ -9,7 +9,8 @@ import math
 import sys
 
 from raptil.analysis.capacitance import MeasurementError, tile_figures
-from raptil.benches import post, record_lines
+from raptil.analysis.records import record_lines
+from raptil.benches import post
 from raptil.primitives.mim_tile import size_ports, unit_names
 
 FREQUENCY = 1e6

@@ -13,7 +13,8 @@ import math
 import sys
 
 from raptil.analysis.capacitance import MeasurementError
-from raptil.benches import post, record_lines
+from raptil.analysis.records import record_lines
+from raptil.benches import post
 from raptil.primitives.mirror import PORTS, ratio
 
 IBIAS = 10e-6

@@ -9,6 +9,7 @@
 import sys
 
 from raptil.analysis.capacitance import MeasurementError
+from raptil.analysis.mismatch import MISMATCH_CELLS
 from raptil.analysis.offset import offsets_mv
 from raptil.benches import post
 from raptil.primitives.pair import size_ports
@@ -19,12 +20,6 @@ RECORD = "pair.txt"
 CURRENT_PER_SQUARE_UA = 0.5
 SWEEP_MV = 100.0
 STEP_MV = 0.5
-
-# The middle size of each kind feeds the mismatch rows.
-MISMATCH_CELLS = {
-    "mismatch_n_mv": "pair_n_medium",
-    "mismatch_p_mv": "pair_p_medium",
-}
 
 
 def device_current_ua(size):

@@ -12,7 +12,8 @@ import sys
 from dataclasses import dataclass, field
 
 from raptil.analysis.capacitance import MeasurementError
-from raptil.benches import post, record_lines
+from raptil.analysis.records import record_lines
+from raptil.benches import post
 from raptil.primitives.sampler import DEVICES, INNER_NETS, PORTS
 
 RECORD = "sampler.txt"

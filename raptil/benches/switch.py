@@ -10,7 +10,8 @@ import math
 import sys
 
 from raptil.analysis.capacitance import MeasurementError
-from raptil.benches import post, record_lines
+from raptil.analysis.records import record_lines
+from raptil.benches import post
 from raptil.primitives.switch import PORTS
 
 RECORD = "switch.txt"
