@@ -7,7 +7,7 @@ KITS    := sky130
 CONFIGS := signoff/sky130_primitives.toml signoff/sky130_slice.toml
 SETUP   := build/.setup
 
-.PHONY: all build test signoff figures datasheet mirror-sweep comparator-figures setup clean
+.PHONY: all build test signoff check-layout figures datasheet mirror-sweep comparator-figures setup clean
 
 all: build
 
@@ -41,6 +41,9 @@ signoff: build
 	    signoff run $$config || status=1; \
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
+
+check-layout: build
+	$(PYTHON) -m raptil.layout_check build/sky130/gds/sar_slice.gds
 
 figures:
 	$(PYTHON) -m raptil.analysis.mismatch build/signoff/sky130_primitives/spec/values.csv
