@@ -308,6 +308,9 @@ the row needs control stages built so that no device sits across the full supply
 while its neighbour switches. Attempt 40 traded SNDR for margin: the held-sample
 SNDR at slow_hot fell from 68 to 65 dB, which the converter's 44 dB limit can carry.
 The row stays in ``signoff/pending`` with its best figure.
+Its entry in ``signoff/sky130_slice.toml`` carries attempts 38, 39 and 41 as its
+``out_of_reach`` records, kept in ``signoff/out_of_reach``, because each of them cut a
+coupling or narrowed a device and only moved the worst device to another overshoot.
 
 3.3 Checks of the project's own code
 ------------------------------------
@@ -830,7 +833,144 @@ Run 7 moved no margin by more than 0.4 deg, and it cut every run that holds the 
 by more than a minute, which ngspice had spent setting up the models of 560 gate
 devices.
 
-6. Runs
+6. Driver strip
+===============
+
+6.1 Design
+----------
+
+``sar_drivers`` turns the 20 group selects of the state machine into the 40
+switch-gate levels of the array, and passes TRACK and BOOST to the samplers. A
+select at DVDD puts its group's bottom plate on VREFP, so each gate is driven by
+one inverter from the select: GP low turns the PMOS leg on and GN low turns the
+NMOS leg off. TRACK and BOOST keep their sense through two inverters each. The
+strip runs on DVDD and DVSS inside its own P+ ring on DVSS, and every inverter is
+a ``logic_gate`` primitive cell placed by instance, with its own rings.
+
+The two gates of a group switch break-before-make by their sizes alone. The GP
+inverter has the strong pull-up and the GN inverter the strong pull-down, so the
+leg that turns off moves first on both edges, and the weak pull-up of the GN
+inverter holds the NMOS leg off until the PMOS leg has opened. The bench counts a
+leg as conducting once its gate is 0.3 V past the level that holds it off (GP
+below VREFP less 0.3 V, GN above 0.3 V), which is below the threshold of the
+kit's 1.8 V devices at every corner, and it finds no time in which both legs of
+any group conduct.
+
+Each group's column holds its GN inverter below its GP inverter, with the select
+rising on metal 4 from the strip's bottom edge to both inputs. The outputs rise
+on metal 4 to a channel above the rows, where each gate net has its own metal-3
+track, and leave on metal 4 at the x of the array's gate pin, so that the strip
+meets the array's bottom edge pin for pin. The strip measures 154.8 um x 61.8 um.
+
+6.2 Ports
+---------
+
+The ports of ``sar_drivers`` are listed below.
+
+.. list-table:: sar_drivers ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``P60A_REF`` ... ``P1_REF``, ``N60A_REF`` ... ``N1_REF``
+     - input
+     - group selects from the state machine, high for VREFP, metal 4 at the bottom edge
+   * - ``P60A_GP`` ... ``N1_GN``
+     - output
+     - the 40 switch gates, metal 4 at the top edge under the array's gate pins
+   * - ``TRACK``, ``BOOST``
+     - input
+     - sampler controls from the state machine, metal 4 at the bottom edge
+   * - ``TRACK_G``, ``BOOST_G``
+     - output
+     - sampler controls to the array, metal 4 at the top edge left of the gates
+   * - ``DVDD``, ``DVSS``
+     - supply
+     - logic supply and ground, metal 3 at the bottom edge; ``DVSS`` is also the strip's ring
+
+6.3 Sizes
+---------
+
+The inverter sizes of ``sizes/sky130/drivers.toml`` are listed below, with the
+total pull-up and pull-down widths in um at L = 0.15 um.
+
+.. list-table:: sar_drivers inverters
+   :header-rows: 1
+
+   * - Role
+     - Drives
+     - Pull-up
+     - Pull-down
+   * - ``gp_large``
+     - GP of 60A, 60B, 32A, 32B and 16
+     - 30 (6 fingers)
+     - 6 (2 fingers)
+   * - ``gp_medium``
+     - GP of 8 and 5
+     - 12 (3 fingers)
+     - 1.5
+   * - ``gp_small``
+     - GP of 3, 2 and 1
+     - 6 (2 fingers)
+     - 0.6
+   * - ``gn_60``
+     - GN of 60A and 60B
+     - 1.5
+     - 3
+   * - ``gn_32``
+     - GN of 32A, 32B and 16
+     - 1.15
+     - 3
+   * - ``gn_small``
+     - GN of 8, 5, 3, 2 and 1
+     - 0.7
+     - 2
+   * - ``control_first``, ``control_second``
+     - TRACK and BOOST, first and second stage
+     - 3, 9 (3 fingers)
+     - 1.5, 4.5 (3 fingers)
+
+6.4 Measurements
+----------------
+
+``driver_timing`` runs the extracted strip into the extracted ``sar_cdac``, with
+VREFP at 1.0 V and the top plates held near VCM through 1 Gohm. Every select and
+both controls rise at 0.3 ns and fall at 1.8 ns with the bridges' 20 ps edges, so
+each gate sees its switch's whole load, Miller charge included. A gate's delay
+runs from its select's crossing of half the supply to its own. The figures below
+come from ``signoff sim signoff/sky130_slice.toml driver_timing``.
+
+.. list-table:: driver_timing
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - slowest of the 40 gates (ps)
+     - 106.2
+     - 135.0
+     - 93.3
+     - at most 150
+   * - overlap of the two legs (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - slower of TRACK and BOOST (ps)
+     - 109.2
+     - 146.7
+     - 84.8
+     - none
+
+The slowest gate at slow_hot is the GN of a 8-unit group, whose weak pull-up
+turns the NMOS leg on last. With 135 ps for the gates, 20 ps for the bridges and
+the switch's own 0.75 ns, the reset-and-settle half-cycle of 1.4 ns keeps about
+0.5 ns in hand.
+
+7. Runs
 =======
 
 The figures of sections 1 to 3 and 5 come from ``signoff run signoff/sky130_slice.toml``

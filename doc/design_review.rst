@@ -182,3 +182,45 @@ below.
      - The inverting input is its own pin (VFB), ``sar_slice`` closes the follower, and the benches place the probe between VREFP and VFB with the decoupling and the CDAC load on VREFP.
      - ``buffer_loop`` at three corners.
      - Release 2 part 3: ``VFB`` is a pin of ``ref_buffer``, and ``buffer_loop`` places Tian's probe between ``VREFP`` and ``VFB`` of the extracted cell with the extracted ``sar_cdac`` in reset on VREFP. At tt the broken loop agrees within 0.02 deg (row ``buffer_methods``, at most 3 deg). ``sar_slice`` closes the follower when it exists.
+
+4. Fourth round: the slice, transistor-level and SG13G2 work
+============================================================
+
+A fourth round read the plan and the work orders of the slice layout, the
+transistor-level conversions, the bounce bench and the SG13G2 primitives before
+they were filed. Its five findings and their state are listed below.
+
+.. list-table:: Findings of the fourth round
+   :header-rows: 1
+   :widths: 5 20 7 30 22
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covering test or run, and status
+   * - F1
+     - The settling row was one step off and let step 6 break DNL
+     - high
+     - Step k's settling error is held at half the redundancy of step k+1, and ``major_carry`` prints ``settled_dnl_lsb``.
+     - Open: comes with ``major_carry`` (Release 2 part 5), pending as ``raptil:half_cycle_timing``.
+   * - F2
+     - SG13G2 LVS would never run the kit's KLayout deck
+     - medium
+     - ``make lvs-klayout`` runs the kit's deck on every SG13G2 cell.
+     - Open: comes with the SG13G2 cells (Release 3).
+   * - F3
+     - CI time was judged before Release 3 was counted
+     - medium
+     - ``raptil:ci_time`` keeps the latest 2-core figures until all four configurations fit in 60 minutes.
+     - The row stands in ``signoff/pending`` with the figures of the last 2-core clean-clone run.
+   * - F4
+     - Worst-value readers that gate rows had no tests
+     - medium
+     - Each such reader gets a case just past its limit, unequal values in both orders and missing or garbled input.
+     - The driver-timing reader (``raptil/analysis/edges.py`` and ``raptil/benches/driver_timing.py``) is covered by ``tests/test_edges.py``: a gate 151 ps after its select, two unequal edges in both orders, a gate that never answers or answers the wrong way, and missing or garbled records. The VREFP-model reader comes with ``major_carry``.
+   * - F5
+     - The slice benches read nets that no bench could reach
+     - medium
+     - Benches insert sources only at pins, ``sar_slice`` labels the top plates, VREFP and the switch gates in its top cell, and a bench that cannot find a net stops.
+     - Open: comes with the ``sar_slice`` layout (Release 2 part 4). ``driver_timing`` already stops when a gate's waveform is missing from its record.

@@ -14,8 +14,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from raptil.kits import get_kit
-from raptil.blocks import cdac, comparator, ref_buffer
-from raptil.benches import buffer_loop, buffer_psrr, cdac_sampler, cdac_weights, comparator_offset, sar_loop
+from raptil.blocks import cdac, comparator, drivers, ref_buffer
+from raptil.benches import (buffer_loop, buffer_psrr, cdac_sampler, cdac_weights, comparator_offset, driver_timing,
+                            sar_loop)
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -45,12 +46,14 @@ BLOCK_BENCHES = {
     "buffer_loop":       (buffer_loop, ("ref_buffer", "sar_cdac")),
     "buffer_psrr":       (buffer_psrr, ("ref_buffer", "sar_cdac")),
     "sar_loop":          (sar_loop, ("sar_cdac", "sar_comparator", "ref_buffer")),
+    "driver_timing":     (driver_timing, ("sar_drivers", "sar_cdac")),
 }
 
 BLOCKS = {
     "cdac": cdac,
     "comparator": comparator,
     "ref_buffer": ref_buffer,
+    "drivers": drivers,
 }
 
 BENCHES = {

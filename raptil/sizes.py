@@ -87,6 +87,8 @@ SCHEMAS = {
         "function":    (str, True),
         "p_w":         (float, True),
         "n_w":         (float, True),
+        "p_fingers":   (int, False),
+        "n_fingers":   (int, False),
         "l":           (float, True),
         "ring_width":  (float, True),
         "track_width": (float, True),

@@ -17,6 +17,21 @@ FUNCTIONS = {
     "nor2":     (("A", "B"), Island(("AVDD", "M", "Y"), ("A", "B")), Island(("AVSS", "Y", "AVSS"), ("A", "B"))),
 }
 
+
+def finger_island(rail, fingers):
+    """An inverter leg of several fingers, rail and output contacts in turn."""
+    contacts = tuple(rail if index % 2 == 0 else "Y" for index in range(fingers + 1))
+    return Island(contacts, ("A",) * fingers)
+
+
+def islands(size):
+    """Inputs and the two legs' islands of one size."""
+    inputs, p_island, n_island = FUNCTIONS[size["function"]]
+    if size["function"] == "inverter":
+        p_island = finger_island("AVDD", size["p_fingers"])
+        n_island = finger_island("AVSS", size["n_fingers"])
+    return inputs, p_island, n_island
+
 RAILS = {
     "pfet": "AVDD",
     "nfet": "AVSS",
@@ -31,6 +46,12 @@ def check_size(size):
     if size["function"] not in FUNCTIONS:
         raise SizeTableError(f"{size['cell']}: function '{size['function']}' is not one of "
                              f"{', '.join(FUNCTIONS)}")
+    size.setdefault("p_fingers", 1)
+    size.setdefault("n_fingers", 1)
+    for key in ("p_fingers", "n_fingers"):
+        if size[key] < 1 or (size["function"] != "inverter" and size[key] != 1):
+            raise SizeTableError(f"{size['cell']}: {key} = {size[key]} is not a finger count that "
+                                 f"a {size['function']} takes")
     return size
 
 
@@ -77,7 +98,7 @@ def draw(layout, kit, size):
     cell = size["cell"]
     width = size["track_width"]
     ring_width = size["ring_width"]
-    inputs, p_island, n_island = FUNCTIONS[size["function"]]
+    inputs, p_island, n_island = islands(size)
 
     # pull-up leg in its N-well, AVDD tied to the N+ ring
     pfet, p_row, p_tracks = draw_leg(layout, kit, f"{cell}_pfet", "pfet", p_island, size["p_w"], size["l"], width)
@@ -158,7 +179,8 @@ def size_netlist(kit, size):
     check_size(size)
     lines = [
         f".subckt {size['cell']} {' '.join(ports(size))}",
-        f"X0 {' '.join(ports(size))} {size['function']} WP={size['p_w']:g} WN={size['n_w']:g} L={size['l']:g}",
+        f"X0 {' '.join(ports(size))} {size['function']} WP={size['p_w'] * size['p_fingers']:g} "
+        f"WN={size['n_w'] * size['n_fingers']:g} L={size['l']:g}",
         ".ends",
     ]
     return "\n".join(lines) + "\n"

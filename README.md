@@ -17,7 +17,11 @@ third part is the reference buffer `ref_buffer`, a two-stage Miller op-amp with
 indirect compensation and about 124 pF of VREFP decoupling (the `decap`
 primitive, MOS capacitors under MIM plates), with its loop-gain and supply
 benches; `sar_loop`'s VREFP node follows the buffer's extracted load-step
-response. The drivers and the slice layout follow, and `signoff/pending` lists
+response. The fourth part begins with the driver strip `sar_drivers`, one
+inverter from each group select to each switch gate and two to each sampler
+control, with its timing bench on the extracted array, and the slice's
+guard-ring and keep-out check `make check-layout`. The slice layout follows,
+and `signoff/pending` lists
 every part of the plan that is not built yet. The datasheets are `doc/datasheet_sky130.rst` (primitives) and
 `doc/datasheet_sky130_slice.rst` (slice).
 
@@ -39,6 +43,8 @@ buffer's loop gain, supply rejection and load step among them),
 `make mirror-sweep` runs the mirror bench over its output voltage for the
 datasheet's compliance plot, and `make comparator-figures` runs the comparator's
 three benches with `signoff sim` and rewrites its table and plots.
+`make check-layout` reads `build/sky130/gds/sar_slice.gds` and fails until the
+slice is drawn.
 
 ## 2. Sign-off
 
@@ -54,7 +60,7 @@ configuration, copied from the project's shared lock.
 | configuration | cells | state |
 |---|---|---|
 | `sky130_primitives` | MIM tiles, guard rings, matched pairs, cascode mirrors, bottom-plate switches | signed off |
-| `sky130_slice` | `sar_cdac`, `sar_comparator`, `ref_buffer`; the drivers and the slice are pending | open (see `signoff/pending`) |
+| `sky130_slice` | `sar_cdac`, `sar_comparator`, `ref_buffer`, `sar_drivers`; the slice is pending | open (see `signoff/pending`) |
 | `sg13g2_primitives`, `sg13g2_slice` | SG13G2 | not started |
 
 ## 3. Layout
