@@ -7,7 +7,7 @@ KITS    := sky130
 CONFIGS := signoff/sky130_primitives.toml signoff/sky130_slice.toml
 SETUP   := build/.setup
 
-.PHONY: all build test signoff check-layout figures datasheet mirror-sweep comparator-figures setup clean
+.PHONY: all build test signoff check-layout floorplan figures datasheet mirror-sweep comparator-figures setup clean
 
 all: build
 
@@ -44,6 +44,10 @@ signoff: build
 
 check-layout: build
 	$(PYTHON) -m raptil.layout_check build/sky130/gds/sar_slice.gds
+
+# Picture of the built slice for the datasheet
+floorplan: build
+	$(PYTHON) -m raptil.floorplan build/sky130/gds/sar_slice.gds doc/generated/sky130_slice_floorplan.png
 
 figures:
 	$(PYTHON) -m raptil.analysis.mismatch build/signoff/sky130_primitives/spec/values.csv

@@ -970,7 +970,108 @@ turns the NMOS leg on last. With 135 ps for the gates, 20 ps for the bridges and
 the switch's own 0.75 ns, the reset-and-settle half-cycle of 1.4 ns keeps about
 0.5 ns in hand.
 
-7. Runs
+7. Slice
+========
+
+7.1 Floorplan
+-------------
+
+``sar_slice`` places its four blocks by instance in the array's frame. The
+comparator sits in the array's cavity between the top-plate trunks, with its
+inputs facing the array, so that each top plate reaches its input on metal 3
+along the track on which the trunk already feeds its sampler. The driver strip
+lies 3 um below the switch rows, every gate output meeting its gate pin on metal
+4, and the reference buffer with its decoupling stands to the left, with a
+routing column between it and the strip. The figure below is the built GDS as
+``make floorplan`` renders it.
+
+.. figure:: generated/sky130_slice_floorplan.png
+   :width: 100 %
+
+   sar_slice: buffer and decoupling at the left, the array with the comparator
+   in its cavity at the right, the driver strip below the array
+
+VREFP leaves the buffer's pad down the column on metal 3 and enters the array at
+its bottom-left pin. ``VFB`` runs from the buffer's left edge along the bottom
+channel and up the column to VREFP where it turns towards the array, so the loop
+senses VREFP about 23 um from the array's pin. AVDD crosses the top on a metal-5 bus
+from the buffer's pad to the array and the comparator. TRACK and BOOST rise from
+the strip on metal 4 left of the array and cross above it to the samplers.
+The comparator's AVSS lands on the inner shield of the P trunk, which is AVSS.
+
+AVSS and DVSS are separate nets inside the slice. The array's and the buffer's
+AVSS run down the column and along the bottom channel on metal 4, DVSS leaves the
+strip's ring on metal 4, and the two meet only in the ground pin at the slice's
+bottom edge. The slice measures 286.1 um x 257.8 um (73 764 um2), and
+``signoff run signoff/sky130_slice.toml`` holds it clean in drc, lvs (276 devices,
+flattened against ``xschem/sky130/sar_slice.sch``) and pex.
+
+7.2 Pins
+--------
+
+The pins of ``sar_slice`` are listed below. Every pin is a label on metal at the
+slice's edge.
+
+.. list-table:: sar_slice pins
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Function
+   * - ``VINP``, ``VINN``
+     - top, metal 3
+     - differential input to the samplers
+   * - ``CLK``, ``OUTP``, ``OUTN``
+     - top, metal 3
+     - comparator clock and decision outputs
+   * - ``VREF_IN``, ``IBIAS``
+     - left, metal 4
+     - reference to buffer, 1.0 V, and the buffer's 10 uA bias
+   * - ``P60A_REF`` ... ``N1_REF``, ``TRACK``, ``BOOST``
+     - bottom, metal 4
+     - the 20 group selects and the sampler controls from the state machine
+   * - ``AVDD``
+     - top, metal 4
+     - analog supply, on the buffer's pad and the metal-5 bus
+   * - ``DVDD``
+     - bottom, metal 3
+     - supply of the driver strip
+   * - ``AVSS``
+     - bottom, metal 4
+     - the slice's ground pin, where DVSS meets AVSS
+
+``TOPP``, ``TOPN``, ``VREFP`` and the 40 switch-gate nets are named by text in the
+slice's top cell, so that a bench can read them on the extracted slice, also
+under a layout fault.
+
+7.3 Rings and keep-out
+----------------------
+
+``make check-layout`` reads the slice's GDS, finds each ring that the plan asks
+for and the least distance from the comparator's outer ring to any shape of the
+driver strip. It printed the lines below for the built slice.
+
+.. list-table:: make check-layout
+   :header-rows: 1
+
+   * - Ring or distance
+     - Found
+   * - comparator P+ ring on AVSS
+     - closed, 55.345 to 75.995 um by 43.470 to 99.815 um
+   * - comparator N-well ring on AVDD
+     - closed, 54.650 to 76.690 um by 42.775 to 100.510 um
+   * - driver strip P+ ring on DVSS
+     - closed, -17.025 to 136.085 um by -114.435 to -83.855 um
+   * - comparator's outer ring to the strip
+     - 96.135 um, at least 10 um
+
+The distance equals the comparator's floor (42.5 um) less the strip's top edge
+(-53.635 um) in the slice generator's placement, which ``tests/test_slice.py``
+checks. The fault ``guard_ring_deleted`` takes the P+ ring's taps out of the
+comparator as the slice places it, and the check must then print
+``comparator_p_ring: missing`` and fail.
+
+8. Runs
 =======
 
 The figures of sections 1 to 3 and 5 come from ``signoff run signoff/sky130_slice.toml``

@@ -223,4 +223,4 @@ they were filed. Its five findings and their state are listed below.
      - The slice benches read nets that no bench could reach
      - medium
      - Benches insert sources only at pins, ``sar_slice`` labels the top plates, VREFP and the switch gates in its top cell, and a bench that cannot find a net stops.
-     - Open: comes with the ``sar_slice`` layout (Release 2 part 4). ``driver_timing`` already stops when a gate's waveform is missing from its record.
+     - ``sar_slice`` names ``TOPP``, ``TOPN``, ``VREFP`` and the 40 gate nets by text in its top cell, which ``tests/test_slice.py`` checks. The benches that read them on the extracted slice come with the converter rows on the slice, still open in ``raptil:sar_slice``. ``driver_timing`` already stops when a gate's waveform is missing from its record.

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from raptil.kits import get_kit
-from raptil.blocks import cdac, comparator, drivers, ref_buffer
+from raptil.blocks import cdac, comparator, drivers, ref_buffer, slice as slice_block
 from raptil.benches import (buffer_loop, buffer_psrr, cdac_sampler, cdac_weights, comparator_offset, driver_timing,
                             sar_loop)
 from raptil.benches import mim_tile as mim_tile_bench
@@ -54,6 +54,7 @@ BLOCKS = {
     "comparator": comparator,
     "ref_buffer": ref_buffer,
     "drivers": drivers,
+    "slice": slice_block,
 }
 
 BENCHES = {

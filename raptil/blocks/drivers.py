@@ -201,9 +201,11 @@ def build(layout, kit, table=None, targets=None):
                       grid)
     row_y = {"lower": lower_y, "upper": upper_y}
 
+    # The controls' columns lie left of the first gate column, so that their
+    # outputs rise clear of the array's edge in the slice.
     placed, inputs = {}, {}
     for index, column in enumerate(order):
-        x_in = snap(index * column_pitch, grid)
+        x_in = snap((index - len(CONTROLS)) * column_pitch, grid)
         lower = place(drawing, cells[column.lower][0], cells[column.lower][1],
                       x_in - strap_offset(column.lower), None, origin_y=lower_y - supply_y(column.lower))
         # The controls' second stage takes its input one pitch over, where
@@ -375,7 +377,11 @@ def schematic(kit, table=None):
 
 def symbol(kit, table=None):
     """xschem symbol with the pins in the schematic's order."""
-    names = ports(table or load_table(kit))
+    return port_symbol(ports(table or load_table(kit)))
+
+
+def port_symbol(names):
+    """xschem symbol of a block: a box with one pin a row on its left."""
     height = 20 * len(names)
     lines = [
         "v {xschem version=3.4.7 file_version=1.2", "}", "G {}",

@@ -19,8 +19,9 @@ primitive, MOS capacitors under MIM plates), with its loop-gain and supply
 benches; `sar_loop`'s VREFP node follows the buffer's extracted load-step
 response. The fourth part begins with the driver strip `sar_drivers`, one
 inverter from each group select to each switch gate and two to each sampler
-control, with its timing bench on the extracted array, and the slice's
-guard-ring and keep-out check `make check-layout`. The slice layout follows,
+control, with its timing bench on the extracted array, and `sar_slice` drawn
+whole from the four blocks, with its guard-ring and keep-out check
+`make check-layout`. The converter rows move onto the extracted slice next,
 and `signoff/pending` lists
 every part of the plan that is not built yet. The datasheets are `doc/datasheet_sky130.rst` (primitives) and
 `doc/datasheet_sky130_slice.rst` (slice).
@@ -43,8 +44,8 @@ buffer's loop gain, supply rejection and load step among them),
 `make mirror-sweep` runs the mirror bench over its output voltage for the
 datasheet's compliance plot, and `make comparator-figures` runs the comparator's
 three benches with `signoff sim` and rewrites its table and plots.
-`make check-layout` reads `build/sky130/gds/sar_slice.gds` and fails until the
-slice is drawn.
+`make check-layout` checks the rings and the keep-out in the built slice's
+GDS, and `make floorplan` renders that GDS for the datasheet.
 
 ## 2. Sign-off
 
@@ -60,7 +61,7 @@ configuration, copied from the project's shared lock.
 | configuration | cells | state |
 |---|---|---|
 | `sky130_primitives` | MIM tiles, guard rings, matched pairs, cascode mirrors, bottom-plate switches | signed off |
-| `sky130_slice` | `sar_cdac`, `sar_comparator`, `ref_buffer`, `sar_drivers`; the slice is pending | open (see `signoff/pending`) |
+| `sky130_slice` | `sar_cdac`, `sar_comparator`, `ref_buffer`, `sar_drivers`, `sar_slice` | open (see `signoff/pending`) |
 | `sg13g2_primitives`, `sg13g2_slice` | SG13G2 | not started |
 
 ## 3. Layout
