@@ -950,9 +950,9 @@ come from ``signoff sim signoff/sky130_slice.toml driver_timing``.
      - fast_cold
      - Limit
    * - slowest of the 40 gates (ps)
-     - 106.2
-     - 135.0
-     - 93.3
+     - 106.0
+     - 129.0
+     - 93.2
      - at most 150
    * - overlap of the two legs (ps)
      - 0
@@ -960,14 +960,14 @@ come from ``signoff sim signoff/sky130_slice.toml driver_timing``.
      - 0
      - 0
    * - slower of TRACK and BOOST (ps)
-     - 109.2
-     - 146.7
-     - 84.8
+     - 108.9
+     - 146.4
+     - 84.6
      - none
 
-The slowest gate at slow_hot is the GN of a 8-unit group, whose weak pull-up
-turns the NMOS leg on last. With 135 ps for the gates, 20 ps for the bridges and
-the switch's own 0.75 ns, the reset-and-settle half-cycle of 1.4 ns keeps about
+The slowest gate at slow_hot is the GN of group N32A, whose weak pull-up turns
+the NMOS leg on last. With 129 ps for the gates, 20 ps for the bridges and the
+switch's own 0.75 ns, the reset-and-settle half-cycle of 1.4 ns keeps about
 0.5 ns in hand.
 
 7. Slice
