@@ -205,15 +205,38 @@ at the bottom edge, toward the drivers.
 3.1 Weight bench
 ----------------
 
-The ``linearity`` and ``sar_loop`` rows share one deck on the extracted block.
-Every switch is held off and each bottom-plate pin is driven in turn at 1 MHz with
-the others at AC ground, so one ngspice run gives the weight of every switched net
-on both sides, the capacitance that each switching event charges and the total
-capacitance of each top plate. The extracted ``sar_comparator`` hangs on the top
-plates with its clock low, the reset state in which the bottom plates switch, and
-adds 65 to 68 fF a side (section 4). The array gain a of a side is the sum of its
-switched weights over VREFP times 128/127, because the dummy unit sits on AVSS and
-counts as one mean unit.
+The ``linearity`` and ``sar_loop`` rows take their weights from the extracted
+``sar_slice``, so the wiring between the array and the comparator and the real
+top-plate load are in every weight. The bottom plates lie inside the slice, so each
+net is selected through the drivers: its group's select sits at DVDD and every other
+select at 0 V, which puts that net on VREFP and every other on AVSS. ``VREF_IN``
+carries 1 V of AC at 10 kHz, where the buffer follows it, and the weight of the net is
+the real part of the top plate's response over the probed VREFP. The comparator
+hangs on the top plates with its clock low, the reset state in which the bottom
+plates switch, and the samplers are off. The array gain a of a side is the sum of
+its switched weights over VREFP times 128/127, because the dummy unit sits on AVSS
+and counts as one mean unit.
+
+For ``sar_loop`` the same deck adds a run with every plate on AVSS and a run in which
+the samplers track. The extra current that AVDD and DVDD together deliver in a net's
+run over the first is the net's charge from VREFP, C_k (1 - w_k) plus its bottom
+plate's own parasitic, and in the tracking run each input's current gives its top
+plate's total capacitance, with the tracking switch's channel. ``linearity`` leaves
+these two runs out. The test frequency is low because near the buffer's unity gain
+much of a load current reaches VREFP through the Miller capacitor from the first
+stage, whose tail returns to AVSS. DVDD is counted because a switch gate's coupling
+to VREFP returns through DVDD while its group sits on AVSS and through AVSS while it
+sits on VREFP. A run of the ``sar_loop`` deck at tt without mismatch read 603 fF for
+P60A this way and 2096 fF for each top plate. The first tt sample of the earlier
+weight bench on ``sar_cdac`` alone, its plate driven directly, read 602 fF and
+2029 fF, and the tracking switch and the slice's own wiring make up the difference
+in the top plates.
+
+``weights_match`` measures the weights at tt twice in one run, on ``sar_cdac`` alone
+with each bottom-plate pin driven and on the slice as above, and the row
+``slice_weights`` holds every net within 1 %. ``signoff sim signoff/sky130_slice.toml
+weights_match`` read 0.95 % at P2, with an array gain of 0.942 on the block and 0.933
+on the slice: the slice's own wiring adds about 1 % to each top plate's parasitic.
 
 ``linearity`` builds every step from the nets that switch for its decision, so a
 split step can weigh differently up and down, finds the transitions of the
@@ -225,8 +248,8 @@ sqrt(area), and prints the DNL of that draw as a stretch row.
 ``sar_loop`` converts a 4096-point coherent tone (fin = 1901/4096 fs, -0.5 dBFS of
 the span) through the same loop with 1 mV rms of comparator noise, the kT/C noise
 of the extracted top-plate capacitance at the corner's temperature, and a VREFP node
-of 100 pF that each switching event discharges by its extracted charge and that
-recovers with a 16 ns time constant until the reference buffer is measured. It also
+that each switching event discharges by its extracted charge and that follows the
+extracted buffer's measured response to the array's draw (section 5.4). It also
 prints the common-mode swing reduction from the extracted weights.
 
 ``sampler`` runs the extracted block with its own switches holding the bottom plates

@@ -34,7 +34,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - Top-plate sampling scales every DAC step by a = Cs/(Cs + Cp) while the input keeps its size. The planned 0.72 pF side with 60 to 130 fF of comparator input and about 1 fF of shield a unit gave a of 0.75 to 0.87, so a -0.5 dBFS tone of 2.0 Vpp (which needs a of at least 0.944) clipped to an SNDR of 23 to 35 dB.
      - The locked file defines full scale as 2 a (VREFP - VREFN). Cp is held to 6.5% of Cs (a at least 0.94), the unit grows to 2.5 um, shields stay on the trunk and at crossings, the weights are taken on ``sar_slice`` with the comparator input present, the tone is -0.5 dBFS of that span, and INL is taken against the endpoint line.
      - ``linearity`` prints a at every corner, ``sar_loop`` uses weights in volts, ``major_carry`` converts codes 1, 223 to 225 and 254 and ramps to codes 0 and 255, and a unit test checks a on a netlist with known Cs and Cp.
-     - Release 2 part 1 on ``sar_cdac``: ``linearity`` prints a (stretch row ``array_gain``) at every corner and sample, with the extracted ``sar_comparator`` on the top plates since Release 2 part 2 (0.931 to 0.949), ``sar_loop`` converts with weights in volts, and ``tests/test_cdac_weights.py`` reads a back from a stand-in netlist with known Cs and Cp. ``major_carry`` comes with ``sar_slice``. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
+     - Since Release 2 part 4, ``linearity`` and ``sar_loop`` take their weights from the extracted ``sar_slice``, each net selected through the drivers with AC on ``VREF_IN``, and print a (stretch row ``array_gain``) at every corner and sample. ``weights_match`` holds the slice's weights within 1 % of those of ``sar_cdac`` with the comparator on its top plates (row ``slice_weights``, tt). ``tests/test_cdac_weights.py`` and ``tests/test_slice_benches.py`` read a back from stand-in netlists of the block and of the slice with known Cs and Cp. ``major_carry`` comes with Release 2 part 5. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
    * - DR2
      - Plain Miller compensation cannot reach 40 dB PSRR at 1 MHz
      - high
@@ -223,4 +223,4 @@ they were filed. Its five findings and their state are listed below.
      - The slice benches read nets that no bench could reach
      - medium
      - Benches insert sources only at pins, ``sar_slice`` labels the top plates, VREFP and the switch gates in its top cell, and a bench that cannot find a net stops.
-     - ``sar_slice`` names ``TOPP``, ``TOPN``, ``VREFP`` and the 40 gate nets by text in its top cell, which ``tests/test_slice.py`` checks. The benches that read them on the extracted slice come with the converter rows on the slice, still open in ``raptil:sar_slice``. ``driver_timing`` already stops when a gate's waveform is missing from its record.
+     - ``sar_slice`` names ``TOPP``, ``TOPN``, ``VREFP`` and the 40 gate nets by text in its top cell, which ``tests/test_slice.py`` checks, and ``linearity``, ``sar_loop`` and ``weights_match`` insert sources only at the slice's pins and read ``TOPP``, ``TOPN`` and ``VREFP`` by name. ngspice stops a run that names a missing vector, and ``tests/test_slice_weights.py`` fails records that lack a run. ``driver_timing`` stops when a gate's waveform is missing from its record.

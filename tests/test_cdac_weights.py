@@ -33,8 +33,8 @@ def run_known_cdac(sky130, cases, tmp_path):
     return bench.read_record(known_record(sky130, cases, tmp_path))
 
 
-def test_known_array_gives_hand_values(sky130, cases, tmp_path):
-    weights = run_known_cdac(sky130, cases, tmp_path)
+def check_hand_values(weights):
+    """Totals, gains, weights and charges of the stand-in array."""
     for side in bench.SIDES:
         assert weights.tops[side] == pytest.approx(TOTAL[side], rel=1e-3)
         assert weights.array_gain(side) == pytest.approx(GAIN[side], rel=1e-4)
@@ -42,6 +42,10 @@ def test_known_array_gives_hand_values(sky130, cases, tmp_path):
             fraction = units * UNIT / TOTAL[side]
             assert weights.volts[(side, group)] == pytest.approx(bench.VREFP * fraction, rel=1e-4)
             assert weights.farads[(side, group)] == pytest.approx(units * UNIT * (1 - fraction), rel=1e-3)
+
+
+def test_known_array_gives_hand_values(sky130, cases, tmp_path):
+    check_hand_values(run_known_cdac(sky130, cases, tmp_path))
 
 
 def test_side_with_more_parasitic_has_the_lower_gain(sky130, cases, tmp_path):

@@ -9,9 +9,11 @@ import pytest
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.sar import Reference, SarLoop
-from raptil.benches import buffer_loop, cdac_weights, linearity, sar_loop
+from raptil.benches import buffer_loop, cdac_weights, linearity, sar_loop, slice_weights, weights_match
 from tests.conftest import printed, run_deck
-from tests.test_cdac_weights import known_record
+from tests.test_cdac_weights import check_hand_values, known_record
+
+OMEGA = 2 * math.pi * slice_weights.FREQUENCY
 
 DECOUPLING = 100e-12
 RECOVERY   = 16e-9
@@ -51,9 +53,37 @@ def symmetric(text):
     return "\n".join(lines) + "\n"
 
 
+def as_slice(text, charges=True):
+    """A sar_cdac weight record written as the slice bench writes its own:
+    each net on VREFP alone with VREFP at 1 V, the supplies delivering each
+    state's charge, and the inputs charging the top plates while tracking."""
+    weights = cdac_weights.read_record(text)
+    steps = slice_weights.read_steps()
+    lines = ["base 0 0 0 0 1 0 0 0"] if charges else []
+    for side, group in steps.nets:
+        own = weights.volts[(side, group)] / cdac_weights.VREFP
+        top_p, top_n = (own, 0.0) if side == "P" else (0.0, own)
+        charge = weights.farads[(side, group)]
+        lines.append(f"net v{slice_weights.select_of(side, group).lower()} {top_p:.12g} 0 {top_n:.12g} 0 "
+                     f"1 0 0 {-OMEGA * charge:.12g}")
+    if charges:
+        lines.append("track " + " ".join(f"0 {-OMEGA * weights.tops[side]:.12g}" for side in cdac_weights.SIDES))
+    return "\n".join(lines + ["end"]) + "\n"
+
+
 @pytest.fixture
-def record(sky130, cases, tmp_path):
+def cdac_record(sky130, cases, tmp_path):
     return known_record(sky130, cases, tmp_path)
+
+
+@pytest.fixture
+def record(cdac_record):
+    return as_slice(cdac_record)
+
+
+@pytest.fixture
+def weights_record(cdac_record):
+    return as_slice(cdac_record, charges=False)
 
 
 def one_pole_step(decoupling=DECOUPLING, recovery=RECOVERY, stop=buffer_loop.STEP_STOP):
@@ -70,8 +100,8 @@ def one_pole_step(decoupling=DECOUPLING, recovery=RECOVERY, stop=buffer_loop.STE
     return "\n".join(rows) + "\n"
 
 
-def test_linearity_of_the_stand_in(record):
-    result = printed(linearity.report(record))
+def test_linearity_of_the_stand_in(weights_record):
+    result = printed(linearity.report(weights_record))
     # Equal units on both sides; only the unequal top-plate parasitics of
     # the two sides (a of 0.914 and 0.932) bend the split steps.
     assert result["dnl_lsb"] < 0.05
@@ -79,22 +109,22 @@ def test_linearity_of_the_stand_in(record):
     assert result["array_gain"] == pytest.approx(1920 / 2100, rel=1e-4)
 
 
-def test_one_unit_missing_from_the_p_side_vrefp_half_reads_minus_one(record):
-    result = printed(linearity.report(scaled(symmetric(record), "BP60A", 29 / 30)))
+def test_one_unit_missing_from_the_p_side_vrefp_half_reads_minus_one(cdac_record):
+    result = printed(linearity.report(as_slice(scaled(symmetric(cdac_record), "BP60A", 29 / 30), charges=False)))
     assert result["dnl_lsb"] == pytest.approx(1.0, abs=0.02)
 
 
-def test_symmetric_stand_in_is_linear(record):
-    result = printed(linearity.report(symmetric(record)))
+def test_symmetric_stand_in_is_linear(cdac_record):
+    result = printed(linearity.report(as_slice(symmetric(cdac_record), charges=False)))
     assert result["dnl_lsb"] < 1e-3
     assert result["inl_lsb"] < 1e-3
 
 
-def test_older_model_draw_depends_on_the_seed(record, monkeypatch):
+def test_older_model_draw_depends_on_the_seed(weights_record, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
-    first = printed(linearity.report(record))["dnl_older_model_lsb"]
+    first = printed(linearity.report(weights_record))["dnl_older_model_lsb"]
     monkeypatch.setenv("SIGNOFF_SEED", "4")
-    second = printed(linearity.report(record))["dnl_older_model_lsb"]
+    second = printed(linearity.report(weights_record))["dnl_older_model_lsb"]
     assert first != second
     assert 0 < first < 1 and 0 < second < 1
 
@@ -131,7 +161,7 @@ def test_measured_response_converts_as_its_one_pole_model(record):
     # A draw spread over the width W moves a one-pole node as an instant
     # draw on C / ((tau / W) (exp(W / tau) - 1)) would, from then on. The
     # record runs 27 time constants, so the cut response leaves no tail.
-    weights = cdac_weights.read_record(record)
+    weights = slice_weights.read_record(record)
     capacitance = sar_loop.net_capacitances(weights)
     response, _ = sar_loop.buffer_response(one_pole_step(stop=buffer_loop.STEP_START + 27 * RECOVERY))
     width = buffer_loop.STEP_WIDTH
@@ -168,20 +198,20 @@ def test_buffer_that_never_settles_fails():
 
 
 def test_net_capacitance_holds_coupling_and_bottom_plate(record):
-    weights = cdac_weights.read_record(record)
+    weights = slice_weights.read_record(record)
     farads = sar_loop.net_capacitances(weights)
     assert farads[("P", "60a")] == pytest.approx(450e-15, rel=1e-3)
     assert farads[("N", "1")] == pytest.approx(15e-15, rel=1e-3)
 
 
-def test_charge_below_the_coupling_fails(record):
+def test_charge_below_the_coupling_fails(cdac_record):
     lines = []
-    for line in record.splitlines():
+    for line in cdac_record.splitlines():
         words = line.split()
         if words[:2] == ["plate", "vbp60a"]:
             words[4] = f"{float(words[4]) * 0.5:.9g}"
         lines.append(" ".join(words))
-    weights = cdac_weights.read_record("\n".join(lines) + "\n")
+    weights = slice_weights.read_record(as_slice("\n".join(lines) + "\n"))
     with pytest.raises(MeasurementError):
         sar_loop.net_capacitances(weights)
 
@@ -194,18 +224,49 @@ def test_post_steps_fail_without_a_record(tmp_path, monkeypatch):
 
 
 def test_sar_loop_deck_on_stand_ins(sky130, cases, tmp_path, monkeypatch):
-    # The weight stand-in, the comparator stand-in and the buffer stand-in
-    # in one run: the buffer's droop is the draw on its 114 pF less what it
-    # recovers in 0.5 ns, and its response then feeds the loop.
-    stand_ins = [cases / "known_cdac.spice", cases / "comparator_stand_in.spice", cases / "buffer_stand_in.spice"]
+    # The slice stand-in and the buffer stand-in in one run: the buffer's
+    # droop is the draw on its 100 pF less what it recovers in 0.5 ns, and
+    # its response then feeds the loop.
+    stand_ins = [cases / "slice_stand_in.spice", cases / "buffer_stand_in.spice"]
     ports = [cdac_weights.subckt_ports(path.read_text(), cell)
-             for path, cell in zip(stand_ins, ("sar_cdac", "sar_comparator", "ref_buffer"))]
+             for path, cell in zip(stand_ins, ("sar_slice", "ref_buffer"))]
     run_deck(tmp_path, sar_loop.deck(sky130, *ports), stand_ins, ["vdd=1.8"])
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    result = printed(sar_loop.report((tmp_path / cdac_weights.RECORD).read_text(),
+    result = printed(sar_loop.report((tmp_path / slice_weights.RECORD).read_text(),
                                      (tmp_path / sar_loop.STEP).read_text()))
     assert 48.0 < result["sndr_db"] < 49.4
     assert result["step_droop_mv"] == pytest.approx(1.3e-12 / 114e-12 * 1e3, rel=0.05)
     assert 0 < result["step_recovery_ns"] < 200
     assert sar_loop.main([str(tmp_path)]) == 0
+
+
+def test_slice_deck_gives_the_stand_in_hand_values(sky130, cases, tmp_path):
+    # Weights, charges and totals of the slice stand-in through the whole
+    # deck: the same hand values as the array stand-in with its comparator.
+    stand_in = cases / "slice_stand_in.spice"
+    ports = cdac_weights.subckt_ports(stand_in.read_text(), "sar_slice")
+    run_deck(tmp_path, slice_weights.deck(sky130, ports), [stand_in], ["vdd=1.8"])
+    check_hand_values(slice_weights.read_record((tmp_path / slice_weights.RECORD).read_text()))
+
+
+def test_linearity_deck_takes_no_charge_runs(sky130, cases, tmp_path, monkeypatch):
+    stand_in = cases / "slice_stand_in.spice"
+    ports = cdac_weights.subckt_ports(stand_in.read_text(), "sar_slice")
+    run_deck(tmp_path, linearity.deck(sky130, ports), [stand_in], ["vdd=1.8"])
+    text = (tmp_path / slice_weights.RECORD).read_text()
+    assert "base" not in text and "side" not in text
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    result = printed(linearity.report(text))
+    assert result["array_gain"] == pytest.approx(1920 / 2100, rel=1e-4)
+
+
+def test_weights_match_deck_on_stand_ins(sky130, cases, tmp_path):
+    # The slice stand-in holds the array stand-in and the comparator
+    # stand-in's 60 fF a side, so both measurements agree.
+    stand_ins = [cases / "known_cdac.spice", cases / "comparator_stand_in.spice", cases / "slice_stand_in.spice"]
+    ports = [cdac_weights.subckt_ports(path.read_text(), cell)
+             for path, cell in zip(stand_ins, ("sar_cdac", "sar_comparator", "sar_slice"))]
+    run_deck(tmp_path, weights_match.deck(sky130, *ports), stand_ins, ["vdd=1.8"])
+    result = printed(weights_match.report(tmp_path))
+    assert result["weight_error_pct"] < 0.01

@@ -12,7 +12,7 @@ from raptil.analysis.fft import sine_inputs, sndr_db
 from raptil.analysis.loop import load_step, read_tran, step_response
 from raptil.analysis.sar import CLOCK_HZ, Reference, SarLoop, ktc_noise_v, read_steps
 from raptil.analysis.sar_linearity import cm_reduction_pct
-from raptil.benches import buffer_loop, cdac_weights, folder_post, read_records
+from raptil.benches import buffer_loop, cdac_weights, folder_post, read_records, slice_weights
 from raptil.benches.linearity import span_gain
 
 TONE_DBFS        = -0.5
@@ -27,15 +27,16 @@ RESPONSE_TAIL    = 0.01      # of the response's peak, over its last tenth
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(kit, cdac_ports, comparator_ports, buffer_ports):
-    """The weight deck, and in the same run the buffer's response to the
-    charge that the array draws at the start of tracking."""
-    circuit = ["* reference buffer", buffer_loop.reference(),
-               *buffer_loop.step_circuit(buffer_ports), ""]
+def deck(kit, slice_ports, buffer_ports):
+    """The slice's weight runs, and in the same run the buffer's response to
+    the charge that the array draws at the start of tracking. The buffer
+    copy shares the slice's reference and supply."""
+    circuit = ["* reference buffer for the load step", *buffer_loop.step_circuit(buffer_ports), ""]
     control = [f"shell rm -f {STEP}", "save v(vrefp_step)", *buffer_loop.step_control(STEP)]
-    text = cdac_weights.deck(kit, cdac_ports, comparator_ports, circuit=circuit, control=control)
-    return text.replace("cdac_weights bench: weight and charge of every bottom-plate net",
-                        "sar_loop bench: weights of every bottom-plate net and the buffer's VREFP response", 1)
+    text = slice_weights.deck(kit, slice_ports, circuit_lines=circuit, control_lines=control)
+    return text.replace("slice_weights bench: weight and charge of every bottom-plate net on the extracted slice",
+                        "sar_loop bench: weights of every bottom-plate net on the slice and the buffer's VREFP "
+                        "response", 1)
 
 
 # ------------------------------------------------------------------------------
@@ -54,7 +55,7 @@ def net_capacitances(weights):
         coupling = fraction * weights.tops[side]
         bottom = weights.farads[(side, group)] - coupling * (1 - fraction)
         if bottom < -0.01 * coupling:
-            raise MeasurementError(f"{cdac_weights.plate_pin(side, group)} charges less than its coupling "
+            raise MeasurementError(f"{slice_weights.select_of(side, group)} charges less than its coupling "
                                    "to the top plate, so the record is not one array's")
         farads[(side, group)] = coupling + max(bottom, 0.0)
     return farads
@@ -88,7 +89,7 @@ def buffer_response(text):
 
 
 def report(weights_text, step_text):
-    weights = cdac_weights.read_record(weights_text)
+    weights = slice_weights.read_record(weights_text)
     steps = read_steps()
     gain = span_gain(weights)
     kelvin = temperature_k()
@@ -123,7 +124,7 @@ def report(weights_text, step_text):
 
 def main(argv=None):
     def run(folder):
-        return report(*read_records(folder, (cdac_weights.RECORD, STEP)))
+        return report(*read_records(folder, (slice_weights.RECORD, STEP)))
     return folder_post("sar_loop", run, sys.argv[1:] if argv is None else argv)
 
 
