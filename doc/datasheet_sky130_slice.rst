@@ -205,29 +205,37 @@ at the bottom edge, toward the drivers.
 3.1 Weight bench
 ----------------
 
-The ``linearity`` and ``sar_loop`` rows take their weights from the extracted
-``sar_slice``, so the wiring between the array and the comparator and the real
-top-plate load are in every weight. The bottom plates lie inside the slice, so each
-net is selected through the drivers: its group's select sits at DVDD and every other
-select at 0 V, which puts that net on VREFP and every other on AVSS. ``VREF_IN``
-carries 1 V of AC at 10 kHz, where the buffer follows it, and the weight of the net is
-the real part of the top plate's response over the probed VREFP. The comparator
-hangs on the top plates with its clock low, the reset state in which the bottom
-plates switch, and the samplers are off. The array gain a of a side is the sum of
-its switched weights over VREFP times 128/127, because the dummy unit sits on AVSS
-and counts as one mean unit.
+``sar_loop`` takes its weights from the extracted ``sar_slice``, so the wiring
+between the array and the comparator and the real top-plate load are in every
+weight. The bottom plates lie inside the slice, so each net is selected through the
+drivers: its group's select sits at DVDD and every other select at 0 V, which puts
+that net on VREFP and every other on AVSS. ``VREF_IN`` carries 1 V of AC at 10 kHz,
+where the buffer follows it, and the weight of the net is the real part of the top
+plate's response over the probed VREFP. The comparator hangs on the top plates with
+its clock low, the reset state in which the bottom plates switch, and the samplers
+are off. The array gain a of a side is the sum of its switched weights over VREFP
+times 128/127, because the dummy unit sits on AVSS and counts as one mean unit.
+
+``linearity`` still runs on ``sar_cdac`` with the extracted ``sar_comparator`` on its
+top plates, each bottom-plate pin driven in turn at 1 MHz with the others at AC
+ground. On the whole slice a mismatch sample took about three times as long, about
+half of it in ngspice's expansion of the slice's 1728 devices, and the
+``msb_unit_removed`` fault, which signoff runs two samples at a time, then overran
+signoff's 60-minute time-out. In that run, a clean-clone ``.ci/run`` on 8 cores of the
+commit that moved ``linearity`` onto the slice, every other row held: DNL at
+most 0.064, 0.061 and 0.067 LSB and INL at most 0.049, 0.047 and 0.053 LSB at tt,
+slow_hot and fast_cold, and the fault read a DNL of 0.96 to 1.00 LSB in the samples
+that it finished. The move stays open in ``signoff/pending`` (``raptil:sar_slice``).
 
 For ``sar_loop`` the same deck adds a run with every plate on AVSS and a run in which
 the samplers track. The extra current that AVDD and DVDD together deliver in a net's
 run over the first is the net's charge from VREFP, C_k (1 - w_k) plus its bottom
 plate's own parasitic, and in the tracking run each input's current gives its top
-plate's total capacitance, with the tracking switch's channel. ``linearity`` leaves
-these two runs out. The test frequency is low because near the buffer's unity gain
-much of a load current reaches VREFP through the Miller capacitor from the first
-stage, whose tail returns to AVSS. DVDD is counted because a switch gate's coupling
-to VREFP returns through DVDD while its group sits on AVSS and through AVSS while it
-sits on VREFP. A run of the ``sar_loop`` deck at tt without mismatch read 603 fF for
-P60A this way and 2096 fF for each top plate. The first tt sample of the earlier
+plate's total capacitance, with the tracking switch's channel. DVDD is counted because a switch gate's coupling to VREFP returns
+through DVDD while its group sits on AVSS and through AVSS while it sits on VREFP.
+AVDD alone read 486 fF for P60A, at 10 kHz as at 1 MHz, and DVDD the other 116 fF.
+A run of the ``sar_loop`` deck at tt without mismatch read 603 fF for P60A from both
+supplies and 2096 fF for each top plate. The first tt sample of the earlier
 weight bench on ``sar_cdac`` alone, its plate driven directly, read 602 fF and
 2029 fF, and the tracking switch and the slice's own wiring make up the difference
 in the top plates.
@@ -262,9 +270,14 @@ device of both samplers.
 
 .. include:: generated/sky130_cdac.rst
 
+The table comes from the last full run with ``sar_loop`` on ``sar_cdac``. On the slice,
+``sar_loop`` read an SNDR of 48.57, 48.55 and 48.36 dB at tt, slow_hot and fast_cold in
+the clean-clone run named above.
+
 The array gain is lowest at fast_cold, where the MIM units are smallest against the
-comparator's input, and falls there below the 0.94 that the plan budgets, 0.931
-against 0.935 with the 60 fF budget of Release 2 part 1.
+comparator's input, and falls there below the 0.94 that the plan budgets, 0.931 on
+``sar_cdac`` with the comparator and 0.920 on the slice in the run above. The slice's
+own wiring between the array and the comparator takes about 1 % of a at every corner.
 The span and the LSB follow a, so this costs input range rather than linearity. The
 held-sample SNDR of the samplers is not part of ``sar_loop``, whose loop samples
 ideally, and it stays well above the converter's figure at every corner.

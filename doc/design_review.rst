@@ -34,7 +34,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - Top-plate sampling scales every DAC step by a = Cs/(Cs + Cp) while the input keeps its size. The planned 0.72 pF side with 60 to 130 fF of comparator input and about 1 fF of shield a unit gave a of 0.75 to 0.87, so a -0.5 dBFS tone of 2.0 Vpp (which needs a of at least 0.944) clipped to an SNDR of 23 to 35 dB.
      - The locked file defines full scale as 2 a (VREFP - VREFN). Cp is held to 6.5% of Cs (a at least 0.94), the unit grows to 2.5 um, shields stay on the trunk and at crossings, the weights are taken on ``sar_slice`` with the comparator input present, the tone is -0.5 dBFS of that span, and INL is taken against the endpoint line.
      - ``linearity`` prints a at every corner, ``sar_loop`` uses weights in volts, ``major_carry`` converts codes 1, 223 to 225 and 254 and ramps to codes 0 and 255, and a unit test checks a on a netlist with known Cs and Cp.
-     - Since Release 2 part 4, ``linearity`` and ``sar_loop`` take their weights from the extracted ``sar_slice``, each net selected through the drivers with AC on ``VREF_IN``, and print a (stretch row ``array_gain``) at every corner and sample. ``weights_match`` holds the slice's weights within 1 % of those of ``sar_cdac`` with the comparator on its top plates (row ``slice_weights``, tt). ``tests/test_cdac_weights.py`` and ``tests/test_slice_benches.py`` read a back from stand-in netlists of the block and of the slice with known Cs and Cp. ``major_carry`` comes with Release 2 part 5. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
+     - Since Release 2 part 4, ``sar_loop`` takes its weights from the extracted ``sar_slice``, each net selected through the drivers with AC on ``VREF_IN``. ``linearity`` still runs on ``sar_cdac`` with the comparator on its top plates and prints a (stretch row ``array_gain``) at every corner and sample: on the slice its MSB-unit fault overran signoff's time-out (``raptil:sar_slice`` in ``signoff/pending``). ``weights_match`` holds the slice's weights within 1 % of those of ``sar_cdac`` with the comparator on its top plates (row ``slice_weights``, tt). ``tests/test_cdac_weights.py`` and ``tests/test_slice_benches.py`` read a back from stand-in netlists of the block and of the slice with known Cs and Cp. ``major_carry`` comes with Release 2 part 5. The unit's top-plate parasitic share is measured by ``mim_tile`` in Release 1 part 1.
    * - DR2
      - Plain Miller compensation cannot reach 40 dB PSRR at 1 MHz
      - high
@@ -69,7 +69,7 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - The default ``adc_bridge`` and ``dac_bridge`` models have a 1 ns delay and 1 ns edges (1.5 ns to mid-swing), so at a 480 MHz bit clock the state machine read the previous decision. Even with short bridges only 0.14 ns remained at slow_hot.
      - Bridge delays and edges are set to 20 ps explicitly, the bit clock drops to 300 MHz (25 MS/s, 1.67 ns half-cycles), and the plan budgets each half-cycle at slow_hot (1.2 ns to evaluate, 1.4 ns to reset and settle).
      - A slow_hot run that times the latch edge, the read edge and settling to 0.1 LSB against the clock, and ``major_carry`` at slow_hot.
-     - Release 2 part 2 covers the evaluate half: ``comparator_offset`` times the clock edge to the SR latch's output for a quarter-LSB input at VCM - 130 mV on every mismatch sample at three corners, and the row ``decision_time`` of ``signoff/sky130_slice.toml`` holds it at 1.2 ns or less (slowest sample 1.04 ns at slow_hot in ``signoff sim signoff/sky130_slice.toml comparator_offset``). The reset half comes with the drivers: the ``switch`` bench of Release 1 measures each bottom-plate switch's settling to 0.1 LSB, at most 0.75 ns, and its reference leg is slowest at fast_cold, so the timing run of the slice times the settling there too (``raptil:half_cycle_timing`` in ``signoff/pending``).
+     - Release 2 part 2 covers the evaluate half: ``comparator_offset`` times the clock edge to the SR latch's output for a quarter-LSB input at VCM - 130 mV on every mismatch sample at three corners, and the row ``decision_time`` of ``signoff/sky130_slice.toml`` holds it at 1.2 ns or less (slowest sample 1.04 ns at slow_hot in ``signoff sim signoff/sky130_slice.toml comparator_offset``). The reset half comes with the drivers: the ``switch`` bench of Release 1 measures each bottom-plate switch's settling to 0.1 LSB, at most 0.75 ns, and its reference leg is slowest at fast_cold, so the timing run of the slice times the settling there too (``raptil:half_cycle_timing`` in ``signoff/pending``). Release 2 part 4 adds the drivers' share of the reset half: ``driver_timing`` holds the slowest of the 40 switch gates within 150 ps of its select's edge on the extracted array (row ``driver_delay``, 129 ps at slow_hot in ``signoff sim signoff/sky130_slice.toml driver_timing``), which leaves the switch's 0.75 ns and the bridges' 20 ps inside 1.4 ns.
    * - DR7
      - Wrong expected SNDR for the ideal quantizer
      - medium
@@ -223,4 +223,4 @@ they were filed. Its five findings and their state are listed below.
      - The slice benches read nets that no bench could reach
      - medium
      - Benches insert sources only at pins, ``sar_slice`` labels the top plates, VREFP and the switch gates in its top cell, and a bench that cannot find a net stops.
-     - ``sar_slice`` names ``TOPP``, ``TOPN``, ``VREFP`` and the 40 gate nets by text in its top cell, which ``tests/test_slice.py`` checks, and ``linearity``, ``sar_loop`` and ``weights_match`` insert sources only at the slice's pins and read ``TOPP``, ``TOPN`` and ``VREFP`` by name. ngspice stops a run that names a missing vector, and ``tests/test_slice_weights.py`` fails records that lack a run. ``driver_timing`` stops when a gate's waveform is missing from its record.
+     - ``sar_slice`` names ``TOPP``, ``TOPN``, ``VREFP`` and the 40 gate nets by text in its top cell, which ``tests/test_slice.py`` checks, and ``sar_loop`` and ``weights_match`` insert sources only at the slice's pins and read ``TOPP``, ``TOPN`` and ``VREFP`` by name. ngspice stops a run that names a missing vector, and ``tests/test_slice_weights.py`` fails records that lack a run. ``driver_timing`` stops when a gate's waveform is missing from its record.

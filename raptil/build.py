@@ -16,7 +16,7 @@ import klayout.db as kdb
 from raptil.kits import get_kit
 from raptil.blocks import cdac, comparator, drivers, ref_buffer, slice as slice_block
 from raptil.benches import (buffer_loop, buffer_psrr, cdac_sampler, cdac_weights, comparator_offset, driver_timing,
-                            linearity, sar_loop, weights_match)
+                            sar_loop, weights_match)
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -40,7 +40,7 @@ PRIMITIVES = {
 
 # Benches whose decks follow the schematic pins of these blocks
 BLOCK_BENCHES = {
-    "linearity":         (linearity, ("sar_slice",)),
+    "cdac_weights":      (cdac_weights, ("sar_cdac", "sar_comparator")),
     "weights_match":     (weights_match, ("sar_cdac", "sar_comparator", "sar_slice")),
     "sampler":           (cdac_sampler, ("sar_cdac",)),
     "comparator_offset": (comparator_offset, ("sar_comparator",)),

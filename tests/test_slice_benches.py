@@ -81,11 +81,6 @@ def record(cdac_record):
     return as_slice(cdac_record)
 
 
-@pytest.fixture
-def weights_record(cdac_record):
-    return as_slice(cdac_record, charges=False)
-
-
 def one_pole_step(decoupling=DECOUPLING, recovery=RECOVERY, stop=buffer_loop.STEP_STOP):
     """wrdata record of VREFP recovering with one pole from the array's
     charge, drawn at a constant current as the bench draws it."""
@@ -100,8 +95,8 @@ def one_pole_step(decoupling=DECOUPLING, recovery=RECOVERY, stop=buffer_loop.STE
     return "\n".join(rows) + "\n"
 
 
-def test_linearity_of_the_stand_in(weights_record):
-    result = printed(linearity.report(weights_record))
+def test_linearity_of_the_stand_in(cdac_record):
+    result = printed(linearity.report(cdac_record))
     # Equal units on both sides; only the unequal top-plate parasitics of
     # the two sides (a of 0.914 and 0.932) bend the split steps.
     assert result["dnl_lsb"] < 0.05
@@ -110,21 +105,21 @@ def test_linearity_of_the_stand_in(weights_record):
 
 
 def test_one_unit_missing_from_the_p_side_vrefp_half_reads_minus_one(cdac_record):
-    result = printed(linearity.report(as_slice(scaled(symmetric(cdac_record), "BP60A", 29 / 30), charges=False)))
+    result = printed(linearity.report(scaled(symmetric(cdac_record), "BP60A", 29 / 30)))
     assert result["dnl_lsb"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_symmetric_stand_in_is_linear(cdac_record):
-    result = printed(linearity.report(as_slice(symmetric(cdac_record), charges=False)))
+    result = printed(linearity.report(symmetric(cdac_record)))
     assert result["dnl_lsb"] < 1e-3
     assert result["inl_lsb"] < 1e-3
 
 
-def test_older_model_draw_depends_on_the_seed(weights_record, monkeypatch):
+def test_older_model_draw_depends_on_the_seed(cdac_record, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
-    first = printed(linearity.report(weights_record))["dnl_older_model_lsb"]
+    first = printed(linearity.report(cdac_record))["dnl_older_model_lsb"]
     monkeypatch.setenv("SIGNOFF_SEED", "4")
-    second = printed(linearity.report(weights_record))["dnl_older_model_lsb"]
+    second = printed(linearity.report(cdac_record))["dnl_older_model_lsb"]
     assert first != second
     assert 0 < first < 1 and 0 < second < 1
 
@@ -250,15 +245,15 @@ def test_slice_deck_gives_the_stand_in_hand_values(sky130, cases, tmp_path):
     check_hand_values(slice_weights.read_record((tmp_path / slice_weights.RECORD).read_text()))
 
 
-def test_linearity_deck_takes_no_charge_runs(sky130, cases, tmp_path, monkeypatch):
+def test_weights_without_charge_runs(sky130, cases, tmp_path):
+    # The slice deck without its charge runs gives the same weights.
     stand_in = cases / "slice_stand_in.spice"
     ports = cdac_weights.subckt_ports(stand_in.read_text(), "sar_slice")
-    run_deck(tmp_path, linearity.deck(sky130, ports), [stand_in], ["vdd=1.8"])
+    run_deck(tmp_path, slice_weights.deck(sky130, ports, charges=False), [stand_in], ["vdd=1.8"])
     text = (tmp_path / slice_weights.RECORD).read_text()
-    assert "base" not in text and "side" not in text
-    monkeypatch.setenv("SIGNOFF_SEED", "1")
-    result = printed(linearity.report(text))
-    assert result["array_gain"] == pytest.approx(1920 / 2100, rel=1e-4)
+    assert "base" not in text and "track" not in text
+    weights = slice_weights.read_record(text, charges=False)
+    assert weights.array_gain("P") == pytest.approx(1920 / 2100, rel=1e-4)
 
 
 def test_weights_match_deck_on_stand_ins(sky130, cases, tmp_path):

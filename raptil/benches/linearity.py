@@ -9,7 +9,7 @@ import numpy as np
 
 from raptil.analysis.sar import SarLoop, read_steps
 from raptil.analysis.sar_linearity import linearity, worst
-from raptil.benches import cdac_weights, post, slice_weights
+from raptil.benches import cdac_weights, post
 
 # Unit mismatch of the reference library's older MIM model, 2.8 % / sqrt(area)
 OLDER_MODEL_SIGMA = 0.028 / 2.5
@@ -39,22 +39,14 @@ def older_model_weights(weights, steps, seed):
     return cdac_weights.Weights(drawn, weights.farads, weights.tops)
 
 
-def deck(kit, ports):
-    """The slice's weight runs without the charge runs, which DNL and INL
-    do not take."""
-    return slice_weights.deck(kit, ports, charges=False).replace(
-        "slice_weights bench: weight and charge of every bottom-plate net on the extracted slice",
-        "linearity bench: weight of every bottom-plate net on the extracted slice", 1)
-
-
 def report(text):
-    weights = slice_weights.read_record(text, charges=False)
+    weights = cdac_weights.read_record(text)
     steps = read_steps()
     dnl_code, dnl, inl_code, inl, monotonic = figures(weights, steps)
     seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
     _, older_dnl, _, _, _ = figures(older_model_weights(weights, steps, seed), steps)
 
-    lines = [f"* weight of {slice_weights.select_of(side, group)}: {weights.volts[(side, group)] * 1e3:.4f} mV"
+    lines = [f"* weight of {cdac_weights.plate_pin(side, group)}: {weights.volts[(side, group)] * 1e3:.4f} mV"
              for side, group in steps.nets]
     lines += [
         f"* array gain P {weights.array_gain('P'):.5f}, N {weights.array_gain('N'):.5f}",
@@ -70,7 +62,7 @@ def report(text):
 
 
 def main(argv=None):
-    return post("linearity", slice_weights.RECORD, sys.argv[1:] if argv is None else argv, report)
+    return post("linearity", cdac_weights.RECORD, sys.argv[1:] if argv is None else argv, report)
 
 
 if __name__ == "__main__":

@@ -24,11 +24,9 @@ RECORD = "slice_weights.txt"
 IBIAS  = 10e-6       # A into the buffer's IBIAS pin
 PROBES = ("topp", "topn", "vrefp")
 
-# Near the buffer's unity gain much of a load current reaches VREFP through
-# the Miller capacitor from the first stage, whose tail returns to AVSS, so
-# AVDD would show about a fifth less of the charge at 1 MHz. At 10 kHz that
-# share is near 0.2 %, and the top plates' leakage is still 1e-5 of their
-# susceptance.
+# Far below the buffer's unity gain, so that its loop holds VREFP through
+# every state, and still high enough that the top plates' leakage is 1e-5
+# of their susceptance.
 FREQUENCY = 10e3     # Hz
 
 
