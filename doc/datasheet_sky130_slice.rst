@@ -231,8 +231,9 @@ For ``sar_loop`` the same deck adds a run with every plate on AVSS and a run in 
 the samplers track. The extra current that AVDD and DVDD together deliver in a net's
 run over the first is the net's charge from VREFP, C_k (1 - w_k) plus its bottom
 plate's own parasitic, and in the tracking run each input's current gives its top
-plate's total capacitance, with the tracking switch's channel. DVDD is counted because a switch gate's coupling to VREFP returns
-through DVDD while its group sits on AVSS and through AVSS while it sits on VREFP.
+plate's total capacitance, with the tracking switch's channel. DVDD is counted
+because a switch gate's coupling to VREFP returns through DVDD while its group sits
+on AVSS and through AVSS while it sits on VREFP.
 AVDD alone read 486 fF for P60A, at 10 kHz as at 1 MHz, and DVDD the other 116 fF.
 A run of the ``sar_loop`` deck at tt without mismatch read 603 fF for P60A from both
 supplies and 2096 fF for each top plate. The first tt sample of the earlier
@@ -242,9 +243,9 @@ in the top plates.
 
 ``weights_match`` measures the weights at tt twice in one run, on ``sar_cdac`` alone
 with each bottom-plate pin driven and on the slice as above, and the row
-``slice_weights`` holds every net within 1 %. ``signoff sim signoff/sky130_slice.toml
-weights_match`` read 0.95 % at P2, with an array gain of 0.942 on the block and 0.933
-on the slice: the slice's own wiring adds about 1 % to each top plate's parasitic.
+``slice_weights`` holds every net within 1 %. The clean-clone run named above read
+0.95 % at P32A, with an array gain of 0.942 on the block and 0.933 on the slice: the
+slice's own wiring adds about 1 % to each top plate's parasitic.
 
 ``linearity`` builds every step from the nets that switch for its decision, so a
 split step can weigh differently up and down, finds the transitions of the
