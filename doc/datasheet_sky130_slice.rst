@@ -271,9 +271,8 @@ device of both samplers.
 
 .. include:: generated/sky130_cdac.rst
 
-The table comes from the last full run with ``sar_loop`` on ``sar_cdac``. On the slice,
-``sar_loop`` read an SNDR of 48.57, 48.55 and 48.36 dB at tt, slow_hot and fast_cold in
-the clean-clone run named above.
+In the table DNL, INL and the array gain come from ``sar_cdac`` with the comparator on
+its top plates, and the SNDR from ``sar_loop`` on the slice.
 
 The array gain is lowest at fast_cold, where the MIM units are smallest against the
 comparator's input, and falls there below the 0.94 that the plan budgets, 0.931 on
