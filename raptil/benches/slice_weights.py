@@ -11,12 +11,11 @@
 # current gives its top plate's total capacitance.
 
 import math
-import sys
 
 from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.records import record_lines
 from raptil.analysis.sar import SIDES, read_steps
-from raptil.benches import check_pins, post
+from raptil.benches import check_pins
 from raptil.benches.cdac_weights import VCM, VREFP, Weights, number
 from raptil.blocks import drivers
 
@@ -158,8 +157,9 @@ class Run:
 
 
 def charge(run, base):
-    """Charge per volt of VREFP that a state draws beyond the base run: AVDD's
-    extra current, which ngspice counts into the source's positive end."""
+    """Charge per volt of VREFP that a state draws beyond the base run: the
+    supplies' extra current, which ngspice counts into each source's
+    positive end."""
     omega = 2 * math.pi * FREQUENCY
     return -((run.supply - base.supply) / run.vrefp).imag / omega
 
@@ -233,14 +233,3 @@ def read_record(text, steps=None, charges=True, prefix=""):
         tops[side] = value
     return Weights(volts, farads, tops)
 
-
-def main(argv=None):
-    def report(text):
-        weights = read_record(text)
-        return "\n".join(f"{select_of(*key)} {volts * 1e3:.4f} mV {weights.farads[key] * 1e15:.3f} fF"
-                         for key, volts in weights.volts.items())
-    return post("slice_weights", RECORD, sys.argv[1:] if argv is None else argv, report)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
