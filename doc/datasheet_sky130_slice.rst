@@ -233,13 +233,14 @@ run over the first is the net's charge from VREFP, C_k (1 - w_k) plus its bottom
 plate's own parasitic, and in the tracking run each input's current gives its top
 plate's total capacitance, with the tracking switch's channel. DVDD is counted
 because a switch gate's coupling to VREFP returns through DVDD while its group sits
-on AVSS and through AVSS while it sits on VREFP.
-AVDD alone read 486 fF for P60A, at 10 kHz as at 1 MHz, and DVDD the other 116 fF.
-A run of the ``sar_loop`` deck at tt without mismatch read 603 fF for P60A from both
-supplies and 2096 fF for each top plate. The first tt sample of the earlier
-weight bench on ``sar_cdac`` alone, its plate driven directly, read 602 fF and
-2029 fF, and the tracking switch and the slice's own wiring make up the difference
-in the top plates.
+on AVSS and through AVSS while it sits on VREFP. Direct ngspice runs of the built
+``sar_loop`` deck on the netlist that ``signoff extract signoff/sky130_slice.toml
+sar_slice`` writes, at tt without mismatch, read 486 fF for P60A from AVDD alone, at
+10 kHz as at 1 MHz, and 116 fF more from DVDD, 603 fF from both supplies, and
+2096 fF for each top plate. The first tt sample of the weight bench on ``sar_cdac``
+alone, its plate driven directly, read 602 fF and 2029 fF in the clean-clone run
+named above, and the tracking switch and the slice's own wiring make up the
+difference in the top plates.
 
 ``weights_match`` measures the weights at tt twice in one run, on ``sar_cdac`` alone
 with each bottom-plate pin driven and on the slice as above, and the row
