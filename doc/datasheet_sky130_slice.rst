@@ -238,8 +238,8 @@ on AVSS and through AVSS while it sits on VREFP. Direct ngspice runs of the buil
 sar_slice`` writes, at tt without mismatch, read 486 fF for P60A from AVDD alone, at
 10 kHz as at 1 MHz, and 116 fF more from DVDD, 603 fF from both supplies, and
 2096 fF for each top plate. The first tt sample of the weight bench on ``sar_cdac``
-alone, its plate driven directly, read 602 fF and 2029 fF in the clean-clone run
-named above, and the tracking switch and the slice's own wiring make up the
+alone, its plate driven directly, read 602 fF and 2029 fF in the clean-clone
+``.ci/run`` of the configuration as committed, and the tracking switch and the slice's own wiring make up the
 difference in the top plates.
 
 ``weights_match`` measures the weights at tt twice in one run, on ``sar_cdac`` alone
