@@ -151,13 +151,15 @@ switch's on-resistance at slow_hot. VREFN is AVSS inside the block, which measur
 Each side's top plate samples its input through a bootstrapped NMOS switch,
 ``sampler_2p0``, placed above the array beside the side's trunk. Its boost capacitor
 is charged to AVDD during the conversion. When tracking starts the switch's gate is
-joined to the capacitor's top plate while the bottom plate stays on AVSS, so the
-gate sits near AVDD and the top plate follows the input without a boosted gate
-over the previous sample (third-round finding R3 of the design review). When
-``BOOST`` rises, a transmission gate takes the capacitor's bottom plate to the
-input, which lifts the gate to about the input plus 0.9 AVDD. The gate is driven by
-an inverter that floats on the capacitor, so it discharges into the bottom plate
-and never sees AVSS while it is boosted. ``TRACK`` and ``BOOST`` come from the SAR
+joined to the capacitor's top plate while the bottom plate stays on AVSS, so at tt
+and fast_cold the gate sits near AVDD and the top plate follows the input without
+a boosted gate over the previous sample (third-round finding R3 of the design
+review). When ``BOOST`` rises, a transmission gate takes the capacitor's bottom
+plate to the input, which at tt and fast_cold lifts the gate to about the input
+plus 0.9 AVDD. At slow_hot the gate stays low until ``BOOST`` rises and the lift
+falls as the input rises, so the top plate does not finish tracking a full-scale
+step there. The gate is driven by an inverter that floats on the capacitor, so it
+discharges into the bottom plate and never sees AVSS while it is boosted. ``TRACK`` and ``BOOST`` come from the SAR
 logic in its own polarity, and the cell makes their complements.
 
 2.2 Ports
@@ -185,7 +187,7 @@ at the bottom edge, toward the drivers.
      - gates of each group's switch, GP low connects VREFP, GN high connects VREFN
    * - ``VINP``, ``VINN``
      - metal 3
-     - inputs of the samplers
+     - inputs of the samplers, common mode 0.9 V
    * - ``TRACK``, ``BOOST``
      - metal 3
      - sampler controls from the SAR logic, high while tracking and while boosting
@@ -281,7 +283,9 @@ comparator's input, and falls there below the 0.94 that the plan budgets, 0.931 
 own wiring between the array and the comparator takes about 1 % of a at every corner.
 The span and the LSB follow a, so this costs input range rather than linearity. The
 held-sample SNDR of the samplers is not part of ``sar_loop``, whose loop samples
-ideally, and it stays well above the converter's figure at every corner.
+ideally, and it stays well above the converter's figure at every corner. A tone's
+held samples do not show an error that follows the previous sample, so this SNDR
+stays high while a sampler leaves each step short by a part of the step before it.
 
 The ``msb_unit_removed`` fault moves one unit of the P side's 60a half to AVSS in
 the map and in the schematic alike, so LVS still passes, and the ``dnl`` row must
@@ -557,9 +561,12 @@ intended.
 .. image:: generated/sky130_comparator_probit.png
 
 The decision time leaves the rest of the 1.2 ns evaluate budget to the bridge
-(20 ps) at every corner. The linearity bench hangs the extracted comparator, in
-reset, on the top plates of ``sar_cdac`` in place of the 60 fF of Release 2 part 1.
-The sampler bench keeps the 60 fF.
+(20 ps) at tt, slow_hot and fast_cold. With ss transistors at -40 C the decision
+for a quarter LSB at the final common mode comes after the falling edge of the bit
+clock, at 1.62 V and at 1.8 V, so the logic reads the previous decision there.
+The linearity bench hangs the extracted comparator, in reset, on the top plates of
+``sar_cdac`` in place of the 60 fF of Release 2 part 1. The sampler bench keeps the
+60 fF.
 
 4.5 Attempts
 ------------
@@ -682,7 +689,10 @@ cascodes, the mirror's gate biases the 60 uA tail, and the mirror's 20 output
 units sink the output stage's 200 uA from VREFP. The cell draws about 270 uA from
 AVDD. The pfet's gate-source voltage rises by 0.4 to 0.5 V from L = 0.15 um to 0.5 um
 in this kit at a given current, so the PMOS load and the output device stay at L = 0.25 um,
-where the first stage keeps every device saturated at 1.62 V. Load and output device share one
+where the first stage keeps every device saturated at slow_hot (1.62 V, 125 C). At 1.62 V
+and 27 C or colder, with tt or ss transistors, the output-side cascode between ``a2``
+and ``x`` leaves saturation, and the rejection from AVDD to VREFP at 1 MHz misses the
+specification's 40 dB. Load and output device share one
 current density, which holds ``x`` at the diode's voltage and VREFP within 0.6 mV of
 ``VREF_IN``.
 
@@ -1057,7 +1067,7 @@ slice's edge.
      - Function
    * - ``VINP``, ``VINN``
      - top, metal 3
-     - differential input to the samplers
+     - differential input to the samplers, common mode 0.9 V
    * - ``CLK``, ``OUTP``, ``OUTN``
      - top, metal 3
      - comparator clock and decision outputs

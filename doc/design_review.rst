@@ -86,10 +86,10 @@ Rows DR1 to DR4 are rated high and rows DR5 to DR8 medium.
      - Release 2 part 2: ``comparator_noise`` reads each integrating device's bias halfway through integration in a noiseless transient, sizes its sources from ``.noise`` of a one-finger copy and stops on a device under 0.1 uA a finger (``tests/test_comparator_benches.py``). ``tests/test_comparator_analysis.py`` holds the resistor case (``.noise`` within 0.0 % of 4kT/R, the trnoise source within 2 % of kT/C) and the near-zero case. The MOSFET case fails as written: the kit's nfet reads gamma near 2.3, not 2/3, so it is a listed miss in ``raptil:trnoise_sizing``. ``comparator_noise_calibration`` checks the whole pipeline at tt against a held Gaussian input of known sigma.
 
 The code formula and weights (all 256 codes 1 LSB wide), the redundancy row, the
-common-mode drift with its 72.4% reduction, the comparator and buffer headroom at
-1.62 V and 1.08 V, and the spacing-cut, output-short and guard-ring faults were
-examined in the same review and found right. Release 3 applies the same rows and
-benches to SG13G2.
+common-mode drift with its 72.4% reduction, the comparator headroom at 1.62 V and
+1.08 V, the buffer headroom at those supplies at 125 C, and the spacing-cut,
+output-short and guard-ring faults were examined in the same review and found
+right. Release 3 applies the same rows and benches to SG13G2.
 
 2. Second review
 ================
