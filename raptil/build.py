@@ -16,7 +16,7 @@ import klayout.db as kdb
 from raptil.kits import get_kit
 from raptil.blocks import cdac, comparator, drivers, ref_buffer, slice as slice_block
 from raptil.benches import (buffer_loop, buffer_psrr, cdac_sampler, cdac_weights, comparator_offset, driver_timing,
-                            sar_loop, weights_match)
+                            sampler_tracking, sar_loop, weights_match)
 from raptil.benches import mim_tile as mim_tile_bench
 from raptil.benches import mirror as mirror_bench
 from raptil.benches import pair as pair_bench
@@ -48,6 +48,7 @@ BLOCK_BENCHES = {
     "buffer_psrr":       (buffer_psrr, ("ref_buffer", "sar_cdac")),
     "sar_loop":          (sar_loop, ("sar_slice", "ref_buffer")),
     "driver_timing":     (driver_timing, ("sar_drivers", "sar_cdac")),
+    "sampler_tracking":  (sampler_tracking, ("sar_drivers", "sar_cdac", "sar_comparator")),
 }
 
 BLOCKS = {

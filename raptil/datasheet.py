@@ -207,6 +207,40 @@ def sampler_table(run_dir):
     return [(corner, f"{margin[corner][0]:.3f}", f"{sndr[corner][0]:.1f}") for corner in CORNERS]
 
 
+# Rows of the tracking bench, in table order, with their number format
+TRACKING_ROWS = (("sampler_tracking", "{:.3f}"), ("sampler_gate_rise", "{:.2f}"), ("sampler_gate_before", "{:.3f}"),
+                 ("sampler_boost_rise", "{:.2f}"), ("sampler_lift", "{:.3f}"))
+TRACKING_TEMPS = (-40, 27, 125)
+
+
+def tracking_table(run_dir):
+    """(corner, temperature, figures...) of the tracking bench at every
+    corner and temperature of its rows, one value a point."""
+    path = Path(run_dir) / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing, so signoff has not run the benches")
+    found = {}
+    for number, fields in enumerate(csv.reader(path.read_text().splitlines()[1:]), 2):
+        if len(fields) < 3 or fields[0] not in dict(TRACKING_ROWS):
+            continue
+        key = (fields[0], fields[1])
+        if key in found:
+            raise MeasurementError(f"{path}:{number}: row {fields[0]} at {fields[1]} appears twice")
+        try:
+            found[key] = float(fields[2])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not understood: {','.join(fields)!r}") from None
+    table = []
+    for corner in CORNERS:
+        for temp in TRACKING_TEMPS:
+            where = f"{corner} temp={temp}"
+            missing = [row for row, _ in TRACKING_ROWS if (row, where) not in found]
+            if missing:
+                raise MeasurementError(f"the run has no value of {missing[0]} at {where}")
+            table.append((corner, str(temp), *(form.format(found[(row, where)]) for row, form in TRACKING_ROWS)))
+    return table
+
+
 def sim_folder(run_dir, bench):
     """Folder that signoff sim CONFIG BENCH leaves beside the run's own."""
     return Path(f"{run_dir}.sim.{bench}")
@@ -387,6 +421,16 @@ def render_cdac(config, run_dir):
         "",
         *list_table("Sampler figures by corner", ["Corner", "Stress margin (V)", "Held-sample SNDR (dB)"],
                     sampler_table(run_dir)),
+        "",
+        "The tracking figures of the same run are listed below, at each corner's process and",
+        "supply and at three temperatures. The error is the worst of five frames whose",
+        "differential input steps by up to full scale, the gate times run from the control's",
+        "edge at the driver strip's input, and the lift is the gate over its input at the",
+        "sampling edge.",
+        "",
+        *list_table("Sampler tracking by corner and temperature",
+                    ["Corner", "Temperature (C)", "Error (mV)", "Gate at half supply (ns)", "Gate at BOOST (V)",
+                     "90 % of the lift (ns)", "Least lift (V)"], tracking_table(run_dir)),
     ]
     return "\n".join(lines) + "\n"
 

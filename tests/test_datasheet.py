@@ -315,3 +315,38 @@ def test_buffer_table_needs_every_row(tmp_path, skip, message):
     buffer_values(tmp_path, skip=skip)
     with pytest.raises(MeasurementError, match=message):
         datasheet.render_ref_buffer("sky130_slice", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Sampler tracking by point
+# ------------------------------------------------------------------------------
+
+def tracking_values(tmp_path, skip=None, garble=None):
+    lines = ["row,where,value,unit,netlist"]
+    for row, _ in datasheet.TRACKING_ROWS:
+        for corner in datasheet.CORNERS:
+            for temp in datasheet.TRACKING_TEMPS:
+                where = f"{corner} temp={temp}"
+                if (row, where) == skip:
+                    continue
+                value = "high" if (row, where) == garble else f"{temp / 100 + len(corner):g}"
+                lines.append(f"{row},{where},{value},x,layout")
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_tracking_table_by_corner_then_temperature(tmp_path):
+    rows = datasheet.tracking_table(tracking_values(tmp_path))
+    assert [row[:2] for row in rows[:4]] == [("tt", "-40"), ("tt", "27"), ("tt", "125"), ("slow_hot", "-40")]
+    assert rows[3][2] == "7.600"
+
+
+def test_tracking_table_needs_every_point(tmp_path):
+    with pytest.raises(MeasurementError, match="no value of sampler_lift at fast_cold temp=125"):
+        datasheet.tracking_table(tracking_values(tmp_path, skip=("sampler_lift", "fast_cold temp=125")))
+
+
+def test_tracking_table_refuses_a_garbled_value(tmp_path):
+    with pytest.raises(MeasurementError, match="not understood"):
+        datasheet.tracking_table(tracking_values(tmp_path, garble=("sampler_tracking", "tt temp=27")))
