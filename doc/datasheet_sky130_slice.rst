@@ -150,17 +150,54 @@ switch's on-resistance at slow_hot. VREFN is AVSS inside the block, which measur
 
 Each side's top plate samples its input through a bootstrapped NMOS switch,
 ``sampler_2p0``, placed above the array beside the side's trunk. Its boost capacitor
-is charged to AVDD during the conversion. When tracking starts the switch's gate is
-joined to the capacitor's top plate while the bottom plate stays on AVSS, so at tt
-and fast_cold the gate sits near AVDD and the top plate follows the input without
-a boosted gate over the previous sample (third-round finding R3 of the design
-review). When ``BOOST`` rises, a transmission gate takes the capacitor's bottom
-plate to the input, which at tt and fast_cold lifts the gate to about the input
-plus 0.9 AVDD. At slow_hot the gate stays low until ``BOOST`` rises and the lift
-falls as the input rises, so the top plate does not finish tracking a full-scale
-step there. The gate is driven by an inverter that floats on the capacitor, so it
-discharges into the bottom plate and never sees AVSS while it is boosted. ``TRACK`` and ``BOOST`` come from the SAR
-logic in its own polarity, and the cell makes their complements.
+of 10 um x 12 um is charged to AVDD during the conversion, and its bottom plate sits
+on AVSS. When ``TRACK`` rises, the complement of TRACK pulls the input of an inverter
+that floats on the capacitor low, and the inverter joins the switch's gate to the
+capacitor's top plate. The gate shares the capacitor's charge and settles at 0.84 to
+0.89 AVDD before ``BOOST`` rises, so the top plate follows the input without a
+boosted gate over the previous sample (third-round finding R3 of the design
+review). When ``BOOST`` rises, a transmission gate takes the bottom plate to the
+input, which lifts the gate to 0.74 to 0.84 AVDD over it. The inverter discharges
+the gate into the bottom plate when tracking ends, so the gate never sees AVSS while
+it is boosted. ``TRACK`` and ``BOOST`` come from the SAR logic in its own polarity,
+and the cell makes their complements.
+
+The timing below comes from ``signoff sim signoff/sky130_slice.toml
+sampler_tracking``, which runs the extracted array behind the extracted driver
+strip in the slice's frame at each corner's process and supply and at -40, 27 and
+125 C. Times run from the control's edge at the strip's input.
+
+.. list-table:: Sampler gate during tracking
+   :header-rows: 1
+
+   * - Process and supply
+     - Gate at half the supply after TRACK (ns)
+     - Gate when BOOST rises (V)
+     - 90 % of the lift after BOOST (ns)
+     - Lift at the end of tracking (V)
+   * - tt, 1.8 V
+     - 1.05 to 1.21
+     - 1.54 to 1.58
+     - 0.73 to 1.56
+     - 1.37 to 1.49
+   * - ss, 1.62 V
+     - 1.66 to 1.83
+     - 1.42 to 1.44
+     - 1.11 to 4.09
+     - 1.20 to 1.36
+   * - ff, 1.98 V
+     - 0.77 to 0.93
+     - 1.66 to 1.71
+     - 0.53 to 0.92
+     - 1.47 to 1.60
+
+The lift falls as the input rises, because the gate node and the capacitor's top
+plate carry parasitic capacitance to AVSS, and the bottom plate trails the input
+longest near mid-scale, where both halves of the transmission gate conduct least.
+The slowest case is ss at -40 C in the step to +0.3 V, whose P side at 1.05 V
+reaches 90 % of its lift 4.09 ns after ``BOOST``. Its top plates end tracking
+1.94 mV from the input, against the 3.5 mV of the row ``sampler_tracking``, and every
+other process, supply and temperature of the run ends within 0.6 mV.
 
 2.2 Ports
 ---------
@@ -270,7 +307,19 @@ DC levels that step across the full range, so that consecutive samples lie up to
 0.93 V apart on a side, and then 64 samples of a full-scale tone at 29/64 of the
 sample rate. It prints the SNDR of the held differential samples, the tracking time
 constant, and the largest gate-source, gate-drain and drain-source voltage of every
-device of both samplers.
+device of both samplers. Its controls are ideal 20 ps edges into the block.
+
+``sampler_tracking`` runs the extracted ``sar_cdac`` behind the extracted
+``sar_drivers``, wired as ``sar_slice`` wires them, with kit ``buf_2`` cells driving
+``TRACK`` and ``BOOST`` into the strip in the slice's frame (10 ns of tracking, the last
+6.7 ns boosted, then 30 ns of conversion) and the extracted comparator in reset on
+the top plates. The bottom plates stay in their reset state and VREFP at 1.0 V. The
+inputs come through 50 ohm a side at a common mode of 0.9 V, and the differential
+input steps by -0.9, +0.9, -0.9, +0.3 and 0 V from frame to frame, moving during the
+conversion of the frame before. The row ``sampler_tracking`` holds the top-plate
+difference less the input at the logic's sampling edge within 3.5 mV in every frame,
+below half an LSB at the smallest array gain, at each corner's process and supply and
+at -40, 27 and 125 C. The same runs give the gate figures of section 2.1.
 
 .. include:: generated/sky130_cdac.rst
 
@@ -286,6 +335,7 @@ held-sample SNDR of the samplers is not part of ``sar_loop``, whose loop samples
 ideally, and it stays well above the converter's figure at every corner. A tone's
 held samples do not show an error that follows the previous sample, so this SNDR
 stays high while a sampler leaves each step short by a part of the step before it.
+``sampler_tracking`` measures that error.
 
 The ``msb_unit_removed`` fault moves one unit of the P side's 60a half to AVSS in
 the map and in the schematic alike, so LVS still passes, and the ``dnl`` row must
@@ -296,11 +346,11 @@ fail. With nominal weights the behavioural loop reads -1.00 LSB at code 128 for 
 
 The row ``sampler_stress`` of ``signoff/sky130_slice.toml`` holds the largest
 gate-source, gate-drain and drain-source voltage of every sampler device at or below
-the corner's AVDD, and it is not met. Its best figures, from ``signoff run
-signoff/sky130_slice.toml`` on this commit, are in the table of section 3.1. The
-large overstress of a boost over the previous sample (about 2.7 V at fast_cold in
+the corner's AVDD, and it is not met. Its figures, from ``signoff run
+signoff/sky130_slice.toml`` on this commit, are in the sampler table of section 3.1.
+The large overstress of a boost over the previous sample (about 2.7 V at fast_cold in
 the design review) is gone: the boosted gate stays within AVDD of the switch's
-channel, and the remainder is 0.065 to 0.075 V of edge excursions inside the cell.
+channel, and the remainder is 0.10 to 0.23 V of edge excursions inside the cell.
 
 Every attempt is recorded, with its margins at the three corners, its worst device
 and its SNDR, in the comment of ``sizes/sky130/sampler.toml``. The main steps are
@@ -338,17 +388,24 @@ sampler's own bench on the extracted cell.
      - node_follow ties the inverter's input to the plate during the boost, smaller boost plate, PASS load of its own
      - -0.070, -0.076, -0.065
      - track_p, node_restore, pass_n
+   * - 45
+     - the tracking repair: no plate from the gate to the input or from the inverter's input to the bottom plate, kick plate 5 um, damping plate halved, node_drive 1.0/0.15 um, stronger BB, PASS and PASS_B edges
+     - -0.124, -0.231, -0.100
+     - gate_pass at the first boost of the run, pass_n
 
-The remaining excursions are three overshoots of 65 to 75 mV on the cell's own control
-nodes: TB below AVSS as the boost starts, BB above AVDD as BOOST rises, and PASS
-above AVDD at the sampling edge. Each comes from a coupling capacitance of a few
-femtofarads onto a node that sits on a rail, and cutting one of them in the netlist
-mostly moves the worst device to the next. A CMOS inverter whose input moves always
-overshoots its rail a little (25 mV for a 100 ps input ramp into 20 fF at tt), so
-the row needs control stages built so that no device sits across the full supply
-while its neighbour switches. Attempt 40 traded SNDR for margin: the held-sample
-SNDR at slow_hot fell from 68 to 65 dB, which the converter's 44 dB limit can carry.
-The row stays in ``signoff/pending`` with its best figure.
+Attempt 45 is the current cell. Attempt 40 held the edges to 65 to 75 mV with a
+damping plate of 10 um x 14.4 um on the bottom plate, slowed PASS and PASS_B, a plate
+from the gate to the input and a weak pull-down on the inverter's input, and it left
+the samplers up to 40.5 mV short of a full-scale step at slow_hot. Attempt 45 removed
+those brakes, so the inverter's input trails the bottom plate as the boost starts,
+which puts ``gate_pass`` 0.124 V over AVDD at tt and 0.231 V at slow_hot, and PASS
+overshoots AVDD by 0.100 V at fast_cold as BOOST falls. In the waveforms of the bench's
+bare-cell deck the ``gate_pass`` figures come from the first boost of the run, which
+starts from an operating point with ``TRACK`` high and the capacitor's top plate near
+AVDD, so its lift is larger than in any later frame. A CMOS inverter whose input moves always overshoots its rail a little (25 mV for a
+100 ps input ramp into 20 fF at tt), so the row needs control stages built so that no
+device sits across the full supply while its neighbour switches.
+The row stays in ``signoff/pending`` with its figures.
 Its entry in ``signoff/sky130_slice.toml`` carries attempts 38, 39 and 41 as its
 ``out_of_reach`` records, kept in ``signoff/out_of_reach``, because each of them cut a
 coupling or narrowed a device and only moved the worst device to another overshoot.

@@ -167,7 +167,7 @@ below.
      - At fast_cold a boost of about 0.9 AVDD puts the gate at Vin + 1.8 V. When tracking starts the top plate still holds the previous sample, up to 0.93 V away on a side with a 1901/4096 tone, so the gate-drain voltage reaches about 2.7 V for part of every tracking phase.
      - ``sampler`` prints the largest gate-source, gate-drain and drain-source voltage of every device in the sampling path, and a row of the project's configuration holds them below the corner's AVDD. The switch turns on with its gate at AVDD and boosts once the top plate has followed.
      - ``sampler`` on ``sar_cdac`` at three corners with the binding row ``sampler_stress``.
-     - Release 2 part 1: ``sampler`` runs on ``sar_cdac`` at three corners. The switch turns on with its gate near AVDD and boosts a cycle later, so the boosted gate stays within AVDD of the channel, but edge excursions inside the cell leave the row 0.065 to 0.075 V short after 44 recorded attempts. It stays in ``signoff/pending`` with its best figure, and the attempts are in ``doc/datasheet_sky130_slice.rst``.
+     - Release 2 part 1: ``sampler`` runs on ``sar_cdac`` at three corners. The switch turns on with its gate near AVDD and boosts a cycle later, so the boosted gate stays within AVDD of the channel, but edge excursions inside the cell leave the row 0.10 to 0.23 V short after 45 recorded attempts. It stays in ``signoff/pending`` with its best figure, and the attempts are in ``doc/datasheet_sky130_slice.rst``.
    * - R4
      - The decision time was taken at the wrong common mode
      - medium
@@ -188,7 +188,8 @@ below.
 
 A fourth round read the plan and the work orders of the slice layout, the
 transistor-level conversions, the bounce bench and the SG13G2 primitives before
-they were filed. Its five findings and their state are listed below.
+they were filed. Its five findings and their state are listed below, followed by
+F6, a fault found later in the built slice.
 
 .. list-table:: Findings of the fourth round
    :header-rows: 1
@@ -224,3 +225,8 @@ they were filed. Its five findings and their state are listed below.
      - medium
      - Benches insert sources only at pins, ``sar_slice`` labels the top plates, VREFP and the switch gates in its top cell, and a bench that cannot find a net stops.
      - ``sar_slice`` names ``TOPP``, ``TOPN``, ``VREFP`` and the 40 gate nets by text in its top cell, which ``tests/test_slice.py`` checks, and ``sar_loop`` and ``weights_match`` insert sources only at the slice's pins and read ``TOPP``, ``TOPN`` and ``VREFP`` by name. ngspice stops a run that names a missing vector, and ``tests/test_slice_weights.py`` fails records that lack a run. ``driver_timing`` stops when a gate's waveform is missing from its record.
+   * - F6
+     - Samplers left full-scale steps 40 mV short at slow_hot
+     - high
+     - Gate-to-input plate removed, faster BOOST, PASS and pre-boost edges.
+     - Row ``sampler_tracking`` at three corners and -40, 27, 125 C: met, worst 1.94 mV.

@@ -60,12 +60,14 @@ def test_project_table_holds_the_two_picofarad_side():
     ("finger_w", 0.41, "finger_w 0.41 um is under"),
     ("narrow_w", 0.3, "narrow_w 0.3 um is under"),
     ("node_keep_l", 0.1, "node_keep_l 0.1 um is under"),
-    ("gate_hold_side", 0.99, "gate_hold_side 0.99 um is under"),
+    ("drive_w", 0.41, "drive_w 0.41 um is under"),
+    ("node_kick_side", 0.99, "node_kick_side 0.99 um is under"),
 ])
 def test_sizes_under_a_rule_fail(sky130, key, value, message):
     with pytest.raises(SizeTableError, match=message):
         sampler.check_size(sky130, {**SIZES[0], key: value})
-    least = {"switch_w": 0.42, "finger_w": 0.42, "narrow_w": 0.42, "node_keep_l": 0.15, "gate_hold_side": 1.0}
+    least = {"switch_w": 0.42, "finger_w": 0.42, "narrow_w": 0.42, "drive_w": 0.42, "node_keep_l": 0.15,
+             "node_kick_side": 1.0}
     assert sampler.check_size(sky130, {**SIZES[0], key: least[key]})
 
 
@@ -88,10 +90,11 @@ def test_switch_has_a_row_of_its_own_with_its_drain_track_nearest():
 def test_rows_group_by_kind_body_width_and_length():
     groups = sampler.rows(SIZES[0])
     assert [key[-4:] for key, _ in groups] == [
-        ("nfet", "AVSS", 1.8, 0.15), ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 0.42, 0.5),
+        ("nfet", "AVSS", 1.8, 0.15), ("nfet", "AVSS", 2.0, 0.15), ("nfet", "AVSS", 1.0, 0.15),
         ("nfet", "AVSS", 0.42, 0.15), ("pfet", "CT", 2.0, 0.15), ("pfet", "IN", 2.0, 0.15),
         ("pfet", "CT", 0.42, 0.15), ("pfet", "AVDD", 2.0, 0.15), ("pfet", "AVDD", 0.42, 0.15)]
-    assert [device.name for device in groups[1][1]] == ["bottom_reset", "bottom_pass_n", "gate_reset"]
+    assert [device.name for device in groups[1][1]] == ["bottom_reset", "bottom_pass_n", "gate_reset", "pass_b_n"]
+    assert [device.name for device in groups[2][1]] == ["node_drive", "boost_n"]
 
 
 def test_wells_put_the_boosted_pfets_apart_from_the_logic():
@@ -151,7 +154,7 @@ def test_ports_are_apart_and_plates_reach_their_nets(sky130):
     assert by_top.get(ports["AVSS"]) is not None
     assert by_top.get(ports["AVSS"])[0] not in ports.values()
     assert sum(bottom == ports["AVSS"] for bottoms in by_top.values() for bottom in bottoms) == 3
-    assert any(bottom == ports["IN"] for bottoms in by_top.values() for bottom in bottoms)
+    assert not any(ports["IN"] in (top, *bottoms) for top, bottoms in by_top.items())
 
 
 def test_rings_close_around_the_devices(sky130):
@@ -195,8 +198,8 @@ def test_switch_row_holds_the_switch_fingers(sky130):
 def test_size_netlist(sky130):
     header, device, end = sampler.size_netlist(sky130, SIZES[0]).splitlines()
     assert header == ".subckt sampler_2p0 IN OUT TRACK BOOST AVDD AVSS"
-    assert device.startswith("X0 IN OUT TRACK BOOST AVDD AVSS bootstrap_switch WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 ")
-    assert device.endswith("SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8 NFO=2")
+    assert device.startswith("X0 IN OUT TRACK BOOST AVDD AVSS bootstrap_switch WF=2 WN=0.42 WD=1 L=0.15 WS=1.8 NS=6 ")
+    assert device.endswith("SBW=10 SBL=12 SDW=10 SDL=7.2 SK=5 SL=2.5 SPL=2.8 NFO=2")
     assert end == ".ends"
 
 
@@ -225,7 +228,7 @@ def test_bb_and_pass_tracks_sit_at_the_two_ends_of_a_row():
 
 
 def test_spare_slot_parts_a_row_of_two_gate_nets():
-    (devices,) = [devices for key, devices in sampler.rows(SIZES[0]) if key[-4:] == ("pfet", "AVDD", 0.42, 0.15)]
+    devices = [device for device in sampler.DEVICES if device.name in ("pass_p", "pass_b_p")]
     below, above = sampler.row_nets(devices, SIZES[0])
     assert above == ["BB", sampler.SPARE, "PASS"]
     assert sampler.SPARE not in below
@@ -238,6 +241,6 @@ def test_spare_slot_keeps_n_off_the_pass_track():
 
 
 def test_no_spare_slot_next_to_a_quiet_neighbour():
-    (devices,) = [devices for key, devices in sampler.rows(SIZES[0]) if key[-4:] == ("nfet", "AVSS", 0.42, 0.15)]
+    (devices,) = [devices for key, devices in sampler.rows(SIZES[0]) if key[-4:] == ("pfet", "AVDD", 2.0, 0.15)]
     below, _ = sampler.row_nets(devices, SIZES[0])
-    assert below[-2:] == ["PASS_B", "PASS"]
+    assert below[0] == "BB" and below[-2:] == ["TB", "PASS"]

@@ -34,7 +34,7 @@ class Device:
 # Every MOS of the cell. CB is the boost capacitor's bottom plate, CT its top
 # plate and the N-well of the pfets in the boosted domain, G the switch gate
 # and N the gate of the floating inverter that drives G. TB and BB are the
-# complements of TRACK and BOOST, and PASS and PASS_B the slowed gates of the
+# complements of TRACK and BOOST, and PASS and PASS_B the gates of the
 # bottom plate's transmission gate.
 #
 # bottom_pass_p sits in a well of its own on IN, because a well on CT raised
@@ -51,18 +51,18 @@ DEVICES = (
     Device("bottom_pass_p", "pfet", "CB",     "PASS_B", "IN",      "IN",   "finger_w", "bottom_pass_p_fingers", "l"),
     Device("gate_pass",     "pfet", "G",      "N",      "CT",      "CT",   "finger_w", "gate_pass_fingers",     "l"),
     Device("gate_reset",    "nfet", "G",      "N",      "CB",      "AVSS", "finger_w", "gate_reset_fingers",    "l"),
-    Device("node_drive",    "nfet", "N",      "BB",     "TB",      "AVSS", "narrow_w", "",                      "node_drive_l"),
+    Device("node_drive",    "nfet", "N",      "BB",     "TB",      "AVSS", "drive_w",  "",                      "node_drive_l"),
     Device("node_restore",  "pfet", "N",      "G",      "CT",      "CT",   "narrow_w", "",                      "l"),
     Device("node_keep",     "nfet", "N",      "G",      "CB",      "AVSS", "narrow_w", "",                      "node_keep_l"),
     Device("node_lift",     "pfet", "N",      "CB",     "TB",      "CT",   "finger_w", "",                      "l"),
     Device("node_follow",   "pfet", "N",      "BB",     "CB",      "CT",   "narrow_w", "node_follow_fingers",   "l"),
     Device("track_n",       "nfet", "TB",     "TRACK",  "AVSS",    "AVSS", "narrow_w", "",                      "l"),
     Device("track_p",       "pfet", "TB",     "TRACK",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
-    Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "narrow_w", "inverter_n_fingers",    "l"),
+    Device("boost_n",       "nfet", "BB",     "BOOST",  "AVSS",    "AVSS", "drive_w",  "inverter_n_fingers",    "l"),
     Device("boost_p",       "pfet", "BB",     "BOOST",  "AVDD",    "AVDD", "finger_w", "inverter_p_fingers",    "l"),
     Device("pass_n",        "nfet", "PASS",   "BB",     "AVSS",    "AVSS", "narrow_w", "",                      "l"),
-    Device("pass_p",        "pfet", "PASS",   "BB",     "AVDD",    "AVDD", "narrow_w", "",                      "l"),
-    Device("pass_b_n",      "nfet", "PASS_B", "PASS",   "AVSS",    "AVSS", "narrow_w", "",                      "l"),
+    Device("pass_p",        "pfet", "PASS",   "BB",     "AVDD",    "AVDD", "finger_w", "",                      "l"),
+    Device("pass_b_n",      "nfet", "PASS_B", "PASS",   "AVSS",    "AVSS", "finger_w", "",                      "l"),
     Device("pass_b_p",      "pfet", "PASS_B", "PASS",   "AVDD",    "AVDD", "narrow_w", "",                      "l"),
 )
 
@@ -75,9 +75,7 @@ CHANNEL = ("TRACK", "BOOST", "IN", "G", "CT", "CB", "N", "TB", "AVDD", "BB", "PA
 CAPACITORS = (
     ("boost",       "CT",     "CB",      "boost_w",        "boost_l"),
     ("damping",     "AVSS",   "CB",      "damping_w",      "damping_l"),
-    ("node_hold",   "N",      "CB",      "node_hold_side", "node_hold_side"),
     ("node_kick",   "N",      "TB",      "node_kick_side", "node_kick_side"),
-    ("gate_hold",   "G",      "IN",      "gate_hold_side", "gate_hold_side"),
     ("boost_load",  "BB",     "AVSS",    "load_side",      "load_side"),
     ("pass_load",   "PASS",   "AVSS",    "pass_load_side", "pass_load_side"),
     ("pass_b_load", "PASS_B", "AVSS",    "load_side",      "load_side"),
@@ -95,7 +93,7 @@ def fingers(device, size):
 def check_size(kit, size):
     cell = size["cell"]
     rule = kit.RULES
-    for key in ("switch_w", "finger_w", "narrow_w"):
+    for key in ("switch_w", "finger_w", "narrow_w", "drive_w"):
         if size[key] < rule["gate_diff_width"]:
             raise SizeTableError(f"{cell}: {key} {size[key]} um is under the {rule['gate_diff_width']} um "
                                  "gate width rule")
@@ -417,6 +415,7 @@ XSCHEM_CELLS = ("bootstrap_switch",)
 PARAMETERS = (
     ("WF",  "finger_w"),
     ("WN",  "narrow_w"),
+    ("WD",  "drive_w"),
     ("L",   "l"),
     ("WS",  "switch_w"),
     ("NS",  "switch_fingers"),
@@ -434,9 +433,7 @@ PARAMETERS = (
     ("SBL", "boost_l"),
     ("SDW", "damping_w"),
     ("SDL", "damping_l"),
-    ("SN",  "node_hold_side"),
     ("SK",  "node_kick_side"),
-    ("SI",  "gate_hold_side"),
     ("SL",  "load_side"),
     ("SPL", "pass_load_side"),
     ("NFO", "node_follow_fingers"),

@@ -2,8 +2,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname WF=@WF WN=@WN L=@L WS=@WS NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SN=@SN SK=@SK SI=@SI SL=@SL SPL=@SPL NFO=@NFO"
-template="name=X1 WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8 NFO=2"
+format="@name @pinlist @symname WF=@WF WN=@WN WD=@WD L=@L WS=@WS NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SK=@SK SL=@SL SPL=@SPL NFO=@NFO"
+template="name=X1 WF=2 WN=0.42 WD=1 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.15 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=7.2 SK=5 SL=2.5 SPL=2.8 NFO=2"
 }
 V {}
 S {}
@@ -163,15 +163,15 @@ C {lab_pin.sym} 300 230 0 1 {name=l6S sig_type=std_logic lab=CB}
 N 260 200 300 200 {lab=AVSS}
 C {lab_pin.sym} 300 200 0 1 {name=l6B sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=M8
-W=WN
+W=WD
 L=LND
 nf=1
 mult=1
-ad="'WN * 0.29'"
-pd="'2 * (WN + 0.29)'"
-as="'WN * 0.29'"
-ps="'2 * (WN + 0.29)'"
-nrd="'0.29 / WN'" nrs="'0.29 / WN'"
+ad="'WD * 0.29'"
+pd="'2 * (WD + 0.29)'"
+as="'WD * 0.29'"
+ps="'2 * (WD + 0.29)'"
+nrd="'0.29 / WD'" nrs="'0.29 / WD'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -273,15 +273,15 @@ C {lab_pin.sym} 300 430 0 1 {name=l11D sig_type=std_logic lab=TB}
 N 260 400 300 400 {lab=AVDD}
 C {lab_pin.sym} 300 400 0 1 {name=l11B sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/nfet_01v8.sym} 480 400 0 0 {name=M13
-W=WN
+W=WD
 L=L
 nf=1
 mult=NI
-ad="'WN * 0.29'"
-pd="'2 * (WN + 0.29)'"
-as="'WN * 0.29'"
-ps="'2 * (WN + 0.29)'"
-nrd="'0.29 / WN'" nrs="'0.29 / WN'"
+ad="'WD * 0.29'"
+pd="'2 * (WD + 0.29)'"
+as="'WD * 0.29'"
+ps="'2 * (WD + 0.29)'"
+nrd="'0.29 / WD'" nrs="'0.29 / WD'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -339,15 +339,15 @@ C {lab_pin.sym} 1020 430 0 1 {name=l14S sig_type=std_logic lab=AVSS}
 N 980 400 1020 400 {lab=AVSS}
 C {lab_pin.sym} 1020 400 0 1 {name=l14B sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16
-W=WN
+W=WF
 L=L
 nf=1
 mult=1
-ad="'WN * 0.29'"
-pd="'2 * (WN + 0.29)'"
-as="'WN * 0.29'"
-ps="'2 * (WN + 0.29)'"
-nrd="'0.29 / WN'" nrs="'0.29 / WN'"
+ad="'WF * 0.29'"
+pd="'2 * (WF + 0.29)'"
+as="'WF * 0.29'"
+ps="'2 * (WF + 0.29)'"
+nrd="'0.29 / WF'" nrs="'0.29 / WF'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -361,15 +361,15 @@ C {lab_pin.sym} 60 630 0 1 {name=l15D sig_type=std_logic lab=PASS}
 N 20 600 60 600 {lab=AVDD}
 C {lab_pin.sym} 60 600 0 1 {name=l15B sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M17
-W=WN
+W=WF
 L=L
 nf=1
 mult=1
-ad="'WN * 0.29'"
-pd="'2 * (WN + 0.29)'"
-as="'WN * 0.29'"
-ps="'2 * (WN + 0.29)'"
-nrd="'0.29 / WN'" nrs="'0.29 / WN'"
+ad="'WF * 0.29'"
+pd="'2 * (WF + 0.29)'"
+as="'WF * 0.29'"
+ps="'2 * (WF + 0.29)'"
+nrd="'0.29 / WF'" nrs="'0.29 / WF'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -458,21 +458,11 @@ N 160 870 160 840 {lab=AVSS}
 C {lab_pin.sym} 160 840 0 0 {name=lc1t sig_type=std_logic lab=AVSS}
 N 160 930 160 960 {lab=CB}
 C {lab_pin.sym} 160 960 0 0 {name=lc1b sig_type=std_logic lab=CB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 900 0 0 {name=C3 model=cap_mim_m3_1 W=SN L=SN MF=1 spiceprefix=X}
-N 320 870 320 840 {lab=N}
-C {lab_pin.sym} 320 840 0 0 {name=lc2t sig_type=std_logic lab=N}
-N 320 930 320 960 {lab=CB}
-C {lab_pin.sym} 320 960 0 0 {name=lc2b sig_type=std_logic lab=CB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 900 0 0 {name=C4 model=cap_mim_m3_1 W=SK L=SK MF=1 spiceprefix=X}
 N 480 870 480 840 {lab=N}
 C {lab_pin.sym} 480 840 0 0 {name=lc3t sig_type=std_logic lab=N}
 N 480 930 480 960 {lab=TB}
 C {lab_pin.sym} 480 960 0 0 {name=lc3b sig_type=std_logic lab=TB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 900 0 0 {name=C5 model=cap_mim_m3_1 W=SI L=SI MF=1 spiceprefix=X}
-N 640 870 640 840 {lab=G}
-C {lab_pin.sym} 640 840 0 0 {name=lc4t sig_type=std_logic lab=G}
-N 640 930 640 960 {lab=IN}
-C {lab_pin.sym} 640 960 0 0 {name=lc4b sig_type=std_logic lab=IN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C6 model=cap_mim_m3_1 W=SL L=SL MF=1 spiceprefix=X}
 N 800 870 800 840 {lab=BB}
 C {lab_pin.sym} 800 840 0 0 {name=lc5t sig_type=std_logic lab=BB}

@@ -2,8 +2,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname WF=@WF WN=@WN L=@L WS=@WS NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SN=@SN SK=@SK SI=@SI SL=@SL SPL=@SPL NFO=@NFO"
-template="name=X1 WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8 NFO=2"
+format="@name @pinlist @symname WF=@WF WN=@WN WD=@WD L=@L WS=@WS NS=@NS NC=@NC NB=@NB NTN=@NTN NTP=@NTP NP=@NP ND=@ND NI=@NI NIP=@NIP LND=@LND LK=@LK SBW=@SBW SBL=@SBL SDW=@SDW SDL=@SDL SK=@SK SL=@SL SPL=@SPL NFO=@NFO"
+template="name=X1 WF=2 WN=0.42 WD=1 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.15 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=7.2 SK=5 SL=2.5 SPL=2.8 NFO=2"
 }
 V {}
 S {}

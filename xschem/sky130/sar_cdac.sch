@@ -416,7 +416,7 @@ N 2640 700 2640 670 {lab=VREFP}
 C {lab_pin.sym} 2640 670 3 0 {name=l145 sig_type=std_logic lab=VREFP}
 N 2640 820 2640 850 {lab=AVSS}
 C {lab_pin.sym} 2640 850 1 0 {name=l146 sig_type=std_logic lab=AVSS}
-C {./bootstrap_switch.sym} 300 1100 0 0 {name=XSAMPP WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8 NFO=2}
+C {./bootstrap_switch.sym} 300 1100 0 0 {name=XSAMPP WF=2 WN=0.42 WD=1 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.15 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=7.2 SK=5 SL=2.5 SPL=2.8 NFO=2}
 N 220 1040 180 1040 {lab=VINP}
 C {lab_pin.sym} 180 1040 0 0 {name=l147 sig_type=std_logic lab=VINP}
 N 380 1100 420 1100 {lab=TOPP}
@@ -429,7 +429,7 @@ N 300 1000 300 970 {lab=AVDD}
 C {lab_pin.sym} 300 970 3 0 {name=l152 sig_type=std_logic lab=AVDD}
 N 300 1200 300 1230 {lab=AVSS}
 C {lab_pin.sym} 300 1230 1 0 {name=l153 sig_type=std_logic lab=AVSS}
-C {./bootstrap_switch.sym} 700 1100 0 0 {name=XSAMPN WF=2 WN=0.42 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.5 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=14.4 SN=4 SK=7 SI=3 SL=2.5 SPL=2.8 NFO=2}
+C {./bootstrap_switch.sym} 700 1100 0 0 {name=XSAMPN WF=2 WN=0.42 WD=1 L=0.15 WS=1.8 NS=6 NC=1 NB=1 NTN=2 NTP=4 NP=1 ND=2 NI=2 NIP=2 LND=0.15 LK=0.15 SBW=10 SBL=12 SDW=10 SDL=7.2 SK=5 SL=2.5 SPL=2.8 NFO=2}
 N 620 1040 580 1040 {lab=VINN}
 C {lab_pin.sym} 580 1040 0 0 {name=l154 sig_type=std_logic lab=VINN}
 N 780 1100 820 1100 {lab=TOPN}
