@@ -272,20 +272,20 @@ run over the first is the net's charge from VREFP, C_k (1 - w_k) plus its bottom
 plate's own parasitic, and in the tracking run each input's current gives its top
 plate's total capacitance, with the tracking switch's channel. DVDD is counted
 because a switch gate's coupling to VREFP returns through DVDD while its group sits
-on AVSS and through AVSS while it sits on VREFP. Direct ngspice runs of the built
-``sar_loop`` deck on the netlist that ``signoff extract signoff/sky130_slice.toml
-sar_slice`` writes, at tt without mismatch, read 486 fF for P60A from AVDD alone, at
-10 kHz as at 1 MHz, and 116 fF more from DVDD, 603 fF from both supplies, and
-2096 fF for each top plate. The first tt sample of the weight bench on ``sar_cdac``
-alone, its plate driven directly, read 602 fF and 2029 fF in the clean-clone
-``.ci/run`` of the configuration as committed, and the tracking switch and the slice's own wiring make up the
-difference in the top plates.
+on AVSS and through AVSS while it sits on VREFP. In ``signoff run
+signoff/sky130_slice.toml`` on this commit the tt run read 603 fF for P60A from both
+supplies and 2074 fF for each top plate, and the first tt sample of the weight bench
+on ``sar_cdac`` alone, its plate driven directly, read 602 fF and 2027 fF. The
+tracking switch and the slice's own wiring make up the difference in the top plates.
+Direct ngspice runs of the built ``sar_loop`` deck on an earlier extraction of the
+slice split P60A's charge into 486 fF from AVDD, at 10 kHz as at 1 MHz, and 116 fF
+from DVDD.
 
 ``weights_match`` measures the weights at tt twice in one run, on ``sar_cdac`` alone
 with each bottom-plate pin driven and on the slice as above, and the row
-``slice_weights`` holds every net within 1 %. The clean-clone run named above read
-0.95 % at P32A, with an array gain of 0.942 on the block and 0.933 on the slice: the
-slice's own wiring adds about 1 % to each top plate's parasitic.
+``slice_weights`` holds every net within 1 %. The run named above read 0.95 % at P2,
+with an array gain of 0.943 on the block and 0.934 on the slice: the slice's own
+wiring adds about 1 % to each top plate's parasitic.
 
 ``linearity`` builds every step from the nets that switch for its decision, so a
 split step can weigh differently up and down, finds the transitions of the
@@ -327,7 +327,7 @@ In the table DNL, INL and the array gain come from ``sar_cdac`` with the compara
 its top plates, and the SNDR from ``sar_loop`` on the slice.
 
 The array gain is lowest at fast_cold, where the MIM units are smallest against the
-comparator's input, and falls there below the 0.94 that the plan budgets, 0.931 on
+comparator's input, and falls there below the 0.94 that the plan budgets, 0.932 on
 ``sar_cdac`` with the comparator and 0.920 on the slice in the run above. The slice's
 own wiring between the array and the comparator takes about 1 % of a at every corner.
 The span and the LSB follow a, so this costs input range rather than linearity. The

@@ -19,9 +19,10 @@ primitive, MOS capacitors under MIM plates), with its loop-gain and supply
 benches; `sar_loop`'s VREFP node follows the buffer's extracted load-step
 response. The fourth part begins with the driver strip `sar_drivers`, one
 inverter from each group select to each switch gate and two to each sampler
-control, with its timing bench on the extracted array, and `sar_slice` drawn
-whole from the four blocks, with its guard-ring and keep-out check
-`make check-layout`; `sar_loop` takes its weights from the extracted slice.
+control, with its timing bench on the extracted array and the samplers' tracking
+bench behind it, and `sar_slice` drawn whole from the four blocks, with its
+guard-ring and keep-out check `make check-layout`; `sar_loop` takes its weights
+from the extracted slice.
 `signoff/pending` lists
 every part of the plan that is not built yet. The datasheets are `doc/datasheet_sky130.rst` (primitives) and
 `doc/datasheet_sky130_slice.rst` (slice).
