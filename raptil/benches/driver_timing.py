@@ -42,25 +42,36 @@ def select_nets(groups):
     return {drivers.select_net(side, name): (side, name) for side in drivers.SIDES for name in groups}
 
 
+def gate_nets(groups):
+    return [net for side in drivers.SIDES for name in groups for net in drivers.gate_pair(side, name)]
+
+
+def array_nets(cdac_ports, groups, inputs):
+    """Nets of sar_cdac behind the strip as sar_slice wires them: every gate
+    pin and sampler control on the strip's output of that name, the inputs
+    on the given nets and each bottom plate on a net of its own."""
+    nets = {net: net.lower() for net in gate_nets(groups)}
+    nets.update({name: drivers.control_output(name).lower() for name in drivers.CONTROLS})
+    nets.update({"TOPP": "topp", "TOPN": "topn", "VINP": inputs[0], "VINN": inputs[1], "AVDD": "avdd",
+                 "VREFP": "vrefp", "AVSS": "0"})
+    for port in cdac_ports:
+        if port.startswith(("BP", "BN")):
+            nets[port] = f"plate_{port.lower()}"
+    check_pins("sar_cdac", cdac_ports, nets)
+    return nets
+
+
 def deck(kit, driver_ports, cdac_ports):
     groups = group_names(kit)
     selects = select_nets(groups)
-    gates = [net for side in drivers.SIDES for name in groups for net in drivers.gate_pair(side, name)]
+    gates = gate_nets(groups)
     controls = {name: drivers.control_output(name) for name in drivers.CONTROLS}
 
     driver_nets = {net: net.lower() for net in list(selects) + gates + list(drivers.CONTROLS)}
     driver_nets.update({net: net.lower() for net in controls.values()})
     driver_nets.update({"DVDD": "dvdd", "DVSS": "0"})
     check_pins("sar_drivers", driver_ports, driver_nets)
-
-    cdac_nets = {net: net.lower() for net in gates}
-    cdac_nets.update({name: controls[name].lower() for name in drivers.CONTROLS})
-    cdac_nets.update({"TOPP": "topp", "TOPN": "topn", "VINP": "vcm", "VINN": "vcm", "AVDD": "avdd",
-                      "VREFP": "vrefp", "AVSS": "0"})
-    for port in cdac_ports:
-        if port.startswith(("BP", "BN")):
-            cdac_nets[port] = f"plate_{port.lower()}"
-    check_pins("sar_cdac", cdac_ports, cdac_nets)
+    cdac_nets = array_nets(cdac_ports, groups, ("vcm", "vcm"))
 
     pulse = f"pulse(0 {{vdd}} {RISE:g} {EDGE:g} {EDGE:g} {FALL - RISE - EDGE:g} 100n)"
     lines = [

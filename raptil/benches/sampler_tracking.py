@@ -14,7 +14,7 @@ from raptil.analysis.capacitance import MeasurementError
 from raptil.analysis.records import record_lines
 from raptil.analysis.sar import read_steps
 from raptil.benches import check_pins, post
-from raptil.benches.driver_timing import group_names
+from raptil.benches.driver_timing import array_nets, gate_nets, group_names
 from raptil.blocks import drivers
 
 RECORD = "sampler_tracking.txt"
@@ -88,24 +88,15 @@ def deck(kit, driver_ports, cdac_ports, comparator_ports, steps=None):
 
     selects = {drivers.select_net(side, name): steps.at_vrefp_in_reset(name.lower())
                for side in drivers.SIDES for name in groups}
-    gates = [net for side in drivers.SIDES for name in groups for net in drivers.gate_pair(side, name)]
-    outputs = {name: drivers.control_output(name) for name in drivers.CONTROLS}
 
     driver_nets = {net: ("dvdd" if at_vrefp else "0") for net, at_vrefp in selects.items()}
-    driver_nets.update({net: net.lower() for net in gates})
+    driver_nets.update({net: net.lower() for net in gate_nets(groups)})
     driver_nets.update({name: name.lower() for name in drivers.CONTROLS})
-    driver_nets.update({net: net.lower() for net in outputs.values()})
+    driver_nets.update({drivers.control_output(name): drivers.control_output(name).lower()
+                        for name in drivers.CONTROLS})
     driver_nets.update({"DVDD": "dvdd", "DVSS": "0"})
     check_pins("sar_drivers", driver_ports, driver_nets)
-
-    cdac_nets = {net: net.lower() for net in gates}
-    cdac_nets.update({name: outputs[name].lower() for name in drivers.CONTROLS})
-    cdac_nets.update({"TOPP": "topp", "TOPN": "topn", "VINP": "in_p", "VINN": "in_n", "AVDD": "avdd",
-                      "VREFP": "vrefp", "AVSS": "0"})
-    for port in cdac_ports:
-        if port.startswith(("BP", "BN")):
-            cdac_nets[port] = f"plate_{port.lower()}"
-    check_pins("sar_cdac", cdac_ports, cdac_nets)
+    cdac_nets = array_nets(cdac_ports, groups, ("in_p", "in_n"))
 
     comparator_nets = {"INP": "topp", "INN": "topn", "CLK": "0", "AVDD": "avdd", "AVSS": "0",
                        "OUTP": "outp", "OUTN": "outn"}
