@@ -57,8 +57,7 @@ def test_deck_wires_the_slice_and_its_buffers(sky130, cases):
     assert sum(line.endswith(bench.BUFFER) for line in lines) == 2
     assert "RSP source_p in_p 50" in lines and "RSN source_n in_n 50" in lines
     assert sum(line.startswith('echo "frame ') for line in lines) == len(bench.LEVELS)
-    assert "XCMP topp topn 0 0 0 avdd 0 sar_comparator" not in lines
-    assert any(line.startswith("XCMP topp topn 0 ") for line in lines)
+    assert "XCMP topp topn 0 outp outn avdd 0 sar_comparator" in lines
 
 
 def test_deck_refuses_a_strip_with_other_pins(sky130, cases):
