@@ -189,7 +189,7 @@ below.
 A fourth round read the plan and the work orders of the slice layout, the
 transistor-level conversions, the bounce bench and the SG13G2 primitives before
 they were filed. Its five findings and their state are listed below, followed by
-F6, a fault found later in the built slice.
+F6 and F7, faults filed later against the built blocks.
 
 .. list-table:: Findings of the fourth round
    :header-rows: 1
@@ -230,3 +230,8 @@ F6, a fault found later in the built slice.
      - high
      - Gate-to-input plate removed, faster BOOST, PASS and pre-boost edges.
      - Row ``sampler_tracking`` at three corners and -40, 27, 125 C: met, worst 1.94 mV.
+   * - F7
+     - Decisions with ss transistors at -40 C were never timed
+     - medium
+     - Row ``decision_time_cold``: ss, 1.62 V, -40 C, within half the bit period.
+     - Met: 1.557 ns at worst over 40 samples, timed from the comparator's clock pin.
