@@ -399,13 +399,14 @@ from the gate to the input and a weak pull-down on the inverter's input, and it 
 the samplers up to 40.5 mV short of a full-scale step at slow_hot. Attempt 45 removed
 those brakes, so the inverter's input trails the bottom plate as the boost starts,
 which puts ``gate_pass`` 0.124 V over AVDD at tt and 0.231 V at slow_hot, and PASS
-overshoots AVDD by 0.100 V at fast_cold as BOOST falls. In the waveforms of the bench's
-bare-cell deck the ``gate_pass`` figures come from the first boost of the run, which
-starts from an operating point with ``TRACK`` high and the capacitor's top plate near
-AVDD, so its lift is larger than in any later frame. A CMOS inverter whose input moves always overshoots its rail a little (25 mV for a
-100 ps input ramp into 20 fF at tt), so the row needs control stages built so that no
-device sits across the full supply while its neighbour switches.
-The row stays in ``signoff/pending`` with its figures.
+overshoots AVDD by 0.102 V at fast_cold as BOOST falls. In the waveforms of the
+bench's bare-cell deck the ``gate_pass`` figures come from the first boost of the
+run, which starts from an operating point with ``TRACK`` high and the capacitor's top
+plate near AVDD, so its lift is larger than in any later frame. A CMOS inverter whose
+input moves always overshoots its rail a little (25 mV for a 100 ps input ramp into
+20 fF at tt), so the row needs control stages built so that no device sits across the
+full supply while its neighbour switches. The row stays in ``signoff/pending`` with
+its figures.
 Its entry in ``signoff/sky130_slice.toml`` carries attempts 38, 39 and 41 as its
 ``out_of_reach`` records, kept in ``signoff/out_of_reach``, because each of them cut a
 coupling or narrowed a device and only moved the worst device to another overshoot.
