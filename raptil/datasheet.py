@@ -149,24 +149,32 @@ def switch_table(run_dir):
     return [(cell, leg, corners) for (cell, leg), corners in by_leg.items()]
 
 
+def value_lines(run_dir):
+    """(line number, row, place, value) of every line of the run's
+    values.csv, after its header."""
+    path = Path(run_dir) / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing, so signoff has not run the benches")
+    lines = list(csv.reader(path.read_text().splitlines()))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise MeasurementError(f"{path}: no header line row,where,value")
+    found = []
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            found.append((number, fields[0], fields[1], float(fields[2])))
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}:{number}: not understood: {','.join(fields)!r}") from None
+    return found
+
+
 def row_values(run_dir):
     """{row: {corner: [values]}} from the run's values.csv, samples of a
     corner gathered in one list. A statistic's row holds one value a
     corner, whose place reads "tt, sigma of 40 samples"."""
-    path = Path(run_dir) / "spec" / "values.csv"
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing, so signoff has not run the benches")
     rows = {}
-    lines = list(csv.reader(path.read_text().splitlines()))
-    if not lines or lines[0][:3] != ["row", "where", "value"]:
-        raise MeasurementError(f"{path}: no header line row,where,value")
-    for number, fields in enumerate(lines[1:], 2):
-        try:
-            value = float(fields[2])
-        except (IndexError, ValueError):
-            raise MeasurementError(f"{path}:{number}: not understood: {','.join(fields)!r}") from None
-        corner = fields[1].replace(",", " ").split()[0] if fields[1] else ""
-        rows.setdefault(fields[0], {}).setdefault(corner, []).append(value)
+    for _, row, where, value in value_lines(run_dir):
+        corner = where.replace(",", " ").split()[0] if where else ""
+        rows.setdefault(row, {}).setdefault(corner, []).append(value)
     return rows
 
 
@@ -216,20 +224,13 @@ TRACKING_TEMPS = (-40, 27, 125)
 def tracking_table(run_dir):
     """(corner, temperature, figures...) of the tracking bench at every
     corner and temperature of its rows, one value a point."""
-    path = Path(run_dir) / "spec" / "values.csv"
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing, so signoff has not run the benches")
     found = {}
-    for number, fields in enumerate(csv.reader(path.read_text().splitlines()[1:]), 2):
-        if len(fields) < 3 or fields[0] not in dict(TRACKING_ROWS):
+    for number, row, where, value in value_lines(run_dir):
+        if row not in dict(TRACKING_ROWS):
             continue
-        key = (fields[0], fields[1])
-        if key in found:
-            raise MeasurementError(f"{path}:{number}: row {fields[0]} at {fields[1]} appears twice")
-        try:
-            found[key] = float(fields[2])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not understood: {','.join(fields)!r}") from None
+        if (row, where) in found:
+            raise MeasurementError(f"values.csv:{number}: row {row} at {where} appears twice")
+        found[(row, where)] = value
     table = []
     for corner in CORNERS:
         for temp in TRACKING_TEMPS:

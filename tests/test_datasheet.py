@@ -350,3 +350,11 @@ def test_tracking_table_needs_every_point(tmp_path):
 def test_tracking_table_refuses_a_garbled_value(tmp_path):
     with pytest.raises(MeasurementError, match="not understood"):
         datasheet.tracking_table(tracking_values(tmp_path, garble=("sampler_tracking", "tt temp=27")))
+
+
+def test_tracking_table_refuses_a_point_given_twice(tmp_path):
+    run = tracking_values(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "sampler_lift,tt temp=27,1.2,V,layout\n")
+    with pytest.raises(MeasurementError, match="appears twice"):
+        datasheet.tracking_table(run)
