@@ -621,11 +621,16 @@ intended.
 The decision time leaves the rest of the 1.2 ns evaluate budget to the bridge
 (20 ps) at tt, slow_hot and fast_cold. With ss transistors at -40 C and 1.62 V,
 the slowest decision of the kit's corners, the row ``decision_time_cold`` holds it
-within half the bit period (1.666 ns), where the logic reads it at the falling edge.
-The 40 samples of ``signoff sim signoff/sky130_slice.toml comparator_offset --corner
-slow_hot --at temp=-40`` decided in 1.51 to 1.56 ns. The time runs from the edge at
-the comparator's ``CLK`` pin, so a clock buffer in front of ``CLK`` that the logic's
-clock does not pass through takes its delay out of that half period.
+within half the bit period (1.666 ns), where the logic reads it at the falling edge,
+with ``INP`` and ``INN`` held by ideal sources. The 40 samples of ``signoff sim
+signoff/sky130_slice.toml comparator_offset --corner slow_hot --at temp=-40``
+decided in 1.51 to 1.56 ns. In a conversion the inputs are the top plates, which
+float while the comparator evaluates, and its kickback lowers their common mode.
+There a quarter-LSB decision at ss, -40 C and 1.62 V comes after the falling edge,
+so when the last residue is a small fraction of an LSB the logic reads the previous
+decision. The time runs from the edge at the comparator's ``CLK`` pin, so a clock
+buffer in front of ``CLK`` that the logic's clock does not pass through takes its
+delay out of that half period.
 The linearity bench hangs the extracted comparator, in reset, on the top plates of
 ``sar_cdac`` in place of the 60 fF of Release 2 part 1. The sampler bench keeps the
 60 fF.

@@ -234,4 +234,4 @@ F6 and F7, faults filed later against the built blocks.
      - Decisions with ss transistors at -40 C were never timed
      - medium
      - Row ``decision_time_cold``: ss, 1.62 V, -40 C, within half the bit period.
-     - Met: 1.557 ns at worst over 40 samples, timed from the comparator's clock pin.
+     - Met with ``INP`` and ``INN`` held by ideal sources: 1.557 ns at worst over 40 samples, timed from the comparator's clock pin. Late on the floating top plates of a conversion, where kickback lowers the input common mode.
